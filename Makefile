@@ -1,0 +1,50 @@
+# ==============================================================================
+# Makefile    Views, tests and sign-off of lvds_tx
+# ==============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PDK        := ihp-sg13g2
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+SIZES      := design/lvds_tx.sizes.tcl
+NETLIST    := design/lvds_tx.spice
+GDS        := build/gds/lvds_tx.gds
+
+export PDK_ROOT PDK
+
+.PHONY: all views netlist layout test tcltest signoff clean
+
+all: views
+
+# ------------------------------------------------------------------------------
+# Views from the committed sizes
+# ------------------------------------------------------------------------------
+views: netlist layout
+
+netlist: $(NETLIST)
+
+$(NETLIST): $(SIZES) alavex/netlist.tcl alavex/sizes.tcl
+	tclsh alavex/netlist.tcl $(SIZES) $@
+
+layout: $(GDS)
+
+$(GDS): $(SIZES) alavex/sizes.tcl $(wildcard layout/*)
+	mkdir -p build/gds build/magic
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lvds_tx.tcl </dev/null >magic.out 2>&1 \
+		|| { tail -n 40 magic.out; exit 1; }
+	test -s $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: tcltest signoff
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: views
+	signoff run signoff/lvds_tx.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,127 @@
+# ==============================================================================
+# sizes.tcl    Reader and grid checks for lvds_tx sizes
+# ==============================================================================
+
+namespace eval sizes {
+
+    # --------------------------------------------------------------------------
+    # Devices and kit limits
+    # --------------------------------------------------------------------------
+    variable devices {
+        bias_diode tail top switch_p switch_n
+        ota_tail ota_pair ota_load sense miller
+        pre_first_n pre_first_p pre_pgate_n pre_pgate_p pre_ngate_n pre_ngate_p
+    }
+
+    # Minimum sizes are the kit's technology parameters (nmosHV_minW and the
+    # like in libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json).
+    # The 30 um maximum side of cap_cmim is that of the Magic generator
+    # (lmax and wmax in libs.tech/magic/ihp-sg13g2-cap.tcl), which draws it.
+    variable grid_nm 5
+    variable kit {
+        sg13_hv_nmos  {fields {finger_w l fingers}  finger_w 0.30  l 0.45}
+        sg13_hv_pmos  {fields {finger_w l fingers}  finger_w 0.30  l 0.40}
+        rhigh         {fields {w l}                 w 0.50         l 0.96}
+        cap_cmim      {fields {w l units}           w 1.14         l 1.14   max 30.0}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+proc sizes::read {path} {
+    if {[catch {open $path r} channel]} {
+        error "sizes: cannot read $path"
+    }
+    set text [::read $channel]
+    close $channel
+
+    set body {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*#} $line]} {
+            append body $line \n
+        }
+    }
+    if {![string is list $body] || [llength $body] % 2 != 0} {
+        error "sizes: $path is not a dict of device entries"
+    }
+
+    set table [dict create]
+    foreach {name entry} $body {
+        if {[dict exists $table $name]} {
+            error "sizes: $path names $name twice"
+        }
+        dict set table $name [check $name $entry]
+    }
+
+    variable devices
+    foreach name $devices {
+        if {![dict exists $table $name]} {
+            error "sizes: $path has no entry for device $name"
+        }
+    }
+    foreach name [dict keys $table] {
+        if {$name ni $devices} {
+            error "sizes: $path has an entry for unknown device $name"
+        }
+    }
+    return $table
+}
+
+# ------------------------------------------------------------------------------
+# One entry
+# ------------------------------------------------------------------------------
+proc sizes::check {name entry} {
+    variable kit
+    variable grid_nm
+
+    if {![string is list $entry] || [llength $entry] % 2 != 0 || ![dict exists $entry type]} {
+        error "sizes: entry $name is not a dict with a type"
+    }
+    set type [dict get $entry type]
+    if {![dict exists $kit $type]} {
+        error "sizes: $name has type $type, which is no device of this project"
+    }
+    set limits [dict get $kit $type]
+    set fields [dict get $limits fields]
+    foreach key [dict keys $entry] {
+        if {$key ne "type" && $key ni $fields} {
+            error "sizes: $name has unknown field $key"
+        }
+    }
+
+    foreach field $fields {
+        if {![dict exists $entry $field]} {
+            error "sizes: $name has no $field"
+        }
+        set value [dict get $entry $field]
+        if {$field in {fingers units}} {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "sizes: $name $field = $value is not a count of at least 1"
+            }
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "sizes: $name $field = $value is not a number"
+        }
+        set nanometres [expr {$value * 1000.0}]
+        if {abs($nanometres - round($nanometres)) > 1e-6 || round($nanometres) % $grid_nm != 0} {
+            error "sizes: $name $field = $value um is off the kit's $grid_nm nm grid"
+        }
+        if {$value < [dict get $limits $field] - 1e-9} {
+            error "sizes: $name $field = $value um is below the kit's minimum of [dict get $limits $field] um"
+        }
+        if {[dict exists $limits max] && $value > [dict get $limits max] + 1e-9} {
+            error "sizes: $name $field = $value um is above the kit's maximum of [dict get $limits max] um"
+        }
+    }
+    return $entry
+}
+
+# ------------------------------------------------------------------------------
+# Lookups
+# ------------------------------------------------------------------------------
+proc sizes::total_w {table name} {
+    set entry [dict get $table $name]
+    return [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
+}

@@ -1,0 +1,47 @@
+* dc.sp  lvds_tx operating point across 100 ohm, both data states
+* ==============================================================================
+* dc.sp    Operating point of lvds_tx in both data states
+* ==============================================================================
+* The kit models, the netlist and vdd are given here for a run by hand; signoff
+* replaces all three.
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../design/lvds_tx.spice
+.param vdd=3.3
+.param state=1
+
+* ------------------------------------------------------------------------------
+* Sources and load
+* ------------------------------------------------------------------------------
+* ibias and vref are ideal here only. vpin reads the current of the block's vdd
+* pin, which is the top source current plus the CMFB amplifier's 10 uA.
+vsupply supply 0    {vdd}
+vpin    supply vdd  0
+iref    supply ibias 100u
+vref    vref   0    1.2
+vinp    inp    0    {vdd*state}
+vinn    inn    0    {vdd*(1-state)}
+xdut vdd 0 inp inn ibias vref outp outn lvds_tx
+rload   outp   outn 100
+
+.control
+* inp high, so outp is above outn
+op
+let vod_mv     = 1000*(v(outp)-v(outn))
+let vcm_v      = (v(outp)+v(outn))/2
+let isupply_ma = -1000*i(vsupply)
+let itail_ma   = 1000*i(vpin)
+print vod_mv vcm_v isupply_ma itail_ma
+
+* inp low, so outn is above outp
+alterparam state=0
+reset
+op
+let vod_mv     = 1000*(v(outn)-v(outp))
+let vcm_v      = (v(outp)+v(outn))/2
+let isupply_ma = -1000*i(vsupply)
+let itail_ma   = 1000*i(vpin)
+print vod_mv vcm_v isupply_ma itail_ma
+.endc
+.end
