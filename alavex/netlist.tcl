@@ -84,7 +84,7 @@ proc netlist::text {table generator} {
     variable chains
 
     set lines [list "* $generator" \
-        "* lvds_tx  LVDS driver netlist, written from design/lvds_tx.sizes.tcl" \
+        "* lvds_tx  LVDS driver netlist" \
         "" ".subckt lvds_tx [join $ports]" "" "* output stage, CMFB amplifier and compensation"]
     foreach instance $instances {
         lappend lines {*}[device $table {*}$instance]

@@ -2,8 +2,8 @@
 * ==============================================================================
 * dc.sp    Operating point of lvds_tx in both data states
 * ==============================================================================
-* The kit models, the netlist and vdd are given here for a run by hand; signoff
-* replaces all three.
+* The kit models, the netlist and vdd are given here for a run outside signoff,
+* which replaces all three.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
