@@ -33,6 +33,7 @@ $(GDS): $(SIZES) alavex/sizes.tcl $(wildcard layout/*)
 	mkdir -p build/gds build/magic
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lvds_tx.tcl </dev/null >magic.out 2>&1 \
 		|| { tail -n 40 magic.out; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
 	test -s $@
 
 # ------------------------------------------------------------------------------

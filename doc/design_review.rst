@@ -68,9 +68,11 @@ The following table gives one row per finding.
      - ``make views`` writes the netlist and the layout from the committed
        sizes file without resizing. The bias diode has its own entry in
        ``design/lvds_tx.sizes.tcl``, apart from the tail.
-     - The fault tail_w_half of ``signoff/lvds_tx.toml``, which must fail
-       spec:vod. Whether LVS passes in the fault copy is read from the fault's
-       report in the whole sign-off run.
+     - The fault tail_w_half of ``signoff/lvds_tx.toml`` fails spec:vod in
+       the whole run of README section 5 (174.4 mV at ss_hot). The fault check
+       does not report LVS of its copy, so ``signoff extract`` was run on a
+       copy with the patch applied and ``make views`` rebuilt, and LVS
+       matched. That LVS run is not part of CI.
    * - R6
      - gm/ID tables without a width axis mispredict narrow devices.
      - high
@@ -83,8 +85,9 @@ The following table gives one row per finding.
      - high
      - A whole sign-off run is timed on this machine and under
        ``taskset -c 0,1`` whenever a bench is added.
-     - The run times in the README. The PRBS7 bench, which dominates, is not
-       written yet.
+     - The run times in README section 5, 59 s on 8 cores and 169 s under
+       ``taskset -c 0,1`` with the dc bench alone. The PRBS7 bench, which
+       will dominate, is not written yet.
    * - S1
      - The zse bench can read 50 ohm and pass while the other pin is near
        0 ohm. On the first-cut schematic at tt and 1 kHz, with inp high and

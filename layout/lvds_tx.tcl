@@ -1,0 +1,823 @@
+# ==============================================================================
+# lvds_tx.tcl    Magic layout of the LVDS driver lvds_tx
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+source [file join $root alavex sizes.tcl]
+set sizes [sizes::read [file join $root design lvds_tx.sizes.tcl]]
+
+namespace eval layout {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+
+    # --------------------------------------------------------------------------
+    # Loop-current wires
+    # --------------------------------------------------------------------------
+    # SG13G2 Process Specification (the kit's SG13G2_os_process_spec.pdf),
+    # section 2.15 "Maximum Current Densities", for 11 years at 105 C
+    # (condition A.v): Metal1 1 mA/um (w > 0.36 um), Metal2 to
+    # Metal5 2 mA/um (w > 0.3 um) and 0.6 mA a wire below 0.3 um, a contact
+    # 0.3 mA, Via1 to Via4 0.4 mA each. The block runs to 125 C, so all are
+    # halved: the whole 3.5 mA needs 7 um of Metal1 or 3.5 um of Metal2 to
+    # Metal5, and 24 contacts or 18 vias where it changes layer. A contact
+    # column carries the share of the two fingers on either side of it.
+    variable loop_width     3.5     ;# um of Metal2 to Metal5
+    variable loop_vias      18
+    variable bar_width      8.0     ;# nbot and ptop bars on Metal3
+    variable pin_height     4.0     ;# outp and outn on Metal4 to their pins
+    variable rail_vss       6.0     ;# vss rail on Metal3
+    variable rail_vdd       5.1     ;# vdd rail on Metal3
+    variable strip_tail     0.20    ;# 0.2 mA a column, narrow Metal2 takes 0.3 mA
+    variable strip_top      0.20    ;# 0.12 mA a column
+    variable strip_switch_p 0.36    ;# 0.35 mA a column at 1 mA/um
+    variable strip_switch_n 0.50    ;# 0.70 mA a column, half of it to each strap
+    variable strip_small    0.30    ;# Metal2 area (M2.d) on short fingers
+
+    # --------------------------------------------------------------------------
+    # Generator geometry
+    # --------------------------------------------------------------------------
+    # Read from the MOS generator in ihp-sg13g2-fet.tcl (guard 0) and checked
+    # on the GDS that it writes; layout::mos stops if a device lands elsewhere.
+    variable column_edge    0.15    ;# first contact column from the diffusion edge
+    variable column_extra   0.38    ;# column pitch is l plus this
+    variable diffusion_end  0.30    ;# diffusion past the outer columns, both ends
+    variable gate_row       0.22    ;# gate contact row from the diffusion edge
+    variable contact_reach  0.37    ;# poly past the diffusion at a contact row
+    variable end_cap        0.18    ;# poly past the diffusion without one
+    variable well_margin    0.62    ;# n-well round a hv pmos
+    variable rail_half      0.145   ;# half height of a gate rail on Metal2
+    variable strip_end      0.15    ;# strip ends inside the diffusion
+    variable via_inset      0.06    ;# via area inside its metals
+    variable cut_pitch      0.48    ;# Via1 to Via4 cut and space in a large array
+
+    variable level
+    array set level {}
+}
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+proc layout::um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc layout::rect {layer x1 y1 x2 y2} {
+    box values [um [min $x1 $x2]] [um [min $y1 $y2]] [um [max $x1 $x2]] [um [max $y1 $y2]]
+    paint $layer
+}
+
+# Metals from layer 'from' to layer 'to' over one rectangle, with the vias
+proc layout::stack {x1 y1 x2 y2 from to} {
+    variable via_inset
+    for {set k $from} {$k <= $to} {incr k} {
+        rect m$k $x1 $y1 $x2 $y2
+    }
+    for {set k $from} {$k < $to} {incr k} {
+        # TopVia1 sits 0.1 um inside its Magic area and needs 0.42 um of TopMetal1
+        set inset [expr {$k == 5 ? 0.32 : $via_inset}]
+        rect via$k [+ $x1 $inset] [+ $y1 $inset] [- $x2 $inset] [- $y2 $inset]
+    }
+}
+
+# Via array that takes the whole loop current from one layer to the next
+proc layout::loop_vias {layer x1 y1 x2 y2} {
+    variable cut_pitch
+    variable loop_vias
+    set cuts [expr {int(($x2 - $x1 + 0.28) / $cut_pitch) * int(($y2 - $y1 + 0.28) / $cut_pitch)}]
+    if {$cuts < $loop_vias} {
+        error "lvds_tx: $layer array at $x1 $y1 holds $cuts cuts, fewer than $loop_vias"
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc layout::loop_wire {name width} {
+    variable loop_width
+    if {$width < $loop_width - 1e-9} {
+        error "lvds_tx: $name is $width um wide, less than $loop_width um"
+    }
+}
+
+proc layout::require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "lvds_tx: $message"
+    }
+}
+
+proc layout::pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+proc layout::net_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Substrate (p) or n-well (n) tie row centred on yc
+proc layout::tie_row {kind x1 x2 yc} {
+    if {$kind eq "p"} {
+        set diffusion hvpsd
+        set contact hvpsc
+    } else {
+        set diffusion hvnsd
+        set contact hvnsc
+    }
+    rect $diffusion $x1 [- $yc 0.20] $x2 [+ $yc 0.20]
+    rect $contact [+ $x1 0.12] [- $yc 0.08] [- $x2 0.12] [+ $yc 0.08]
+    rect m1 [+ $x1 0.07] [- $yc 0.13] [- $x2 0.07] [+ $yc 0.13]
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# A MOS is placed by the lower left corner of its diffusion. The generator draws
+# the contact columns, the gate contacts and, for more than one finger, the gate
+# rails on Metal1 and Metal2. Strips, straps and all wiring are drawn here.
+proc layout::mos {name key x y args} {
+    variable contact_reach
+    variable end_cap
+    variable well_margin
+    variable column_extra
+    variable diffusion_end
+
+    set entry [dict get $::sizes $key]
+    set type [dict get $entry type]
+    set w [dict get $entry finger_w]
+    set l [dict get $entry l]
+    set nf [dict get $entry fingers]
+    set options [dict merge {topc 1 botc 1} $args]
+    set topc [dict get $options topc]
+    set botc [dict get $options botc]
+
+    set span [expr {$nf * ($l + $column_extra) + $diffusion_end}]
+    if {$type eq "sg13_hv_pmos"} {
+        set llx [- $x $well_margin]
+        set lly [- $y $well_margin]
+        set urx [+ $x $span $well_margin]
+    } else {
+        set llx $x
+        set lly [- $y [expr {$botc ? $contact_reach : $end_cap}]]
+        set urx [+ $x $span]
+    }
+    box values [um $llx] [um $lly] [um $llx] [um $lly]
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 \
+        viasrc 0 viadrn 0 viagate 100 conn_gates [expr {$nf > 1}] \
+        topc $topc botc $botc
+
+    select cell $name
+    lassign [box values] bx1 by1 bx2
+    select clear
+    if {abs($bx1 - $llx) > 0.003 || abs($by1 - $lly) > 0.003 || abs($bx2 - $urx) > 0.003} {
+        error "lvds_tx: $name is drawn from $bx1 $by1 to $bx2, expected $llx $lly to $urx"
+    }
+    return [dict create name $name type $type x $x y $y w $w l $l nf $nf \
+                pitch [+ $l $column_extra] strip 0.2]
+}
+
+proc layout::col {device j} {
+    variable column_edge
+    return [expr {[dict get $device x] + $column_edge + $j * [dict get $device pitch]}]
+}
+
+proc layout::last {device} {
+    return [col $device [dict get $device nf]]
+}
+
+proc layout::right {device} {
+    variable diffusion_end
+    return [expr {[dict get $device x] + [dict get $device nf] * [dict get $device pitch] + $diffusion_end}]
+}
+
+proc layout::top {device} {
+    return [expr {[dict get $device y] + [dict get $device w]}]
+}
+
+proc layout::width {key} {
+    variable column_extra
+    variable diffusion_end
+    set entry [dict get $::sizes $key]
+    return [expr {[dict get $entry fingers] * ([dict get $entry l] + $column_extra) + $diffusion_end}]
+}
+
+# Drain columns are the even ones, source columns the odd ones
+proc layout::columns {device kind} {
+    set list {}
+    for {set j 0} {$j <= [dict get $device nf]} {incr j} {
+        if {$kind eq "all" || ($kind eq "drain") == ($j % 2 == 0)} {
+            lappend list $j
+        }
+    }
+    return $list
+}
+
+proc layout::gate_y {device side} {
+    variable gate_row
+    if {$side eq "top"} {
+        return [+ [top $device] $gate_row]
+    }
+    return [- [dict get $device y] $gate_row]
+}
+
+# Horizontal reach of the gate rail, or of the gate pad of a single finger
+proc layout::gate_span {device} {
+    if {[dict get $device nf] > 1} {
+        return [list [col $device 0] [last $device]]
+    }
+    set l [dict get $device l]
+    set centre [expr {([col $device 0] + [col $device 1]) / 2.0}]
+    set half [expr {max(($l - 0.14 - ($l >= 0.42 ? 0.08 : 0.0)) / 2.0, 0.1)}]
+    return [list [- $centre $half] [+ $centre $half]]
+}
+
+proc layout::gate_bar {device side x1 x2} {
+    variable rail_half
+    set yc [gate_y $device $side]
+    rect m2 $x1 [- $yc $rail_half] $x2 [+ $yc $rail_half]
+}
+
+# Via1 and a Metal2 strip on every contact column
+proc layout::strips {device width} {
+    variable strip_end
+    set y [dict get $device y]
+    foreach j [columns $device all] {
+        set xc [col $device $j]
+        rect m2 [- $xc [/ $width 2.0]] [+ $y $strip_end] [+ $xc [/ $width 2.0]] [- [top $device] $strip_end]
+        rect via1 [- $xc 0.1] [+ $y 0.2] [+ $xc 0.1] [- [top $device] 0.2]
+    }
+    dict set device strip $width
+    return $device
+}
+
+# Reach of a loop strap past the diffusion, so that half a finger plus the
+# reach makes a loop wire
+proc layout::reach {w} {
+    variable loop_width
+    return [max 0.6 [expr {$loop_width + 0.3 - $w / 2.0}]]
+}
+
+# Lower and upper Metal3 straps of a loop device, each over half the fingers
+proc layout::halves {device} {
+    set y [dict get $device y]
+    set w [dict get $device w]
+    set reach [reach $w]
+    set lower [list [- $y $reach] [+ $y [/ $w 2.0] -0.3]]
+    set upper [list [+ $y [/ $w 2.0] 0.3] [+ $y $w $reach]]
+    loop_wire "a strap of [dict get $device name]" [- [lindex $lower 1] [lindex $lower 0]]
+    return [list $lower $upper]
+}
+
+# Metal3 strap with Via2 onto the strips of one kind of column
+proc layout::strap {device kind y1 y2 {x1 {}} {x2 {}}} {
+    variable strip_end
+    variable via_inset
+    if {$x1 eq {}} {set x1 [- [col $device 0] 0.3]}
+    if {$x2 eq {}} {set x2 [+ [last $device] 0.3]}
+    rect m3 $x1 $y1 $x2 $y2
+    set half [/ [dict get $device strip] 2.0]
+    set v1 [max [+ $y1 $via_inset] [+ [dict get $device y] $strip_end 0.05]]
+    set v2 [min [- $y2 $via_inset] [- [top $device] $strip_end 0.05]]
+    if {$v2 - $v1 < 0.2} {
+        return
+    }
+    foreach j [columns $device $kind] {
+        set xc [col $device $j]
+        if {$xc - $half >= $x1 - 0.001 && $xc + $half <= $x2 + 0.001} {
+            rect via2 [- $xc $half] $v1 [+ $xc $half] $v2
+        }
+    }
+}
+
+# Strip of one column carried on Metal2 to a tie row, with Via1 onto its Metal1
+proc layout::tie_column {device j yc} {
+    variable strip_end
+    set xc [col $device $j]
+    if {$yc > [top $device]} {
+        rect m2 [- $xc 0.1] [- [top $device] $strip_end] [+ $xc 0.1] [+ $yc 0.15]
+    } else {
+        rect m2 [- $xc 0.1] [- $yc 0.15] [+ $xc 0.1] [+ [dict get $device y] $strip_end]
+    }
+    rect m1 [- $xc 0.2] [- $yc 0.2] [+ $xc 0.2] [+ $yc 0.2]
+    rect via1 [- $xc 0.1] [- $yc 0.1] [+ $xc 0.1] [+ $yc 0.1]
+}
+
+# ------------------------------------------------------------------------------
+# Predriver inverters
+# ------------------------------------------------------------------------------
+# A slot holds the pmos in the p band above the nmos in the n band. On the left
+# predriver the gate wire runs on the left of the slot and the output bar on the
+# right. The right predriver is mirrored, so that each link to the next stage
+# stays within two neighbouring slots.
+proc layout::inverter {name pkey nkey x side} {
+    variable level
+    set body [max [width $pkey] [width $nkey]]
+    if {$side eq "left"} {
+        set xg [+ $x 0.35]
+        set xd [+ $x 1.2]
+        set xo [+ $xd $body 1.0]
+    } else {
+        set xo [+ $x 0.6]
+        set xd [+ $x 1.6]
+        set xg [+ $xd $body 0.85]
+    }
+    set wp [dict get $::sizes $pkey finger_w]
+    set wn [dict get $::sizes $nkey finger_w]
+    set p [strips [mos ${name}p $pkey $xd [- $level(pband_top) $wp] topc 0 botc 1] 0.2]
+    set n [strips [mos ${name}n $nkey $xd $level(nband) topc 1 botc 0] 0.2]
+
+    # Sources to the tie rows
+    foreach j [columns $p source] {
+        tie_column $p $j $level(ntie_p)
+    }
+    foreach j [columns $n source] {
+        tie_column $n $j $level(ptie_n)
+    }
+
+    # Drains to the output bar
+    set p_low [+ [dict get $p y] 0.2]
+    set p_high [+ [dict get $p y] [/ $wp 2.0]]
+    set n_low [- [top $n] [/ $wn 2.0]]
+    set n_high [- [top $n] 0.2]
+    if {$side eq "left"} {
+        strap $p drain $p_low $p_high [- [col $p 0] 0.3] [+ $xo 0.2]
+        strap $n drain $n_low $n_high [- [col $n 0] 0.3] [+ $xo 0.2]
+    } else {
+        strap $p drain $p_low $p_high [- $xo 0.2] [+ [last $p] 0.3]
+        strap $n drain $n_low $n_high [- $xo 0.2] [+ [last $n] 0.3]
+    }
+    rect m3 [- $xo 0.2] $n_low [+ $xo 0.2] $p_high
+
+    # Gate wire between the two gate rows
+    set yp [gate_y $p bottom]
+    set yn [gate_y $n top]
+    rect m2 [- $xg 0.15] [- $yn 0.145] [+ $xg 0.15] [+ $yp 0.145]
+    foreach device [list $p $n] row {bottom top} {
+        lassign [gate_span $device] g1 g2
+        if {$side eq "left"} {
+            gate_bar $device $row [- $xg 0.15] $g2
+        } else {
+            gate_bar $device $row $g1 [+ $xg 0.15]
+        }
+    }
+    return [dict create gate $xg out $xo out_low $n_low out_high $p_high \
+                end [expr {$side eq "left" ? $xo + 0.6 : $xg + 0.35}]]
+}
+
+# Output bar of one inverter to the gate wire of the next, on Metal3 at y
+proc layout::link {from to y} {
+    set xo [dict get $from out]
+    set xg [dict get $to gate]
+    rect m3 [min [- $xo 0.2] [- $xg 0.2]] [- $y 0.2] [max [+ $xo 0.2] [+ $xg 0.2]] [+ $y 0.2]
+    rect via2 [- $xg 0.1] [- $y 0.1] [+ $xg 0.1] [+ $y 0.1]
+}
+
+# Output bar to the top gate rail of a switch: Metal3 across at y, Metal2 down
+# at xd and along the rail to its end xe
+proc layout::drive {from y xd switch xe} {
+    set xo [dict get $from out]
+    set rail [gate_y $switch top]
+    rect m3 [- $xo 0.2] [min $y [dict get $from out_low]] [+ $xo 0.2] [max $y [dict get $from out_high]]
+    rect m3 [min [- $xo 0.2] [- $xd 0.2]] [- $y 0.2] [max [+ $xo 0.2] [+ $xd 0.2]] [+ $y 0.2]
+    rect via2 [- $xd 0.1] [- $y 0.1] [+ $xd 0.1] [+ $y 0.1]
+    rect m2 [- $xd 0.15] [min $y [- $rail 0.145]] [+ $xd 0.15] [max [+ $y 0.15] [+ $rail 0.145]]
+    gate_bar $switch top [min [- $xd 0.15] $xe] [max [+ $xd 0.15] $xe]
+}
+
+# Input track on Metal4 down to a gate wire
+proc layout::drop {inverter y} {
+    set xg [dict get $inverter gate]
+    stack [- $xg 0.3] [- $y 0.3] [+ $xg 0.3] [+ $y 0.3] 2 4
+}
+
+# ==============================================================================
+# Block
+# ==============================================================================
+drc off
+box 0 0 0 0
+load lvds_tx -silent
+snap internal
+units microns
+box values 0um 0um 0um 0um
+
+namespace eval layout {
+
+    # --------------------------------------------------------------------------
+    # Floorplan
+    # --------------------------------------------------------------------------
+    # From the bottom: the vss rail, the tail array with the bias diode, the
+    # switch quad with half the predriver on either side, the top array with
+    # the CMFB amplifier and the vdd rail. The capacitor region with the sense
+    # resistors takes the right. Kept free: the space above the tail and below
+    # the top array for their common-centroid arrays and dummies, the band
+    # between the switch pairs for their guard rings, and the capacitor region
+    # up to 50 units, 50 pF.
+    set w_tail      [dict get $::sizes tail finger_w]
+    set w_tail_row  [max $w_tail [dict get $::sizes bias_diode finger_w] [dict get $::sizes ota_tail finger_w]]
+    set w_switch_n  [dict get $::sizes switch_n finger_w]
+    set w_switch_p  [dict get $::sizes switch_p finger_w]
+    set w_top       [dict get $::sizes top finger_w]
+    set w_pair      [dict get $::sizes ota_pair finger_w]
+    set w_load      [dict get $::sizes ota_load finger_w]
+
+    set level(ptie_bottom) [- $rail_vss 0.4]
+    set level(tail)        [+ $rail_vss 1.6]
+    set level(ptie_tail)   [+ $level(tail) $w_tail_row 2.0]
+    set level(nband)       50.0
+    set level(ptie_n)      [- $level(nband) 1.8]
+    set level(nband_top)   [+ $level(nband) $w_switch_n]
+    set level(gate_n)      [+ $level(nband_top) 1.2]
+    set level(link)        [+ $level(nband_top) 2.0]
+    set level(outp)        [+ $level(nband_top) [reach $w_switch_n] 0.4]
+    set level(outn)        [+ $level(outp) $pin_height 0.6]
+    set level(inn)         [+ $level(outn) $pin_height 0.9]
+    set level(inp)         [+ $level(inn) 1.0]
+    set level(pband)       [+ $level(nband_top) 14.0]
+    set level(pband_top)   [+ $level(pband) $w_switch_p]
+    set level(over_p)      [+ $level(pband_top) 1.0]
+    set level(ntie_p)      [+ $level(pband_top) 1.8]
+    set level(ptop_route)  105.0
+    set level(top)         134.0
+    set level(top_high)    [+ $level(top) $w_top]
+    set level(ntie_top)    [+ $level(top_high) 1.8]
+    set level(vdd_rail)    [+ $level(top_high) 1.4]
+    set level(height)      [+ $level(vdd_rail) $rail_vdd]
+    set level(ota)         [- $level(top) 6.0]
+    set level(ptie_ota)    [- $level(ota) 1.8]
+
+    set x_spine         2.5
+    set x_predriver     5.0
+    set gap_predriver   3.9
+    set gap_switch      3.0
+    set gap_corridor    0.6
+    set cap_rows        5
+    set cap_reserve     10      ;# columns of units, 50 units in all
+
+    foreach {name value} [list "the vss rail" $rail_vss "the vdd rail" $rail_vdd \
+                              "the nbot and ptop bars" $bar_width "the output pin tracks" $pin_height] {
+        loop_wire $name $value
+    }
+    foreach key {pre_first_n pre_pgate_n pre_ngate_n} {
+        require {[dict get $::sizes $key finger_w] <= $w_switch_n} "$key is wider than switch_n"
+    }
+    foreach key {pre_first_p pre_pgate_p pre_ngate_p} {
+        require {[dict get $::sizes $key finger_w] <= $w_switch_p} "$key is wider than switch_p"
+    }
+    require {$level(ptie_tail) + 2.0 <= $level(ptie_n)} "the tail row reaches the n band"
+    require {$level(outn) + $pin_height <= $level(pband) - [reach $w_switch_p] - 0.35} \
+        "the output tracks overrun the plates between the switch pairs"
+
+    # --------------------------------------------------------------------------
+    # Predriver, left: chains pp and np from inn
+    # --------------------------------------------------------------------------
+    set pp1 [inverter pp1 pre_first_p pre_first_n $x_predriver left]
+    set pp2 [inverter pp2 pre_pgate_p pre_pgate_n [dict get $pp1 end] left]
+    set np1 [inverter np1 pre_first_p pre_first_n [dict get $pp2 end] left]
+    set np2 [inverter np2 pre_ngate_p pre_ngate_n [dict get $np1 end] left]
+    link $pp1 $pp2 $level(link)
+    link $np1 $np2 $level(link)
+
+    # --------------------------------------------------------------------------
+    # Switch quad
+    # --------------------------------------------------------------------------
+    set x_swpp [+ [dict get $np2 end] $gap_predriver]
+    set x_swpn [+ $x_swpp [width switch_p] $gap_switch]
+    set x_quad [/ [+ $x_swpp $x_swpn [width switch_p]] 2.0]
+    set x_swnp [- [+ $x_swpp [/ [width switch_p] 2.0]] [/ [width switch_n] 2.0]]
+    set x_swnn [- [+ $x_swpn [/ [width switch_p] 2.0]] [/ [width switch_n] 2.0]]
+
+    set swpp [strips [mos swpp switch_p $x_swpp $level(pband)] $strip_switch_p]
+    set swpn [strips [mos swpn switch_p $x_swpn $level(pband)] $strip_switch_p]
+    set swnp [strips [mos swnp switch_n $x_swnp $level(nband)] $strip_switch_n]
+    set swnn [strips [mos swnn switch_n $x_swnn $level(nband)] $strip_switch_n]
+
+    # Straps: the drains face each other across the band between the pairs
+    lassign [halves $swnp] swn_low swn_high
+    lassign [halves $swpp] swp_low swp_high
+    set x_nbot [list [- [col $swnp 0] 0.3] [+ [last $swnn] 0.3]]
+    set x_ptop [list [- [col $swpp 0] 0.3] [+ [last $swpn] 0.3]]
+    strap $swnp source {*}$swn_low {*}$x_nbot
+    strap $swnn source {*}$swn_low {*}$x_nbot
+    strap $swnp drain {*}$swn_high
+    strap $swnn drain {*}$swn_high
+    strap $swpp source {*}$swp_high {*}$x_ptop
+    strap $swpn source {*}$swp_high {*}$x_ptop
+    strap $swpp drain {*}$swp_low
+    strap $swpn drain {*}$swp_low
+
+    # Output plates from the pmos drains down to the nmos drains
+    set outp_plate [list [- [col $swnp 0] 0.3] [+ [last $swnp] 0.3]]
+    set outn_plate [list [- [col $swnn 0] 0.3] [+ [last $swnn] 0.3]]
+    loop_wire "the outp plate" [- [lindex $outp_plate 1] [lindex $outp_plate 0]]
+    foreach plate [list $outp_plate $outn_plate] {
+        rect m3 [lindex $plate 0] [lindex $swn_high 1] [lindex $plate 1] [lindex $swp_low 0]
+    }
+
+    # --------------------------------------------------------------------------
+    # Predriver, right: chains nn and pn from inp, mirrored
+    # --------------------------------------------------------------------------
+    set nn2 [inverter nn2 pre_ngate_p pre_ngate_n [+ [right $swpn] $gap_predriver] right]
+    set nn1 [inverter nn1 pre_first_p pre_first_n [dict get $nn2 end] right]
+    set pn2 [inverter pn2 pre_pgate_p pre_pgate_n [dict get $nn1 end] right]
+    set pn1 [inverter pn1 pre_first_p pre_first_n [dict get $pn2 end] right]
+    link $nn1 $nn2 $level(link)
+    link $pn1 $pn2 $level(link)
+
+    # Last stages to the switch gates
+    drive $pp2 $level(over_p) [- $x_swpp 1.4] $swpp [col $swpp 0]
+    drive $np2 $level(gate_n) [- $x_swnp 1.4] $swnp [col $swnp 0]
+    drive $pn2 $level(over_p) [+ [right $swpn] 1.4] $swpn [last $swpn]
+    drive $nn2 $level(gate_n) [+ [right $swnn] 1.4] $swnn [last $swnn]
+
+    # Corridor on the right of the column: otail on Metal3, vss spine on Metal2
+    set x_column    [+ [dict get $pn1 end] $gap_corridor]
+    set x_otail     [+ $x_column 0.25]
+    set x_vss       [+ $x_column 1.5]
+    set x_vss_edge  [+ $x_vss 0.6]
+
+    # --------------------------------------------------------------------------
+    # Tail array, bias diode and CMFB tail
+    # --------------------------------------------------------------------------
+    set x_tail [- $x_quad [/ [width tail] 2.0]]
+    set tail [strips [mos tail tail $x_tail $level(tail)] $strip_tail]
+    set bias [strips [mos bias bias_diode [+ [right $tail] 1.5] $level(tail)] $strip_small]
+    set otail [strips [mos otail ota_tail [+ [right $bias] 1.5] $level(tail) topc 0 botc 1] $strip_small]
+
+    lassign [halves $tail] tail_low tail_high
+    set x_vss_plate [list [- [col $tail 0] 0.3] [+ [col $otail 1] 0.3]]
+    foreach device [list $tail $bias $otail] {
+        strap $device source {*}$tail_low {*}$x_vss_plate
+    }
+    rect m3 [lindex $x_vss_plate 0] 0 [lindex $x_vss_plate 1] [lindex $tail_low 1]
+    strap $tail drain {*}$tail_high
+
+    # ibias: the bottom gate rail of the tail runs on through the diode, whose
+    # drain comes down to it, to the CMFB tail
+    lassign [gate_span $otail] g1 g2
+    gate_bar $tail bottom [last $tail] $g2
+    rect m2 [- [col $bias 0] 0.1] [gate_y $bias bottom] [+ [col $bias 0] 0.1] [+ [dict get $bias y] 0.15]
+
+    # otail leaves on Metal2 above its device and climbs the corridor on Metal3
+    set y_otail [+ [top $otail] 1.4]
+    set x_drain [col $otail 0]
+    rect m2 [- $x_drain 0.1] [- [top $otail] 0.15] [+ $x_drain 0.1] [+ $y_otail 0.145]
+    rect m2 [- $x_drain 0.1] [- $y_otail 0.145] [+ $x_otail 0.25] [+ $y_otail 0.145]
+    rect via2 [- $x_otail 0.1] [- $y_otail 0.1] [+ $x_otail 0.1] [+ $y_otail 0.1]
+
+    # nbot bar up to the nmos switch sources
+    set x_bar [list [- $x_quad [/ $bar_width 2.0]] [+ $x_quad [/ $bar_width 2.0]]]
+    rect m3 [lindex $x_bar 0] [lindex $tail_high 1] [lindex $x_bar 1] [lindex $swn_low 0]
+
+    # --------------------------------------------------------------------------
+    # Top array
+    # --------------------------------------------------------------------------
+    set x_top [- $x_quad [/ [width top] 2.0]]
+    set top [strips [mos top top $x_top $level(top)] $strip_top]
+    lassign [halves $top] top_low top_high
+    strap $top drain {*}$top_low
+    strap $top source [lindex $top_high 0] $level(vdd_rail)
+
+    # ptop bar from the pmos switch sources up to the top drains
+    rect m3 [lindex $x_bar 0] [lindex $swp_high 1] [lindex $x_bar 1] [lindex $top_low 0]
+
+    # --------------------------------------------------------------------------
+    # CMFB amplifier
+    # --------------------------------------------------------------------------
+    set x_ota [+ [right $top] 3.0]
+    set insense [strips [mos insense ota_pair $x_ota $level(ota)] $strip_small]
+    set inref [strips [mos inref ota_pair [+ [right $insense] 2.0] $level(ota)] $strip_small]
+    set y_load [- $level(top_high) $w_load]
+    set loadd [strips [mos loadd ota_load [+ $x_ota 0.5] $y_load topc 0 botc 1] $strip_small]
+    set loado [strips [mos loado ota_load [+ [dict get $inref x] 0.5] $y_load topc 0 botc 1] $strip_small]
+    require {[top $inref] + 0.62 <= $y_load - 0.92} "the CMFB pair reaches the n-well of its loads"
+
+    set pair_low  [list [+ $level(ota) 0.2] [+ $level(ota) [/ $w_pair 2.0] -0.3]]
+    set pair_high [list [+ $level(ota) [/ $w_pair 2.0] 0.3] [- [top $insense] 0.2]]
+    set x_pair [list [- [col $insense 0] 0.3] [+ $x_otail 0.25]]
+    strap $insense source {*}$pair_low {*}$x_pair
+    strap $inref source {*}$pair_low {*}$x_pair
+    strap $insense drain {*}$pair_high
+    strap $inref drain {*}$pair_high
+    rect m3 [- $x_otail 0.25] [- $y_otail 0.2] [+ $x_otail 0.25] [lindex $pair_low 1]
+
+    # Load sources to the n-well tie row
+    tie_column $loadd 1 $level(ntie_top)
+    tie_column $loado 1 $level(ntie_top)
+
+    # omirror: diode load, gate of the output load and the sense-side drains
+    set y_gate [gate_y $loadd bottom]
+    set x_drain [col $loadd 0]
+    lassign [gate_span $loado] g1 g2
+    rect m2 [- $x_drain 0.1] [- $y_gate 0.145] [+ $x_drain 0.1] [- $level(top_high) 0.15]
+    rect m2 [- $x_drain 0.1] [- $y_gate 0.145] $g2 [+ $y_gate 0.145]
+    set x_mirror [/ [+ [col $insense 1] [col $insense 2]] 2.0]
+    rect m3 [- $x_mirror 0.3] [lindex $pair_high 0] [+ $x_mirror 0.3] [+ $y_gate 0.2]
+    rect via2 [- $x_mirror 0.2] [- $y_gate 0.1] [+ $x_mirror 0.2] [+ $y_gate 0.1]
+
+    # vcmfb: output load drain down to the reference-side drains
+    set x_drain [col $loado 0]
+    rect m3 [- $x_drain 0.25] [lindex $pair_high 0] [+ $x_drain 0.25] [- $level(top_high) 0.15]
+    rect via2 [- $x_drain 0.1] [+ $y_load 0.2] [+ $x_drain 0.1] [- $level(top_high) 0.2]
+
+    # --------------------------------------------------------------------------
+    # Sense resistors
+    # --------------------------------------------------------------------------
+    # The generator's vias 1 puts Via1 and Metal2 on both heads; a Metal2 to
+    # Metal4 stack lands on each.
+    set sense_w     [dict get $::sizes sense w]
+    set sense_l     [dict get $::sizes sense l]
+    set sense_reach [+ $sense_l 0.86]
+    set head        [- [/ $sense_w 2.0] 0.07]
+    set y_sense     [+ $level(pband) 0.5]
+    set x_sensen    [+ $x_vss 2.5]
+    set x_sensep    [+ $x_sensen $sense_w 2.0]
+
+    box values [um $x_sensen] [um $y_sense] [um $x_sensen] [um $y_sense]
+    magic::gencell sg13g2::rhigh rsensen w $sense_w l $sense_l m 1 nx 1 bar 0 guard 0 vias 1
+    box values [um $x_sensep] [um $y_sense] [um $x_sensep] [um $y_sense]
+    getcell [instance list celldef rsensen]
+    identify rsensep
+    select clear
+
+    set xc_sensen [+ $x_sensen [/ $sense_w 2.0]]
+    set xc_sensep [+ $x_sensep [/ $sense_w 2.0]]
+    foreach xc [list $xc_sensen $xc_sensep] {
+        stack [- $xc $head] [- $y_sense 0.6] [+ $xc $head] [+ $y_sense 0.375] 2 4
+        stack [- $xc $head] [+ $y_sense $sense_reach -0.375] [+ $xc $head] [+ $y_sense $sense_reach 0.6] 2 4
+    }
+
+    # --------------------------------------------------------------------------
+    # Miller capacitor
+    # --------------------------------------------------------------------------
+    # Units fill the columns next to the resistors from the bottom. Each joins
+    # the one below and the one on its left on Metal5 (bottom plate, ptop) and
+    # TopMetal1 (top plate, vcmfb).
+    set unit_w     [dict get $::sizes miller w]
+    set unit_l     [dict get $::sizes miller l]
+    set units      [dict get $::sizes miller units]
+    set pitch_x    [+ $unit_w 1.8]
+    set pitch_y    [+ $unit_l 1.8]
+    set x_cap      [+ $x_sensep $sense_w 3.0]
+    set y_cap      [+ $rail_vss 1.0]
+    set x_right    [+ $x_cap [* $cap_reserve $pitch_x] -0.6]
+    set cap_top    [+ $y_cap [* [min $units $cap_rows] $pitch_y] -1.8]
+
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set i [expr {$unit / $cap_rows}]
+        set k [expr {$unit % $cap_rows}]
+        set cx [+ $x_cap [* $i $pitch_x]]
+        set cy [+ $y_cap [* $k $pitch_y]]
+        box values [um $cx] [um $cy] [um $cx] [um $cy]
+        if {$unit == 0} {
+            magic::gencell sg13g2::cap_cmim cmiller0 w $unit_w l $unit_l nx 1 ny 1 guard 0
+        } else {
+            getcell [instance list celldef cmiller0]
+            identify cmiller$unit
+        }
+        select clear
+
+        set mx [+ $cx [/ $unit_w 2.0] 0.6]
+        set my [+ $cy [/ $unit_l 2.0] 0.6]
+        if {$k > 0} {
+            rect m5 [- $mx 2.0] [- $cy 0.6] [+ $mx 2.0] [+ $cy 0.1]
+            rect m6 [- $mx 1.8] [- $cy 1.6] [+ $mx 1.8] [+ $cy 1.6]
+        }
+        if {$i > 0} {
+            rect m5 [- $cx 0.7] [- $my 2.0] [+ $cx 0.1] [+ $my 2.0]
+            rect m6 [- $cx 1.6] [- $my 1.8] [+ $cx 1.6] [+ $my 1.8]
+        }
+    }
+
+    # --------------------------------------------------------------------------
+    # Rails and ties
+    # --------------------------------------------------------------------------
+    rect m3 0 0 $x_right $rail_vss
+    rect m3 0 $level(vdd_rail) $x_right $level(height)
+    tie_row p [+ $x_spine 0.5] [- $x_right 0.5] $level(ptie_bottom)
+    for {set xs [+ $x_spine 1.0]} {$xs < $x_right - 2.0} {set xs [+ $xs 6.0]} {
+        stack $xs [- $level(ptie_bottom) 0.3] [+ $xs 1.0] [+ $level(ptie_bottom) 0.3] 1 3
+    }
+
+    tie_row p [dict get $tail x] [- $x_vss_edge 1.2] $level(ptie_tail)
+    tie_row p [+ $x_predriver 0.5] [- $x_vss_edge 1.2] $level(ptie_n)
+    tie_row p [- $x_ota 0.5] [- $x_vss_edge 1.2] $level(ptie_ota)
+    foreach yc [list $level(ptie_tail) $level(ptie_n)] {
+        rect m1 $x_spine [- $yc 0.13] $x_vss_edge [+ $yc 0.13]
+    }
+    rect m1 [- $x_ota 0.5] [- $level(ptie_ota) 0.13] $x_vss_edge [+ $level(ptie_ota) 0.13]
+
+    # vss spines, Metal1 on the left and Metal2 on the right
+    rect m1 $x_spine [- $level(ptie_bottom) 0.13] [+ $x_spine 1.0] [+ $level(ptie_n) 0.13]
+    rect m2 $x_vss [- $level(ptie_bottom) 0.3] $x_vss_edge [+ $level(ptie_ota) 0.3]
+    foreach yc [list $level(ptie_bottom) $level(ptie_tail) $level(ptie_n) $level(ptie_ota)] {
+        rect m1 $x_vss [- $yc 0.3] $x_vss_edge [+ $yc 0.3]
+        rect via1 [+ $x_vss 0.06] [- $yc 0.24] [- $x_vss_edge 0.06] [+ $yc 0.24]
+    }
+
+    # n-well of the p band
+    set x_well [list [- $x_predriver 0.2] [- [dict get $pn1 end] 0.35]]
+    rect nwell [lindex $x_well 0] [- $level(pband) 0.92] [lindex $x_well 1] [+ $level(ntie_p) 0.92]
+    tie_row n [+ [lindex $x_well 0] 0.75] [- [lindex $x_well 1] 0.75] $level(ntie_p)
+    rect m1 $x_spine [- $level(ntie_p) 0.13] [+ [lindex $x_well 0] 1.0] [+ $level(ntie_p) 0.13]
+
+    # n-well of the top array and the amplifier loads, tied under the vdd rail
+    set x_well [list [- $x_top 0.92] [+ [right $top] 0.92] [+ [right $loado] 0.92]]
+    set y_well [+ $level(ntie_top) 1.0]
+    rect nwell [lindex $x_well 0] [- $level(top) 0.92] [lindex $x_well 1] $y_well
+    rect nwell [lindex $x_well 0] [- $y_load 0.92] [lindex $x_well 2] $y_well
+    tie_row n [+ [lindex $x_well 0] 0.75] [+ [right $loado] 0.2] $level(ntie_top)
+    rect m1 $x_spine [- $level(ntie_top) 0.13] [+ [lindex $x_well 0] 1.0] [+ $level(ntie_top) 0.13]
+    for {set xs [+ [lindex $x_well 0] 1.5]} {$xs < [right $loado] - 1.0} {set xs [+ $xs 6.0]} {
+        stack $xs [- $level(ntie_top) 0.3] [+ $xs 1.0] [+ $level(ntie_top) 0.3] 1 3
+    }
+
+    # vdd spine on the left, from the p band ties up to the top ties
+    rect m1 $x_spine [- $level(ntie_p) 0.13] [+ $x_spine 1.0] [+ $level(ntie_top) 0.13]
+
+    # --------------------------------------------------------------------------
+    # Routes
+    # --------------------------------------------------------------------------
+    # outp and outn leave their plates on Metal4 through Via3 arrays and run left
+    # to their pins at full width. Past the plates only the sense current flows,
+    # to the resistors.
+    foreach plate [list $outp_plate $outn_plate] y1 [list $level(outp) $level(outn)] \
+            xc [list $xc_sensep $xc_sensen] {
+        set y2 [+ $y1 $pin_height]
+        lassign $plate x1 x2
+        rect m4 0 $y1 $x2 $y2
+        loop_vias via3 [+ $x1 0.6] [+ $y1 0.3] [- $x2 0.6] [- $y2 0.3]
+        rect m4 $x2 [+ $y1 1.5] [+ $xc 0.5] [+ $y1 2.5]
+        rect m4 [- $xc 0.5] [+ $y1 1.5] [+ $xc 0.5] $y_sense
+    }
+
+    # Predriver inputs
+    drop $pp1 $level(inn)
+    drop $np1 $level(inn)
+    rect m4 0 [- $level(inn) 0.25] [+ [dict get $np1 gate] 0.3] [+ $level(inn) 0.25]
+    drop $nn1 $level(inp)
+    drop $pn1 $level(inp)
+    rect m4 0 [- $level(inp) 0.25] [+ [dict get $pn1 gate] 0.3] [+ $level(inp) 0.25]
+
+    # ibias pin to the bottom gate rail of the tail
+    set y_ibias [gate_y $tail bottom]
+    rect m2 0 [- $y_ibias 0.145] [col $tail 0] [+ $y_ibias 0.145]
+
+    # vcms: resistor tops to the sense input
+    set y_vcms [+ $y_sense $sense_reach 0.3]
+    set x_vcms [/ [+ $xc_sensen $xc_sensep] 2.0]
+    set y_gate [gate_y $insense bottom]
+    set x_gate [- [col $insense 0] 1.0]
+    rect m4 [- $xc_sensen 0.3] [- $y_vcms 0.3] [+ $xc_sensep 0.3] [+ $y_vcms 0.3]
+    rect m4 [- $x_vcms 0.3] $y_vcms [+ $x_vcms 0.3] [+ $y_gate 0.3]
+    rect m4 [- $x_gate 0.3] [- $y_gate 0.3] [+ $x_vcms 0.3] [+ $y_gate 0.3]
+    gate_bar $insense bottom [- $x_gate 0.3] [col $insense 0]
+    stack [- $x_gate 0.3] [- $y_gate 0.3] [+ $x_gate 0.3] [+ $y_gate 0.3] 2 4
+    net_label vcms m4 [- $x_vcms 0.3] [+ $y_vcms 2.0] [+ $x_vcms 0.3] [+ $y_vcms 3.0]
+
+    # vref to the reference input
+    set y_ref [gate_y $inref top]
+    set x_ref [+ [last $inref] 1.0]
+    gate_bar $inref top [last $inref] [+ $x_ref 0.3]
+    stack [- $x_ref 0.3] [- $y_ref 0.3] [+ $x_ref 0.3] [+ $y_ref 0.3] 2 4
+    rect m4 0 [- $y_ref 0.25] [+ $x_ref 0.3] [+ $y_ref 0.25]
+
+    # vcmfb: top array gates, amplifier output and the capacitor top plates
+    set y_fb [gate_y $top bottom]
+    set x_fb [+ [right $top] 1.0]
+    set x_tab [- $x_cap 4.4]
+    require {$y_fb + 1.0 <= $cap_top - 0.8} "the vcmfb tab misses the capacitor top plates"
+    gate_bar $top bottom [last $top] [+ $x_fb 0.3]
+    stack [- $x_fb 0.3] [- $y_fb 0.3] [+ $x_fb 0.3] [+ $y_fb 0.3] 2 4
+    rect m4 [- $x_fb 0.3] [- $y_fb 0.4] [+ $x_tab 1.0] [+ $y_fb 0.4]
+    set y_mid [/ [+ {*}$pair_high] 2.0]
+    set x_mid [list [+ [col $inref 0] 0.1] [- [last $inref] 0.1]]
+    rect m4 [lindex $x_mid 0] [- [min $y_fb $y_mid] 0.4] [lindex $x_mid 1] [+ [max $y_fb $y_mid] 0.4]
+    rect via3 [lindex $x_mid 0] [- $y_mid 0.34] [lindex $x_mid 1] [+ $y_mid 0.34]
+    stack [- $x_tab 0.4] [- $y_fb 1.0] [+ $x_tab 1.4] [+ $y_fb 1.0] 4 6
+    rect m6 [- $x_tab 0.4] [- $y_fb 1.0] [+ $x_cap 2.0] [+ $y_fb 1.0]
+
+    # ptop to the capacitor bottom plates
+    set y1 $level(ptop_route)
+    require {$y1 + 4.0 <= $cap_top && $y1 >= [lindex $swp_high 1]} "the ptop route misses its bar or the capacitor"
+    stack [lindex $x_bar 0] $y1 [lindex $x_bar 1] [+ $y1 4.0] 3 5
+    rect m5 [lindex $x_bar 1] $y1 [+ $x_cap 0.6] [+ $y1 4.0]
+
+    # --------------------------------------------------------------------------
+    # Pins
+    # --------------------------------------------------------------------------
+    pin vdd   m3 0 $level(vdd_rail) 2.0 $level(height) 1
+    pin vss   m3 0 0 2.0 $rail_vss 2
+    pin inp   m4 0 [- $level(inp) 0.25] 1.0 [+ $level(inp) 0.25] 3
+    pin inn   m4 0 [- $level(inn) 0.25] 1.0 [+ $level(inn) 0.25] 4
+    pin ibias m2 0 [- $y_ibias 0.145] 1.0 [+ $y_ibias 0.145] 5
+    pin vref  m4 0 [- $y_ref 0.25] 1.0 [+ $y_ref 0.25] 6
+    pin outp  m4 0 $level(outp) 2.0 [+ $level(outp) $pin_height] 7
+    pin outn  m4 0 $level(outn) 2.0 [+ $level(outn) $pin_height] 8
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+select top cell
+gds write [file join $root build gds lvds_tx.gds]
+quit -noprompt

@@ -36,7 +36,7 @@ The repository is laid out as in the following table.
 |------------|--------------------------------------------------------------------|
 | alavex/    | sizes reader and netlist writer (Tcl)                              |
 | design/    | sizes file and netlist of lvds_tx                                  |
-| layout/    | Magic Tcl layout generator                                         |
+| layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
 | benches/   | ngspice testbenches                                                |
 | signoff/   | signoff configuration, locked limits, pending list                 |
 | doc/       | design review table                                                |
@@ -47,3 +47,26 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by hand for the first cut a
 ## 4 Files under Lock
 
 `signoff/lvds_tx.limits.toml` and `sizing/proof.limits.toml` are copies of the locked specification and are never edited. `signoff/pending` started as the locked list and only loses rows that pass in a whole sign-off run, narrows them, or gains rows whose reason starts with 'tool:' or whose key is alavex:miss:NAME.
+
+## 5 Figures
+
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) on the committed sources, on an 8-core machine, once as it is and once under `taskset -c 0,1`. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each DC figure is the worst of both data states at the 11 corners, or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance.
+
+| Figure                         | Value                      | Limit          |
+|--------------------------------|----------------------------|----------------|
+| Vod, 11 corners                | 345.0 to 348.8 mV          | 300 to 400 mV  |
+| Vcm, 11 corners                | 1.1991 to 1.2013 V         | 1.0 to 1.4 V   |
+| Supply current, 11 corners     | 3.569 to 3.612 mA          | at most 6 mA   |
+| Vod, 30 Monte Carlo samples    | 339.9 to 351.2 mV          | 300 to 400 mV  |
+| Vcm, 30 Monte Carlo samples    | 1.1897 to 1.2067 V         | 1.0 to 1.4 V   |
+| Block area                     | 56696 um2                  |                |
+| Wiring capacitance             | 922 fF                     |                |
+
+DRC found no violation, and LVS matched 40 devices and 8 ports. The fault tail_w_half gave a Vod of 174.4 mV at ss_hot and fails spec:vod, and the fault outp_outn_short fails LVS with outp and outn shorted.
+
+The run times are given in the following table.
+
+| Run                            | Whole run | spec  | faults |
+|--------------------------------|-----------|-------|--------|
+| 8 cores                        | 59 s      | 36 s  | 23 s   |
+| `taskset -c 0,1`               | 169 s     | 113 s | 55 s   |
