@@ -140,7 +140,6 @@ proc layout::mos {name key x y args} {
     variable end_cap
     variable well_margin
     variable column_extra
-    variable diffusion_end
 
     set entry [dict get $::sizes $key]
     set type [dict get $entry type]
@@ -151,7 +150,7 @@ proc layout::mos {name key x y args} {
     set topc [dict get $options topc]
     set botc [dict get $options botc]
 
-    set span [expr {$nf * ($l + $column_extra) + $diffusion_end}]
+    set span [width $key]
     if {$type eq "sg13_hv_pmos"} {
         set llx [- $x $well_margin]
         set lly [- $y $well_margin]

@@ -21,23 +21,41 @@ proc slurp {path} {
     return $text
 }
 
-# The first-cut case with one field of one entry set to a new value.
-proc variant {device field value} {
+# The first-cut case with the entry of one device changed by a command, which
+# takes the entry and returns the new line, or nothing to drop it
+proc edited {name device command args} {
     global cases scratch
     set lines {}
     foreach line [split [slurp [file join $cases sizes_first_cut.tcl]] \n] {
         if {[lindex [split [string trim $line]] 0] eq $device} {
-            set entry [lindex $line 1]
-            dict set entry $field $value
-            set line [list $device $entry]
+            set line [$command $device [lindex $line 1] {*}$args]
+            if {$line eq ""} {
+                continue
+            }
         }
         lappend lines $line
     }
-    set path [file join $scratch "$device-$field-$value.tcl"]
+    set path [file join $scratch $name.tcl]
     set channel [open $path w]
     puts -nonewline $channel [join $lines \n]
     close $channel
     return $path
+}
+
+proc set_field {device entry field value} {
+    return [list $device [dict set entry $field $value]]
+}
+
+proc drop_field {device entry field} {
+    return [list $device [dict remove $entry $field]]
+}
+
+proc drop_entry {device entry} {
+    return ""
+}
+
+proc variant {device field value} {
+    return [edited "$device-$field-$value" $device set_field $field $value]
 }
 
 proc reads {path} {
@@ -66,15 +84,15 @@ test garbled {a sizes file cut off inside an entry fails} -body {
 } -match glob -result "sizes: * is not a dict of device entries"
 
 test missing-tail {a missing tail entry fails and names the device} -body {
-    reads [file join $cases sizes_no_tail.tcl]
+    reads [edited no-tail tail drop_entry]
 } -match glob -result "sizes: * has no entry for device tail"
 
 test missing-pair {a missing OTA pair entry fails and names the device} -body {
-    reads [file join $cases sizes_no_ota_pair.tcl]
+    reads [edited no-ota-pair ota_pair drop_entry]
 } -match glob -result "sizes: * has no entry for device ota_pair"
 
 test missing-width {an entry without its finger width fails and names the device} -body {
-    reads [file join $cases sizes_no_width.tcl]
+    reads [edited no-width tail drop_field finger_w]
 } -result "sizes: tail has no finger_w"
 
 test writer-fails {the writer writes nothing from a garbled file} -body {
