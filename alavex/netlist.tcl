@@ -16,8 +16,8 @@ namespace eval netlist {
         {Mbias       ibias      ibias      vss        vss    bias_diode}
         {Mtail       nbot       ibias      vss        vss    tail}
         {Mtop        ptop       vcmfb      vdd        vdd    top}
-        {Mswpp       outp       gpp        ptop       vdd    switch_p}
-        {Mswpn       outn       gpn        ptop       vdd    switch_p}
+        {Mswpp       outp       gpp        ptop       ptop   switch_p}
+        {Mswpn       outn       gpn        ptop       ptop   switch_p}
         {Mswnp       outp       gnp        nbot       vss    switch_n}
         {Mswnn       outn       gnn        nbot       vss    switch_n}
         {Motail      otail      ibias      vss        vss    ota_tail}

@@ -115,8 +115,8 @@ proc layout::net_label {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# Substrate (p) or n-well (n) tie row centred on yc
-proc layout::tie_row {kind x1 x2 yc} {
+# Substrate (p) or n-well (n) tie over one rectangle, contacted on Metal1
+proc layout::tie {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {
         set diffusion hvpsd
         set contact hvpsc
@@ -124,9 +124,14 @@ proc layout::tie_row {kind x1 x2 yc} {
         set diffusion hvnsd
         set contact hvnsc
     }
-    rect $diffusion $x1 [- $yc 0.20] $x2 [+ $yc 0.20]
-    rect $contact [+ $x1 0.12] [- $yc 0.08] [- $x2 0.12] [+ $yc 0.08]
-    rect m1 [+ $x1 0.07] [- $yc 0.13] [- $x2 0.07] [+ $yc 0.13]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [+ $x1 0.12] [+ $y1 0.12] [- $x2 0.12] [- $y2 0.12]
+    rect m1 [+ $x1 0.07] [+ $y1 0.07] [- $x2 0.07] [- $y2 0.07]
+}
+
+# Tie row centred on yc
+proc layout::tie_row {kind x1 x2 yc} {
+    tie $kind $x1 [- $yc 0.20] $x2 [+ $yc 0.20]
 }
 
 # ------------------------------------------------------------------------------
@@ -449,6 +454,9 @@ namespace eval layout {
     set gap_predriver   3.9
     set gap_switch      3.0
     set gap_corridor    0.6
+    set well_space      1.8     ;# p-well between n-wells on different nets (NW.b1)
+    set tie_gap         0.5     ;# switch diffusion to its well ties, ThickGateOx stays whole
+    set tie_width       1.0     ;# well ties at the outer ends of the switch pair
     set cap_rows        5
     set cap_reserve     10      ;# columns of units, 50 units in all
 
@@ -465,6 +473,7 @@ namespace eval layout {
     require {$level(ptie_tail) + 2.0 <= $level(ptie_n)} "the tail row reaches the n band"
     require {$level(outn) + $pin_height <= $level(pband) - [reach $w_switch_p] - 0.35} \
         "the output tracks overrun the plates between the switch pairs"
+    require {$gap_switch - 2 * $tie_gap >= $tie_width} "the gap between the pmos switches holds no well tie"
 
     # --------------------------------------------------------------------------
     # Predriver, left: chains pp and np from inn
@@ -504,6 +513,23 @@ namespace eval layout {
     strap $swpp drain {*}$swp_low
     strap $swpn drain {*}$swp_low
 
+    # Switch well on ptop: N+ tie columns at both ends of the pair and between
+    # them, stacked up to the upper strap. The strap reaches out over the end
+    # ties only below the gate tracks.
+    set y_ties [list [lindex $swp_high 0] [- $level(pband_top) 0.3]]
+    require {[lindex $y_ties 1] - [lindex $y_ties 0] >= 0.6} "switch_p is too narrow for the ptop tie vias"
+    set x_ties [list [- $x_swpp $tie_gap $tie_width] [- $x_swpp $tie_gap] \
+                    [+ [right $swpp] $tie_gap] [- $x_swpn $tie_gap] \
+                    [+ [right $swpn] $tie_gap] [+ [right $swpn] $tie_gap $tie_width]]
+    set x_switch_well [list [- [lindex $x_ties 0] $well_margin] [+ [lindex $x_ties end] $well_margin]]
+    rect nwell [lindex $x_switch_well 0] [- $level(pband) $well_margin] \
+        [lindex $x_switch_well 1] [+ $level(pband_top) $well_margin]
+    foreach {x1 x2} $x_ties {
+        tie n $x1 $level(pband) $x2 $level(pband_top)
+        stack [+ $x1 0.1] [lindex $y_ties 0] [- $x2 0.1] [lindex $y_ties 1] 1 3
+    }
+    rect m3 [+ [lindex $x_ties 0] 0.1] [lindex $y_ties 0] [- [lindex $x_ties end] 0.1] [lindex $y_ties 1]
+
     # Output plates from the pmos drains down to the nmos drains
     set outp_plate [list [- [col $swnp 0] 0.3] [+ [last $swnp] 0.3]]
     set outn_plate [list [- [col $swnn 0] 0.3] [+ [last $swnn] 0.3]]
@@ -515,7 +541,8 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # Predriver, right: chains nn and pn from inp, mirrored
     # --------------------------------------------------------------------------
-    set nn2 [inverter nn2 pre_ngate_p pre_ngate_n [+ [right $swpn] $gap_predriver] right]
+    set x_predriver_right [+ [right $swpn] $gap_predriver]
+    set nn2 [inverter nn2 pre_ngate_p pre_ngate_n $x_predriver_right right]
     set nn1 [inverter nn1 pre_first_p pre_first_n [dict get $nn2 end] right]
     set pn2 [inverter pn2 pre_pgate_p pre_pgate_n [dict get $nn1 end] right]
     set pn1 [inverter pn1 pre_first_p pre_first_n [dict get $pn2 end] right]
@@ -713,11 +740,21 @@ namespace eval layout {
         rect via1 [+ $x_vss 0.06] [- $yc 0.24] [- $x_vss_edge 0.06] [+ $yc 0.24]
     }
 
-    # n-well of the p band
-    set x_well [list [- $x_predriver 0.2] [- [dict get $pn1 end] 0.35]]
-    rect nwell [lindex $x_well 0] [- $level(pband) 0.92] [lindex $x_well 1] [+ $level(ntie_p) 0.92]
-    tie_row n [+ [lindex $x_well 0] 0.75] [- [lindex $x_well 1] 0.75] $level(ntie_p)
-    rect m1 $x_spine [- $level(ntie_p) 0.13] [+ [lindex $x_well 0] 1.0] [+ $level(ntie_p) 0.13]
+    # n-wells of the predrivers, tied to vdd on one Metal1 row that runs on past
+    # the switch well to the right predriver. The kit deck traces the switch
+    # well to vdd through the transistor channels and so never applies NW.b1
+    # here. The spacing is required below instead.
+    set x_wells [list [- $x_predriver 0.2] [- [dict get $np2 end] 0.35] \
+                     [+ $x_predriver_right 0.35] [- [dict get $pn1 end] 0.35]]
+    require {[lindex $x_switch_well 0] - [lindex $x_wells 1] >= $well_space} \
+        "the switch well is too close to the left predriver"
+    require {[lindex $x_wells 2] - [lindex $x_switch_well 1] >= $well_space} \
+        "the switch well is too close to the right predriver"
+    foreach {x1 x2} $x_wells {
+        rect nwell $x1 [- $level(pband) 0.92] $x2 [+ $level(ntie_p) 0.92]
+        tie_row n [+ $x1 0.75] [- $x2 0.75] $level(ntie_p)
+    }
+    rect m1 $x_spine [- $level(ntie_p) 0.13] [- [lindex $x_wells 3] 0.82] [+ $level(ntie_p) 0.13]
 
     # n-well of the top array and the amplifier loads, tied under the vdd rail
     set x_well [list [- $x_top 0.92] [+ [right $top] 0.92] [+ [right $loado] 0.92]]
@@ -780,11 +817,13 @@ namespace eval layout {
     stack [- $x_ref 0.3] [- $y_ref 0.3] [+ $x_ref 0.3] [+ $y_ref 0.3] 2 4
     rect m4 0 [- $y_ref 0.25] [+ $x_ref 0.3] [+ $y_ref 0.25]
 
-    # vcmfb: top array gates, amplifier output and the capacitor top plates
+    # vcmfb: top array gates, amplifier output and the capacitor top plates. The
+    # tab meets the first column of units, from above where the units stop below it.
     set y_fb [gate_y $top bottom]
     set x_fb [+ [right $top] 1.0]
     set x_tab [- $x_cap 4.4]
-    require {$y_fb + 1.0 <= $cap_top - 0.8} "the vcmfb tab misses the capacitor top plates"
+    set x_drop [+ $x_cap [/ $unit_w 2.0] 0.6]
+    set y_drop [min [- $y_fb 1.0] [- $cap_top 1.6]]
     gate_bar $top bottom [last $top] [+ $x_fb 0.3]
     stack [- $x_fb 0.3] [- $y_fb 0.3] [+ $x_fb 0.3] [+ $y_fb 0.3] 2 4
     rect m4 [- $x_fb 0.3] [- $y_fb 0.4] [+ $x_tab 1.0] [+ $y_fb 0.4]
@@ -793,13 +832,17 @@ namespace eval layout {
     rect m4 [lindex $x_mid 0] [- [min $y_fb $y_mid] 0.4] [lindex $x_mid 1] [+ [max $y_fb $y_mid] 0.4]
     rect via3 [lindex $x_mid 0] [- $y_mid 0.34] [lindex $x_mid 1] [+ $y_mid 0.34]
     stack [- $x_tab 0.4] [- $y_fb 1.0] [+ $x_tab 1.4] [+ $y_fb 1.0] 4 6
-    rect m6 [- $x_tab 0.4] [- $y_fb 1.0] [+ $x_cap 2.0] [+ $y_fb 1.0]
+    rect m6 [- $x_tab 0.4] [- $y_fb 1.0] [+ $x_drop 1.8] [+ $y_fb 1.0]
+    rect m6 [- $x_drop 1.8] $y_drop [+ $x_drop 1.8] [+ $y_fb 1.0]
 
-    # ptop to the capacitor bottom plates
+    # ptop to the capacitor bottom plates, down the left edge of the first
+    # column where the units stop below the route
     set y1 $level(ptop_route)
-    require {$y1 + 4.0 <= $cap_top && $y1 >= [lindex $swp_high 1]} "the ptop route misses its bar or the capacitor"
+    set y_plate [min $y1 [- $cap_top 4.0]]
+    require {$y1 >= [lindex $swp_high 1]} "the ptop route misses its bar"
     stack [lindex $x_bar 0] $y1 [lindex $x_bar 1] [+ $y1 4.0] 3 5
-    rect m5 [lindex $x_bar 1] $y1 [+ $x_cap 0.6] [+ $y1 4.0]
+    rect m5 [lindex $x_bar 1] $y1 [+ $x_cap 2.0] [+ $y1 4.0]
+    rect m5 $x_cap $y_plate [+ $x_cap 2.0] [+ $y1 4.0]
 
     # --------------------------------------------------------------------------
     # Pins
