@@ -29,8 +29,11 @@ $(NETLIST): $(SIZES) alavex/netlist.tcl alavex/sizes.tcl
 
 layout: $(GDS)
 
+# Magic exits 0 after an error in the script, so the old GDS goes first and a
+# failed layout leaves none behind.
 $(GDS): $(SIZES) alavex/sizes.tcl $(wildcard layout/*)
 	mkdir -p build/gds build/magic
+	rm -f $@
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lvds_tx.tcl </dev/null >magic.out 2>&1 \
 		|| { tail -n 40 magic.out; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
