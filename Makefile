@@ -10,10 +10,11 @@ PYTHON_EXE ?= python3
 SIZES      := design/lvds_tx.sizes.tcl
 NETLIST    := design/lvds_tx.spice
 GDS        := build/gds/lvds_tx.gds
+SAMPLES    ?= 300
 
 export PDK_ROOT PDK
 
-.PHONY: all views netlist layout test tcltest signoff clean
+.PHONY: all views netlist layout test tcltest signoff mc clean
 
 all: views
 
@@ -49,6 +50,11 @@ tcltest:
 
 signoff: views
 	signoff run signoff/lvds_tx.toml
+
+# Monte Carlo rows with more samples than signoff's 30, at tt, outside CI
+mc: views
+	signoff sim signoff/lvds_tx.toml dc --corner tt --samples $(SAMPLES)
+	signoff sim signoff/lvds_tx.toml loop --corner tt --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -24,9 +24,12 @@ let op_gm_switch_n    = @n.xdut.xmswnn.nsg13_hv_nmos[gm]
 let op_gmb_switch_n   = @n.xdut.xmswnn.nsg13_hv_nmos[gmb]
 let op_gds_switch_n   = @n.xdut.xmswnn.nsg13_hv_nmos[gds]
 let op_gds_tail       = @n.xdut.xmtail.nsg13_hv_nmos[gds]
+let op_ptop_v         = v(xdut.ptop)
+let op_outp_v         = v(outp)
 print op_gm_input op_gds_reference op_gds_load op_gm_top op_gds_top
 print op_gm_switch_p op_gds_switch_p
 print op_gm_switch_n op_gmb_switch_n op_gds_switch_n op_gds_tail
+print op_ptop_v op_outp_v
 
 * ------------------------------------------------------------------------------
 * Closed-loop response in each data state

@@ -1,9 +1,10 @@
 # ==============================================================================
 # lvds_tx.sizes.tcl    Device sizes of the LVDS driver lvds_tx
 # ==============================================================================
-# Hand-written first cut. The output stage and the CMFB amplifier take the sizes
-# of architecture section 1.2 and the predriver those of section 1.1. The sizing
-# engine writes this file in the same form once it lands.
+# Hand-written. The output stage, the CMFB amplifier and the predriver keep
+# their first-cut sizes. The Miller capacitor is two units, sized for the loop
+# with the PMOS switch bulks on ptop. The sizing engine writes this file in the
+# same form once it lands.
 #
 # The file is a plain Tcl dict read as data, never sourced. Widths and lengths
 # are in um, finger_w is the width of one finger, and a resistor or capacitor
@@ -26,7 +27,7 @@ ota_tail        {type sg13_hv_nmos  finger_w 1.0    l 1.0    fingers 1}
 ota_pair        {type sg13_hv_nmos  finger_w 10.0   l 1.0    fingers 2}
 ota_load        {type sg13_hv_pmos  finger_w 0.86   l 0.5    fingers 1}
 sense           {type rhigh         w 1.0           l 14.0}
-miller          {type cap_cmim      w 25.6          l 25.6   units 10}
+miller          {type cap_cmim      w 25.6          l 25.6   units 2}
 
 # ------------------------------------------------------------------------------
 # Predriver
