@@ -11,14 +11,14 @@ namespace eval loop {
     # --------------------------------------------------------------------------
     # Probe and figures
     # --------------------------------------------------------------------------
-    variable sense      vcms
-    variable gate       loop_gate
-    variable probe      {vloop iloop}
-    variable input      ota_pair
-    variable measures   {gain_db phase_start_deg ugf_hz phase_deg ugf_last_hz phase_last_deg}
-    variable states     {1 0}
-    variable width_tol  0.01    ;# relative, as LVS compares sizes
-    variable start_max  45.0    ;# deg of |phase| at 0.1 Hz for negative feedback
+    variable sense           vcms
+    variable gate            loop_gate
+    variable probe           {vloop iloop}
+    variable input           ota_pair
+    variable measures        {gain_db phase_start_deg ugf_hz phase_deg ugf_last_hz phase_last_deg}
+    variable states          {1 0}
+    variable width_tolerance 0.01   ;# relative, as LVS compares sizes
+    variable start_limit     45.0   ;# deg of |phase| at 0.1 Hz for negative feedback
 
     variable scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
@@ -88,7 +88,7 @@ proc loop::cut {text sizes} {
     variable gate
     variable probe
     variable input
-    variable width_tol
+    variable width_tolerance
 
     set lines [lines $text]
     set starts [lsearch -all -regexp $lines {(?i)^\s*\.subckt\s+lvds_tx\s}]
@@ -151,17 +151,17 @@ proc loop::cut {text sizes} {
         error "loop: no OTA input gate on $sense"
     }
     set expected [expr {[sizes::total_w $sizes $input] * 1e-6}]
-    if {abs($width - $expected) > $width_tol * $expected} {
+    if {abs($width - $expected) > $width_tolerance * $expected} {
         error "loop: the gates on $sense ([join $found {, }]) are [format %.4g [expr {$width * 1e6}]] um wide, not the OTA input's [format %g [sizes::total_w $sizes $input]] um"
     }
     if {$others == 0} {
         error "loop: no element is left on $sense for the probe"
     }
 
-    lassign $probe vname iname
+    lassign $probe voltage_source current_source
     set lines [linsert $lines $end \
-        "$vname $gate $sense dc 0 ac 0" \
-        "$iname 0 $sense dc 0 ac 0"]
+        "$voltage_source $gate $sense dc 0 ac 0" \
+        "$current_source 0 $sense dc 0 ac 0"]
     return [join $lines \n]
 }
 
@@ -227,9 +227,9 @@ proc loop::parse {output} {
 # closed-loop method reads a negative T at low frequency from the OTA's
 # asymmetry, so it skips the check of the sign there.
 proc loop::figures {result {sign_check 1}} {
-    variable start_max
+    variable start_limit
     set start [dict get $result phase_start_deg]
-    if {$sign_check && abs($start) > $start_max} {
+    if {$sign_check && abs($start) > $start_limit} {
         error "loop: the phase at 0.1 Hz is $start deg, so the loop is not negative feedback"
     }
     set margin [expr {min([margin [dict get $result phase_deg]], [margin [dict get $result phase_last_deg]])}]

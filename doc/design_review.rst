@@ -33,12 +33,15 @@ The following table gives one row per finding.
      - The CMFB loop lies wholly inside the extracted block, so a plain deck
        has no place for the loop probe and the loop rows would fail by crash.
      - high
-     - The loop bench will be a command bench that cuts the OTA input gate off
-       vcms in the netlist that signoff gives it. vcms is labelled on metal in
-       the top cell of the layout now.
-     - Not yet covered. The loop bench comes with the impedance and loop
-       issue, and the rows loop_gain, phase_margin and phase_margin_mc stay
-       pending.
+     - The loop bench is a command bench, ``benches/loop.tcl``. It moves the
+       gates of the OTA input device off vcms in the netlist that signoff
+       gives it, inserts Tian's probe between them and vcms, and fails unless
+       those gates are sg13_hv_nmos of the OTA input's length and total width.
+       vcms is labelled on metal in the top cell.
+     - The rows loop_gain, phase_margin and phase_margin_mc in the whole run
+       of README section 5. ``tests/loop.test`` runs the bench on the
+       schematic netlist and fails it on a netlist without vcms, on a garbled
+       or missing measure and on a wrong device on vcms.
    * - R2
      - The common mode falls below 1.0 V while switching, because both PMOS
        switches are off in the middle of an edge.
@@ -52,15 +55,23 @@ The following table gives one row per finding.
      - The phase margin fails with the lumped line, 35 deg at ss, 3.6 V,
        -40 C on the first cut.
      - high
-     - None yet. The compensation is closed at line 1 in the loop issue, and
-       the capacitor region of the layout leaves room for 50 pF.
-     - Not yet covered. The phase_margin rows stay pending.
+     - The PMOS switch bulks moved from vdd to ptop, in their own n-well, so
+       the on switch stays in triode, and the Miller capacitor became two
+       units (1.97 pF). ``doc/compensation.rst`` gives the five attempts and
+       the mechanism.
+     - The rows phase_margin (73.5 deg or more over 11 corners at line 0 and
+       1) and phase_margin_mc (78.3 deg or more over 30 samples at line 1) in
+       the whole run of README section 5, and the fault cc_tenth, which the
+       phase_margin row catches.
    * - R4
      - The loop gain read at 1 kHz lies above the dominant pole.
      - high
-     - None yet. The loop bench will read the gain at 1 Hz from a sweep that
-       starts at 0.1 Hz.
-     - Not yet covered. The loop_gain row stays pending.
+     - The loop bench sweeps from 0.1 Hz and reads gain_db at 1 Hz.
+     - The row loop_gain in the whole run of README section 5 (73.4 dB or
+       more). ``tests/loop_cross.test`` compares the gain at 1 Hz at tt with a
+       two-stage hand estimate from the operating point within 3 dB, and the
+       unity-gain frequency and phase margin with the closed-loop response to
+       vref within 10% and 3 deg.
    * - R5
      - A size fault could be undone by resizing, caught by LVS instead of its
        row, or missed when the bias diode is drawn as a tail unit.
@@ -85,9 +96,9 @@ The following table gives one row per finding.
      - high
      - A whole sign-off run is timed on this machine and under
        ``taskset -c 0,1`` whenever a bench is added.
-     - The run times in README section 5, 59 s on 8 cores and 169 s under
-       ``taskset -c 0,1`` with the dc bench alone. The PRBS7 bench, which
-       will dominate, is not written yet.
+     - The run times in README section 5, with the dc, zdiff, zcm, zse and
+       loop benches. The PRBS7 bench, which will dominate, is not written
+       yet.
    * - S1
      - The zse bench can read 50 ohm and pass while the other pin is near
        0 ohm. On the first-cut schematic at tt and 1 kHz, with inp high and
@@ -97,5 +108,7 @@ The following table gives one row per finding.
      - medium
      - The zse bench must inject into each pin in both data states and report
        the reading furthest outside 40 to 140 ohm.
-     - Not yet covered. The zse bench is not written, and the rule stands in
-       the reason of the pending row alavex:bench:zse.
+     - ``benches/zse.sp`` injects into each pin in both data states and
+       prints every reading as zse_ohm, so the row reports the reading
+       furthest outside the band. In the whole run of README section 5 the
+       readings lie between 0.97 and 50.8 ohm, and the stretch row is unmet.

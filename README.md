@@ -28,6 +28,18 @@ The project needs the following tools on PATH, with the kit in `$PDK_ROOT/ihp-sg
 
 `signoff` is the sign-off of this project. It runs the kit's DRC deck, Magic and netgen LVS, extraction, every bench on the extracted netlist at the 11 corners of `signoff/lvds_tx.limits.toml`, the Monte Carlo rows and the planted faults. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
+The benches that signoff runs are given in the following table. Each terminates the pins with 100 ohm, keeps the CMFB connected and reads both data states.
+
+| Bench | File                 | Method                                                                      | Figures                                   |
+|-------|----------------------|-----------------------------------------------------------------------------|-------------------------------------------|
+| dc    | `benches/dc.sp`      | operating point                                                             | vod_mv, vcm_v, isupply_ma, itail_ma       |
+| zdiff | `benches/zdiff.sp`   | 1 V AC source in series with the load, Z = 1/Iac less the 100 ohm, 1 kHz    | zdiff_ohm, zdiff_total_ohm, zdiff_100m_ohm |
+| zcm   | `benches/zcm.sp`     | load split into two 50 ohm halves, AC current into the centre tap, 1 kHz    | zcm_ohm, zcm_100m_ohm                     |
+| zse   | `benches/zse.sp`     | AC current into each pin in turn, every reading printed, 1 kHz              | zse_ohm, zse_100m_ohm                     |
+| loop  | `benches/loop.tcl`   | Tian's probe at the OTA input, sweep from 0.1 Hz, line 0 and 1              | gain_db (1 Hz), ugf_mhz, pm_deg           |
+
+The loop bench is a command, because the CMFB loop lies wholly inside the extracted block. It moves the gates of the OTA input off vcms in the netlist that signoff gives it, writes a deck from `benches/loop_load.sp` (sources, load and lumped line) and `benches/loop.sp` (the two injections and the measures), and exits non-zero when it does not find exactly the OTA input on vcms, when ngspice fails or when a figure cannot be read. `tests/loop_cross.test` compares it at tt with the closed-loop response to vref (`benches/loop_vref.sp`) and with a two-stage hand estimate.
+
 ## 3 Repository
 
 The repository is laid out as in the following table.
@@ -37,9 +49,9 @@ The repository is laid out as in the following table.
 | alavex/    | sizes reader and netlist writer (Tcl)                              |
 | design/    | sizes file and netlist of lvds_tx                                  |
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
-| benches/   | ngspice testbenches                                                |
+| benches/   | ngspice testbenches and the loop bench's Tcl command               |
 | signoff/   | signoff configuration, locked limits, pending list                 |
-| doc/       | design review table                                                |
+| doc/       | design review table, compensation record                           |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
 The sizes file `design/lvds_tx.sizes.tcl` is written by hand for the first cut and says so. `make views` writes the netlist and the layout from it without resizing, so a size fault planted in that file reaches both views.
@@ -50,23 +62,37 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by hand for the first cut a
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) on the committed sources, on an 8-core machine, once as it is and once under `taskset -c 0,1`. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each DC figure is the worst of both data states at the 11 corners, or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance.
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) on commit 9aa9688, on an 8-core machine. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance.
 
-| Figure                         | Value                      | Limit          |
-|--------------------------------|----------------------------|----------------|
-| Vod, 11 corners                | 345.0 to 348.8 mV          | 300 to 400 mV  |
-| Vcm, 11 corners                | 1.1991 to 1.2013 V         | 1.0 to 1.4 V   |
-| Supply current, 11 corners     | 3.569 to 3.612 mA          | at most 6 mA   |
-| Vod, 30 Monte Carlo samples    | 339.9 to 351.2 mV          | 300 to 400 mV  |
-| Vcm, 30 Monte Carlo samples    | 1.1897 to 1.2067 V         | 1.0 to 1.4 V   |
-| Block area                     | 56696 um2                  |                |
-| Wiring capacitance             | 922 fF                     |                |
+| Figure                                   | Value                      | Limit          |
+|------------------------------------------|----------------------------|----------------|
+| Vod, 11 corners                          | 345.0 to 348.8 mV          | 300 to 400 mV  |
+| Vcm, 11 corners                          | 1.1991 to 1.2013 V         | 1.0 to 1.4 V   |
+| Supply current, 11 corners               | 3.569 to 3.613 mA          | at most 6 mA   |
+| CMFB loop gain at 1 Hz, 11 corners       | 73.4 to 77.4 dB            | at least 40 dB |
+| CMFB phase margin, 11 corners            | 73.5 to 84.5 deg           | at least 60 deg |
+| CMFB unity-gain frequency, 11 corners    | 6.38 to 16.1 MHz           |                |
+| zdiff at 1 kHz, 11 corners               | 7052 to 8778 ohm           | at least 1000 ohm |
+| Vod, 30 Monte Carlo samples              | 342.8 to 352.9 mV          | 300 to 400 mV  |
+| Vcm, 30 Monte Carlo samples              | 1.1888 to 1.2053 V         | 1.0 to 1.4 V   |
+| Phase margin, 30 samples, line 1         | 78.3 to 79.4 deg           | at least 60 deg |
+| zse at 1 kHz, 11 corners (stretch)       | 0.97 to 50.8 ohm           | 40 to 140 ohm  |
+| zcm at 1 kHz, 11 corners (stretch)       | 0.96 to 1.41 ohm           | at most 200 ohm |
+| zdiff at 100 MHz, 11 corners             | 699 to 1001 ohm            |                |
+| zcm at 100 MHz, 11 corners               | 145 to 205 ohm             |                |
+| zse at 100 MHz, 11 corners               | 137 to 257 ohm             |                |
+| Block area                               | 56696 um2                  |                |
+| Wiring capacitance                       | 851 fF                     |                |
 
-DRC found no violation, and LVS matched 40 devices and 8 ports. The fault tail_w_half gave a Vod of 174.4 mV at ss_hot and fails spec:vod, and the fault outp_outn_short fails LVS with outp and outn shorted.
+DRC found no violation, and LVS matched. The fault tail_w_half gave a Vod of 174.4 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 22.4 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 1 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
-The run times are given in the following table.
+The run times are given in the following table. A whole run was timed once as it is and once under `taskset -c 0,1`, on the same commit.
 
 | Run                            | Whole run | spec  | faults |
 |--------------------------------|-----------|-------|--------|
-| 8 cores                        | 59 s      | 36 s  | 23 s   |
-| `taskset -c 0,1`               | 169 s     | 113 s | 55 s   |
+| 8 cores                        | 250 s     | 124 s | 125 s  |
+| `taskset -c 0,1`               | 868 s     | 549 s | 318 s  |
+
+## 6 More Monte Carlo Samples
+
+`make mc SAMPLES=N` runs the dc and loop benches at tt with N mismatch samples through `signoff sim`, outside CI. The seeds are those of signoff, one a sample, so a run repeats. With SAMPLES=40 on commit 9aa9688 it took 1 min 45 s on 8 cores and gave a Vod of 342.8 to 352.9 mV, a Vcm of 1.1888 to 1.2105 V and a phase margin at line 1 of 78.3 to 79.6 deg.
