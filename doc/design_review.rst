@@ -83,7 +83,9 @@ The following table gives one row per finding.
        the whole run of README section 5 (174.4 mV at ss_hot). The fault check
        does not report LVS of its copy, so ``signoff extract`` was run on a
        copy with the patch applied and ``make views`` rebuilt, and LVS
-       matched. That LVS run is not part of CI.
+       matched. The same was done for cc_tenth, which fails spec:phase_margin
+       (22.4 deg at ss_cold, line 1), and LVS matched with the two 8.1 um
+       units. Those LVS runs are not part of CI.
    * - R6
      - gm/ID tables without a width axis mispredict narrow devices.
      - high
