@@ -324,6 +324,21 @@ proc loop::init {folder} {
     spit [file join $folder .spiceinit] "$text\nset num_threads=1\n"
 }
 
+# Header of a run outside signoff, in the form signoff writes: the MOS, resistor
+# and capacitor corners, temp, vdd and line
+proc loop::header {path corner} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
+    dict with corner {
+        spit $path [join [list "* $mos line=$line" \
+            ".lib [file join $models cornerMOShv.lib] mos_$mos" \
+            ".lib [file join $models cornerRES.lib] res_$res" \
+            ".lib [file join $models cornerCAP.lib] cap_$cap" \
+            ".temp $temp" ".param vdd=$vdd" ".param line=$line"] \n]\n
+    }
+    return $path
+}
+
 # Runs the loop load and one control file on a netlist, and returns the output
 proc loop::simulate {header netlist_text folder {control loop.sp}} {
     variable root

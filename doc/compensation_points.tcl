@@ -7,8 +7,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches loop.tcl]
 
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set models   [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
 set scratch  [file join $root build compensation_points]
 file mkdir $scratch
 
@@ -22,12 +20,8 @@ set netlists [dict create \
 # ------------------------------------------------------------------------------
 # ss, 3.6 V, -40 C, wcs passives, line 1
 # ------------------------------------------------------------------------------
-set header [file join $scratch header.spice]
-loop::spit $header [join [list "* ss_cold_high line=1" \
-    ".lib [file join $models cornerMOShv.lib] mos_ss" \
-    ".lib [file join $models cornerRES.lib] res_wcs" \
-    ".lib [file join $models cornerCAP.lib] cap_wcs" \
-    ".temp -40" ".param vdd=3.6" ".param line=1"] \n]\n
+set header [loop::header [file join $scratch header.spice] \
+                [dict create mos ss res wcs cap wcs temp -40 vdd 3.6 line 1]]
 
 puts [format "%-10s %8s %8s %12s %12s" netlist ptop_v outp_v gm_sw_p_ms gds_sw_p_ms]
 dict for {name text} $netlists {

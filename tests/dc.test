@@ -5,7 +5,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root alavex sizes.tcl]
+source [file join $root benches loop.tcl]
 
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set run [file join $root build tests dc]
@@ -33,13 +33,7 @@ set hand_mv [expr {1000.0 * $itail * $rload}]
 # ------------------------------------------------------------------------------
 proc simulate {} {
     global root run pdk_root
-    set channel [open [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] r]
-    set init [read $channel]
-    close $channel
-    set channel [open [file join $run .spiceinit] w]
-    puts -nonewline $channel $init
-    puts $channel "set num_threads=1"
-    close $channel
+    loop::init $run
 
     set ::env(PDK_ROOT) $pdk_root
     set ::env(PDK) ihp-sg13g2

@@ -7,7 +7,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches loop.tcl]
 
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set scratch  [file join $root build tests loop_cross]
 file delete -force $scratch
 file mkdir $scratch
@@ -16,15 +15,9 @@ file mkdir $scratch
 # Helpers
 # ------------------------------------------------------------------------------
 proc header {line} {
-    global pdk_root scratch
-    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
-    set path [file join $scratch header_line_$line.spice]
-    loop::spit $path [join [list "* tt line=$line" \
-        ".lib [file join $models cornerMOShv.lib] mos_tt" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".temp 27" ".param vdd=3.3" ".param line=$line"] \n]\n
-    return $path
+    global scratch
+    return [loop::header [file join $scratch header_line_$line.spice] \
+                [dict create mos tt res typ cap typ temp 27 vdd 3.3 line $line]]
 }
 
 proc folder {name} {
