@@ -1,0 +1,176 @@
+# ==============================================================================
+# alavex.tcl    Command line of the sizing engine
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
+
+namespace eval alavex {
+
+    # command  procedure
+    variable commands {
+        check    report_check
+    }
+
+    # Targets and the figures of the rows that they touch
+    # target      unit  figures
+    variable targets {
+        {vod_mv       mV    {dc.vod_mv}}
+        {vref_v       V     {dc.vcm_v prbs.vcm_min_v prbs.vcm_max_v}}
+        {supply_ma    mA    {dc.isupply_ma prbs.isupply_ma}}
+    }
+
+    # Sums such as 1.2 - 0.2 land a few ulps off the limit that they meet, so
+    # a slack down to this much below zero still counts as met.
+    variable rounding 1e-9
+}
+
+# ------------------------------------------------------------------------------
+# One target against one row
+# ------------------------------------------------------------------------------
+proc alavex::shown {value} {
+    variable rounding
+    if {abs($value) < $rounding} {
+        return 0
+    }
+    return [format %.6g $value]
+}
+
+# Returns the slack after the margin and a message for each side missed
+proc alavex::against {row target value unit margin} {
+    variable rounding
+    set name [dict get $row name]
+    set sides {}
+    set failures {}
+
+    if {[dict exists $row min]} {
+        set min [dict get $row min]
+        set slack [expr {$value - $margin - $min}]
+        lappend sides $slack
+        if {$value < $min - $rounding} {
+            lappend failures "check: $target [shown $value] $unit is below the min $min $unit of row $name"
+        } elseif {$slack < -$rounding} {
+            lappend failures "check: $target [shown $value] $unit minus its margin of $margin $unit is below the min $min $unit of row $name"
+        }
+    }
+
+    if {[dict exists $row max]} {
+        set max [dict get $row max]
+        set slack [expr {$max - $value - $margin}]
+        lappend sides $slack
+        if {$value > $max + $rounding} {
+            lappend failures "check: $target [shown $value] $unit is above the max $max $unit of row $name"
+        } elseif {$slack < -$rounding} {
+            lappend failures "check: $target [shown $value] $unit plus its margin of $margin $unit is above the max $max $unit of row $name"
+        }
+    }
+
+    return [list [tcl::mathfunc::min {*}$sides] $failures]
+}
+
+# What a row that no target touches asks of the sizes
+proc alavex::required {row margin} {
+    set unit [dict get $row unit]
+    set sides {}
+    if {[dict exists $row min]} {
+        set min [dict get $row min]
+        lappend sides "at least [shown [expr {$min + $margin}]] $unit (min $min plus margin $margin)"
+    }
+    if {[dict exists $row max]} {
+        set max [dict get $row max]
+        lappend sides "at most [shown [expr {$max - $margin}]] $unit (max $max minus margin $margin)"
+    }
+    return "[dict get $row figure] [join $sides { and }]"
+}
+
+# ------------------------------------------------------------------------------
+# Check of the targets against the limits
+# ------------------------------------------------------------------------------
+# Returns the report lines and the failures, each failure naming its row
+proc alavex::check {path} {
+    variable targets
+
+    set design [spec::design $path]
+    set given [dict get $design targets]
+    set margins [dict get $given margin]
+    set rows [dict get $design limits rows]
+    set limits_path [dict get $given limits]
+
+    # The supply estimate is the loop current through the load plus the
+    # reference current.
+    set values [dict create \
+        vod_mv    [dict get $given vod_mv] \
+        vref_v    [dict get $given vref_v] \
+        supply_ma [expr {double([dict get $given vod_mv]) / [dict get $given load_ohm] + [dict get $given ibias_ua] / 1000.0}]]
+
+    set lines {}
+    set failures {}
+    set touched {}
+    foreach target $targets {
+        lassign $target name unit figures
+        set value [dict get $values $name]
+        set tightest ""
+        foreach row $rows {
+            if {[dict get $row stretch] || [dict get $row figure] ni $figures} {
+                continue
+            }
+            set row_name [dict get $row name]
+            if {[dict get $row unit] ne $unit} {
+                error "check: row $row_name of $limits_path is in [dict get $row unit], the target $name in $unit"
+            }
+            lappend touched $row_name
+            lassign [against $row $name $value $unit [dict get $margins $row_name]] slack missed
+            lappend failures {*}$missed
+            if {$tightest eq "" || $slack < $least} {
+                set tightest $row_name
+                set least $slack
+            }
+        }
+        if {$tightest eq ""} {
+            error "check: no row of $limits_path holds [join $figures { or }] for the target $name"
+        }
+        lappend lines [format "%-20s %-10s tightest row %-18s slack %s %s" \
+            $name "[shown $value] $unit" $tightest [shown $least] $unit]
+    }
+
+    foreach row $rows {
+        set name [dict get $row name]
+        if {$name in $touched} {
+            continue
+        }
+        if {[dict get $row stretch]} {
+            lappend lines [format "%-20s stretch row, held to no margin" $name]
+        } else {
+            lappend lines [format "%-20s requires %s" $name [required $row [dict get $margins $name]]]
+        }
+    }
+
+    return [dict create lines $lines failures $failures]
+}
+
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+proc alavex::report_check {path} {
+    set result [check $path]
+    puts [join [dict get $result lines] \n]
+    foreach failure [dict get $result failures] {
+        puts stderr $failure
+    }
+    return [expr {[llength [dict get $result failures]] > 0}]
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    lassign $::argv command path
+    if {[llength $::argv] != 2 || ![dict exists $alavex::commands $command]} {
+        puts stderr "usage: tclsh alavex/alavex.tcl [join [dict keys $alavex::commands] |] TARGETS"
+        exit 1
+    }
+    if {[catch {alavex::[dict get $alavex::commands $command] $path} status]} {
+        puts stderr $status
+        exit 1
+    }
+    exit $status
+}

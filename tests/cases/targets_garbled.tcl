@@ -1,0 +1,14 @@
+# ==============================================================================
+# targets_garbled.tcl    Targets file cut off inside the margins
+# ==============================================================================
+limits          signoff/lvds_tx.limits.toml
+proof           sizing/proof.limits.toml
+ibias_ua        100
+vref_v          1.2
+vod_mv          350
+load_ohm        100
+pin_pf          2
+line            {near_pf 0.85  series_nh 5  far_pf 0.85  far_load_ohm 100}
+margin {
+    vod                 25
+    vcm                 0.1

@@ -1,0 +1,5 @@
+# ==============================================================================
+# comments_only.toml    File with comments and no keys
+# ==============================================================================
+
+# nothing else

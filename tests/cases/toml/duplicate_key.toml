@@ -1,0 +1,7 @@
+# ==============================================================================
+# duplicate_key.toml    Key given twice in one table
+# ==============================================================================
+[[corner]]
+name    = "tt"
+vdd     = 3.3
+name    = "ff"

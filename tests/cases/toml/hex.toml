@@ -1,0 +1,6 @@
+# ==============================================================================
+# hex.toml    Hex integer
+# ==============================================================================
+[[spec]]
+name    = "vod_mc"
+samples = 0x1e

@@ -1,0 +1,6 @@
+# ==============================================================================
+# inf.toml    Infinite limit
+# ==============================================================================
+[[spec]]
+name = "zdiff"
+max  = inf

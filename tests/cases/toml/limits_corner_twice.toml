@@ -1,0 +1,23 @@
+# ==============================================================================
+# limits_corner_twice.toml    Two corners with one name
+# ==============================================================================
+kit = "ihp-sg13g2"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 27
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 27
+
+[[spec]]
+name   = "vod"
+figure = "dc.vod_mv"
+min    = 300
+max    = 400
+unit   = "mV"

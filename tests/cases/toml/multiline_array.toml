@@ -1,0 +1,7 @@
+# ==============================================================================
+# multiline_array.toml    Array continued on the next line
+# ==============================================================================
+[[point]]
+name = "typical"
+vdd  = [3.0,
+        3.3]
