@@ -14,7 +14,10 @@ SAMPLES    ?= 300
 
 export PDK_ROOT PDK
 
-.PHONY: all views netlist layout test tcltest signoff mc clean
+TABLES     := build/tables
+SLICE      := tests/cases/tables
+
+.PHONY: all views netlist layout tables slice check test tcltest signoff mc clean
 
 all: views
 
@@ -39,6 +42,31 @@ $(GDS): $(SIZES) alavex/sizes.tcl $(wildcard layout/*)
 		|| { tail -n 40 magic.out; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Specification targets and gm/ID tables
+# ------------------------------------------------------------------------------
+check:
+	tclsh alavex/alavex.tcl check spec/lvds_tx.tcl
+
+tables: $(TABLES)/done
+
+$(TABLES)/done: tables/sweep.tcl alavex/kit.tcl
+	rm -rf $(TABLES)
+	tclsh tables/sweep.tcl --out $(TABLES)
+	touch $@
+
+# The committed slice of the lookup tests, plain text and small
+slice:
+	rm -rf $(SLICE)
+	tclsh tables/sweep.tcl --out $(SLICE) --processes tt --temps 27 --devices sg13_hv_nmos \
+		--widths 1 --lengths 0.85,1,1.5 --vsb 0,0.5,1 --vds 0.5,0.75,1,1.5 --vgs 0,1.2,0.05 \
+		--passives none --gzip no
+	tclsh tables/sweep.tcl --out $(SLICE) --processes ss --temps -40 --devices sg13_hv_pmos \
+		--widths 10 --lengths 0.4,0.45,0.5 --vsb 0,0.5 --vds 0.75,1,1.5,2 --vgs 0,1.5,0.05,1.8,0.1 \
+		--passives none --gzip no
+	tclsh tables/sweep.tcl --out $(SLICE) --temps 27 --devices none --passives typ,bcs,wcs
+	rm -rf $(SLICE)/run
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

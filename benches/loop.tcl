@@ -4,6 +4,7 @@
 
 set loop_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $loop_root alavex sizes.tcl]
+source [file join $loop_root alavex kit.tcl]
 
 namespace eval loop {
     variable root $loop_root
@@ -316,19 +317,10 @@ proc loop::spit {path text} {
     close $channel
 }
 
-# The kit's .spiceinit with one thread, in the run folder
-proc loop::init {folder} {
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set text [slurp [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    set text [string map [list {$PDK_ROOT} $pdk_root {$PDK} ihp-sg13g2] $text]
-    spit [file join $folder .spiceinit] "$text\nset num_threads=1\n"
-}
-
 # Header of a run outside signoff, in the form signoff writes: the MOS, resistor
 # and capacitor corners, temp, vdd and line
 proc loop::header {path corner} {
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
+    set models [kit::models]
     dict with corner {
         spit $path [join [list "* $mos line=$line" \
             ".lib [file join $models cornerMOShv.lib] mos_$mos" \
@@ -350,7 +342,7 @@ proc loop::simulate {header netlist_text folder {control loop.sp}} {
         ".include [file join $root benches loop_load.sp]" \
         ".include [file join $root benches $control]" \
         ".end"] \n]\n
-    init $folder
+    kit::spiceinit $folder
 
     set here [pwd]
     cd $folder

@@ -33,7 +33,7 @@ set hand_mv [expr {1000.0 * $itail * $rload}]
 # ------------------------------------------------------------------------------
 proc simulate {} {
     global root run pdk_root
-    loop::init $run
+    kit::spiceinit $run
 
     set ::env(PDK_ROOT) $pdk_root
     set ::env(PDK) ihp-sg13g2

@@ -16,7 +16,7 @@ file mkdir $run
 # ------------------------------------------------------------------------------
 proc simulate {deck} {
     global run
-    loop::init $run
+    kit::spiceinit $run
     set here [pwd]
     cd $run
     set failed [catch {exec ngspice -b $deck 2>@1} output]
