@@ -9,8 +9,10 @@ Design Review Table
 1 Scope
 =======
 
-This table follows each finding of the plan's design review (R1 to R7) and each
-case of the second review of the plan (S1) into the project. It states the
+This table follows each finding of the plan's design review (R1 to R7), each
+case of the second review of the plan (S1) and each finding of the review of
+the sizing engine that a part of the engine now answers (E3) into the
+project. It states the
 failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
@@ -89,10 +91,17 @@ The following table gives one row per finding.
    * - R6
      - gm/ID tables without a width axis mispredict narrow devices.
      - high
-     - The sizes file gives every finger width and finger count explicitly,
-       so the tables can be looked up by finger width.
-     - Not yet covered. The tables and the engine are not written, and
-       alavex:sizing:tables stays pending.
+     - ``tables/sweep.tcl`` sweeps every finger width that the layout draws
+       (0.86, 1, 2, 4, 5 and 10 um), and ``alavex/tables.tcl`` looks a device
+       up by its finger width. A width without a table is an error, so the
+       engine can only choose characterised widths.
+     - ``tests/tables.test`` fails an unknown finger width and fails when the
+       sizes file names a finger width that the sweep does not hold. The
+       tables of ``make tables`` give a 1 um nmos finger 1.25 (tt, 27 C) and
+       1.58 (ss, -40 C) times the ID/W of a 10 um finger at vds 0.4 V
+       (``doc/tables.rst`` section 7), as the review found. The proof of the
+       tail current and unity-gain frequency is not written yet, and
+       alavex:sizing:proof stays pending.
    * - R7
      - CI time is underestimated for transients.
      - high
@@ -114,3 +123,20 @@ The following table gives one row per finding.
        prints every reading as zse_ohm, so the row reports the reading
        furthest outside the band. In the whole run of README section 5 the
        readings lie between 0.97 and 50.8 ohm, and the stretch row is unmet.
+   * - E3
+     - The passive corners move the loop figures. At ss, -40 C, line 1 the
+       review read a unity-gain frequency of 10.99 MHz with the wcs passives
+       and 13.00 MHz with the bcs ones on the first cut. One deck can load
+       only one cornerRES section, so a proof point needs its own passive
+       corner, and the tables need the passives.
+     - high
+     - ``make tables`` runs one deck per passive corner (typ, bcs, wcs) and
+       temperature, and fits the rhigh sheet resistance, narrowing and head
+       resistance and the cap_cmim capacitance per area and per edge.
+       ``alavex/tables.tcl`` gives the resistance or capacitance of a drawn
+       unit at a corner and temperature.
+     - ``tests/tables.test`` holds the passive lookup at typ, 27 C against a
+       hand calculation from the kit's parameters within 2% (the 1 by 14 um
+       sense unit and the 25.6 um Miller unit) and requires more capacitance
+       per area at wcs than at bcs. The proof decks, one per corner triple,
+       are not written yet, and alavex:sizing:proof stays pending.

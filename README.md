@@ -11,7 +11,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 | `make`      | writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` of lvds_tx from source |
 | `make test` | runs the tcltest suites and the whole sign-off, `signoff run signoff/lvds_tx.toml`       |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -19,7 +19,7 @@ The project needs the following tools on PATH, with the kit in `$PDK_ROOT/ihp-sg
 
 | Tool      | Use                                                        |
 |-----------|------------------------------------------------------------|
-| tclsh 8.6 | netlist writer and tcltest suites                          |
+| tclsh 8.6 | sizing engine, netlist writer and tcltest suites           |
 | ngspice   | benches, with the kit's PSP models                         |
 | magic     | layout generator, extraction                               |
 | netgen    | LVS, called by signoff                                     |
@@ -46,12 +46,14 @@ The repository is laid out as in the following table.
 
 | Folder     | Content                                                            |
 |------------|--------------------------------------------------------------------|
-| alavex/    | sizes reader and netlist writer (Tcl)                              |
+| alavex/    | sizing engine (Tcl): specification reader, targets check, table lookup, sizes reader, netlist writer |
+| spec/      | design targets that the specification table does not give         |
+| tables/    | generator of the gm/ID and passive tables                          |
 | design/    | sizes file and netlist of lvds_tx                                  |
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
 | benches/   | ngspice testbenches and the loop bench's Tcl command               |
 | signoff/   | signoff configuration, locked limits, pending list                 |
-| doc/       | design review table, compensation record                           |
+| doc/       | design review table, compensation record, tables                   |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
 The sizes file `design/lvds_tx.sizes.tcl` is written by hand for the first cut and says so. `make views` writes the netlist and the layout from it without resizing, so a size fault planted in that file reaches both views.
@@ -93,6 +95,27 @@ The run times are given in the following table. A whole run was timed once as it
 | 8 cores                        | 250 s     | 124 s | 125 s  |
 | `taskset -c 0,1`               | 868 s     | 549 s | 318 s  |
 
-## 6 More Monte Carlo Samples
+## 6 Sizing Engine
+
+The engine is plain Tcl 8.6. So far it reads the specification, checks the design targets against it and looks devices up in gm/ID tables. The sizes file is still written by hand.
+
+`alavex/spec.tcl` reads the locked `signoff/lvds_tx.limits.toml` and `sizing/proof.limits.toml` with a reader of its own for the TOML subset that they use. tcllib 2.0 has no TOML module, and of the 61 packages that `apt-cache search toml` lists on this machine none is for Tcl. Anything outside the subset is an error that names the file and the line. The design targets that the table does not give (reference current, vref, target Vod, load, pin capacitance, lumped line and a margin for each binding row) are a Tcl dict in `spec/lvds_tx.tcl`.
+
+The engine's commands and make targets are given in the following table.
+
+| Command                                       | Make target   | Effect                                                        |
+|-----------------------------------------------|---------------|---------------------------------------------------------------|
+| `tclsh alavex/alavex.tcl check spec/lvds_tx.tcl` | `make check` | checks each target and its margin against the rows it touches, and exits non-zero naming the row that it misses |
+| `tclsh tables/sweep.tcl --out build/tables`   | `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at 5 processes, 3 temperatures and 6 finger widths, and rhigh and cap_cmim at 3 passive corners, into `build/tables` |
+| `tclsh tables/sweep.tcl` with a narrow grid   | `make slice`  | rewrites the slice of the lookup tests in `tests/cases/tables` |
+
+`doc/tables.rst` gives the grid, the columns, the passive fit, the lookup and its accuracy. The time and size of `make tables` are given in the following table. Both runs were made on commit 4795dc1 on an 8-core machine, once as it is and once under `taskset -c 0,1`.
+
+| Run              | Time      | Runs | Size of build/tables                          |
+|------------------|-----------|------|-----------------------------------------------|
+| 8 cores          | 31 s      | 24   | 88 MB (87 MB of tables, gzip, and the run decks) |
+| `taskset -c 0,1` | 1 min 54 s | 24  | 88 MB                                          |
+
+## 7 More Monte Carlo Samples
 
 `make mc SAMPLES=N` runs the dc and loop benches at tt with N mismatch samples through `signoff sim`, outside CI. The seeds are those of signoff, one a sample, so a run repeats. With SAMPLES=40 on commit 9aa9688 it took 1 min 45 s on 8 cores and gave a Vod of 342.8 to 352.9 mV, a Vcm of 1.1888 to 1.2105 V and a phase margin at line 1 of 78.3 to 79.6 deg.
