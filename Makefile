@@ -17,7 +17,7 @@ export PDK_ROOT PDK
 TABLES     := build/tables
 SLICE      := tests/cases/tables
 
-.PHONY: all views netlist layout tables slice check test tcltest signoff mc clean
+.PHONY: all views netlist layout tables slice check sizes test tcltest signoff mc clean
 
 all: views
 
@@ -56,6 +56,11 @@ $(TABLES)/done: tables/sweep.tcl alavex/kit.tcl
 	tclsh tables/sweep.tcl --out $(TABLES)
 	touch $@
 
+# The engine rewrites the committed sizes file, and views stay as they are
+# until make views
+sizes: tables
+	tclsh alavex/alavex.tcl size spec/lvds_tx.tcl
+
 # The committed slice of the lookup tests, plain text and small
 slice:
 	rm -rf $(SLICE)
@@ -73,7 +78,8 @@ slice:
 # ------------------------------------------------------------------------------
 test: tcltest signoff
 
-tcltest:
+# The engine tests read the full tables
+tcltest: tables
 	tclsh tests/all.tcl
 
 signoff: views

@@ -2,14 +2,20 @@
 # alavex.tcl    Command line of the sizing engine
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] spec.tcl]
+source [file join [file dirname [file normalize [info script]]] engine.tcl]
 
 namespace eval alavex {
 
     # command  procedure
     variable commands {
         check    report_check
+        size     report_size
     }
+
+    # Where the size command reads its tables and writes its sizes, from the
+    # project root
+    variable tables_folder  build/tables
+    variable sizes_file     design/lvds_tx.sizes.tcl
 
     # Targets and the figures of the rows that they touch
     # target      unit  figures
@@ -159,16 +165,40 @@ proc alavex::report_check {path} {
     return [expr {[llength [dict get $result failures]] > 0}]
 }
 
+# The targets must pass their check before any size is computed
+proc alavex::report_size {path {output ""}} {
+    variable tables_folder
+    variable sizes_file
+    if {[report_check $path]} {
+        return 1
+    }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    if {$output eq ""} {
+        set output [file join $root $sizes_file]
+    }
+    set result [engine::size [spec::design $path] [file join $root $tables_folder]]
+    puts [join [dict get $result notes] \n]
+
+    set relative [file join [file tail [file dirname $path]] [file tail $path]]
+    set text [engine::text [dict get $result sizes] "alavex/alavex.tcl size $relative"]
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "wrote $output"
+    return 0
+}
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    lassign $::argv command path
-    if {[llength $::argv] != 2 || ![dict exists $alavex::commands $command]} {
-        puts stderr "usage: tclsh alavex/alavex.tcl [join [dict keys $alavex::commands] |] TARGETS"
+    lassign $::argv command path output
+    if {[llength $::argv] ni {2 3} || ![dict exists $alavex::commands $command]
+        || ($command eq "check" && [llength $::argv] != 2)} {
+        puts stderr "usage: tclsh alavex/alavex.tcl check TARGETS | size TARGETS \[SIZES\]"
         exit 1
     }
-    if {[catch {alavex::[dict get $alavex::commands $command] $path} status]} {
+    if {[catch {alavex::[dict get $alavex::commands $command] $path {*}[lrange $::argv 2 end]} status]} {
         puts stderr $status
         exit 1
     }

@@ -2,6 +2,8 @@
 # spec.tcl    Readers of the specification tables and design targets
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
+
 namespace eval spec {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -34,6 +36,12 @@ namespace eval spec {
     variable target_paths    {limits proof}
     variable target_numbers  {ibias_ua vref_v vod_mv load_ohm pin_pf}
     variable line_numbers    {near_pf series_nh far_pf far_load_ohm}
+    variable rule_numbers {
+        tail_share top_share saturation_v early_v switch_triode
+        sense_w_um sense_error_pct sense_error_max_pct pole_ratio loop_ugf_mhz
+        gate_edge_ps gate_cross fanout
+    }
+    variable given_devices   {ota_tail ota_pair ota_load miller}
 }
 
 # ------------------------------------------------------------------------------
@@ -559,11 +567,27 @@ proc spec::pairs {path key value} {
     return $value
 }
 
+# A group of the targets that holds each of its keys once, as a positive number
+proc spec::positive_group {path owner group keys} {
+    known $path $owner [pairs $path $owner $group] $keys
+    foreach key $keys {
+        if {![dict exists $group $key]} {
+            error "spec: $path: $owner has no $key"
+        }
+        set value [dict get $group $key]
+        if {![numeric $value] || $value <= 0} {
+            error "spec: $path: $owner $key = $value is not a positive number"
+        }
+    }
+}
+
 proc spec::targets {path} {
     variable root
     variable target_paths
     variable target_numbers
     variable line_numbers
+    variable rule_numbers
+    variable given_devices
 
     set body {}
     foreach line [split [slurp $path] \n] {
@@ -575,7 +599,7 @@ proc spec::targets {path} {
         error "spec: $path is not a dict of design targets"
     }
 
-    set keys [list {*}$target_paths {*}$target_numbers line margin]
+    set keys [list {*}$target_paths {*}$target_numbers line margin rules given]
     set targets {}
     foreach {key value} $body {
         if {$key ni $keys} {
@@ -607,21 +631,26 @@ proc spec::targets {path} {
         }
     }
 
-    set line [pairs $path line [dict get $targets line]]
-    known $path line $line $line_numbers
-    foreach key $line_numbers {
-        if {![dict exists $line $key]} {
-            error "spec: $path: line has no $key"
-        }
-        set value [dict get $line $key]
-        if {![numeric $value] || $value <= 0} {
-            error "spec: $path: line $key = $value is not a positive number"
-        }
-    }
+    positive_group $path line [dict get $targets line] $line_numbers
 
     dict for {name value} [pairs $path margin [dict get $targets margin]] {
         if {![numeric $value] || $value < 0} {
             error "spec: $path: margin $name = $value is not a number at or above zero"
+        }
+    }
+
+    positive_group $path rules [dict get $targets rules] $rule_numbers
+
+    # The given devices are those that the engine does not size yet. Each is
+    # a sizes entry and is checked as one.
+    set given [pairs $path given [dict get $targets given]]
+    known $path given $given $given_devices
+    foreach name $given_devices {
+        if {![dict exists $given $name]} {
+            error "spec: $path: given has no $name"
+        }
+        if {[catch {sizes::check $name [dict get $given $name]} message]} {
+            error "spec: $path: given $message"
         }
     }
     return $targets

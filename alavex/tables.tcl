@@ -248,8 +248,7 @@ proc tables::cell {table row column} {
 # Every column on one vgs line at one vgs. ID/W is taken in its logarithm
 # through the four nearest points, because a straight line between two points
 # 50 mV apart misses by 2% in moderate inversion.
-proc tables::along {table first vgs what} {
-    variable columns
+proc tables::along {table first vgs what columns} {
     variable logarithmic
     lassign [bracket $table vgs $vgs $what] index fraction
     set grid [dict get $table axis vgs]
@@ -294,58 +293,98 @@ proc tables::cubic {points x} {
 # Lines differ mostly by their threshold, so each line is read at the same
 # overdrive rather than the same vgs. Blending at one vgs smears the threshold
 # and puts ID/W off by 10% or more near it.
-proc tables::blend {table lines vgs} {
+proc tables::blend {table lines vgs {wanted {}}} {
     variable columns
     variable logarithmic
+    if {[llength $wanted] == 0} {
+        set wanted $columns
+    }
     set threshold 0.0
     foreach line $lines {
         lassign $line first weight
         set threshold [expr {$threshold + $weight * [cell $table $first vth]}]
     }
-    set sums [lrepeat [llength $columns] 0.0]
+    set sums [lrepeat [llength $wanted] 0.0]
     foreach line $lines {
         lassign $line first weight
         set shift [expr {[cell $table $first vth] - $threshold}]
-        set values [along $table $first [expr {$vgs + $shift}] " (vgs $vgs at the threshold of a grid neighbour)"]
+        set values [along $table $first [expr {$vgs + $shift}] " (vgs $vgs at the threshold of a grid neighbour)" $wanted]
         set sums [lmap sum $sums value $values {expr {$sum + $weight * $value}}]
     }
     set result [dict create vgs $vgs]
-    foreach column $columns sum $sums {
+    foreach column $wanted sum $sums {
         dict set result $column [expr {$column in $logarithmic ? exp($sum) : $sum}]
     }
     return $result
 }
 
-# The vgs at which gm/ID reaches a target, on the strong-inversion side: the
-# search runs down from the top of the axis and takes the first crossing.
-proc tables::vgs_at {table lines target} {
-    set grid {}
+# The vgs at which gm/ID or ID/W reaches a target. ID/W rises with vgs, so
+# its grid step is found by halving. For gm/ID the search runs down from the
+# top of the axis and takes the first crossing, on the strong-inversion side.
+proc tables::vgs_at {table lines column target} {
+    set grid [dict get $table axis vgs]
+    if {$column eq "id_w"} {
+        return [vgs_at_current $table $lines $target]
+    }
+    set points {}
     set values {}
-    foreach vgs [dict get $table axis vgs] {
-        if {![catch {blend $table $lines $vgs} result]} {
-            lappend grid $vgs
-            lappend values [dict get $result gm_id]
+    foreach vgs $grid {
+        if {![catch {blend $table $lines $vgs [list $column]} result]} {
+            lappend points $vgs
+            lappend values [dict get $result $column]
         }
     }
     if {[llength $values] == 0} {
         error "tables: no vgs of [dict get $table path] can be read at this l, vsb and vds"
     }
-    for {set index [expr {[llength $grid] - 2}]} {$index >= 0} {incr index -1} {
+    for {set index [expr {[llength $points] - 2}]} {$index >= 0} {incr index -1} {
         set low  [lindex $values $index]
         set high [lindex $values [expr {$index + 1}]]
         if {($low - $target) * ($high - $target) <= 0.0 && $low != $high} {
-            return [bisect $table $lines $target [lindex $grid $index] $low [lindex $grid [expr {$index + 1}]]]
+            return [bisect $table $lines $column $target [lindex $points $index] $low [lindex $points [expr {$index + 1}]]]
         }
     }
-    error "tables: gm/ID $target is not reached in [dict get $table path] (range\
-        [format %.4g [tcl::mathfunc::min {*}$values]] to [format %.4g [tcl::mathfunc::max {*}$values]] 1/V)"
+    error "tables: $column $target is not reached in [dict get $table path] (range\
+        [format %.4g [tcl::mathfunc::min {*}$values]] to [format %.4g [tcl::mathfunc::max {*}$values]])"
 }
 
-# Halves a vgs step around a gm/ID crossing until it is under a microvolt
-proc tables::bisect {table lines target low low_value high} {
+proc tables::vgs_at_current {table lines target} {
+    set grid [dict get $table axis vgs]
+    set low 0
+    set high [expr {[llength $grid] - 1}]
+    while {$low <= $high && [catch {blend $table $lines [lindex $grid $low] id_w} result]} {
+        incr low
+    }
+    while {$high >= $low && [catch {blend $table $lines [lindex $grid $high] id_w} top]} {
+        incr high -1
+    }
+    if {$low > $high} {
+        error "tables: no vgs of [dict get $table path] can be read at this l, vsb and vds"
+    }
+    set low_value  [dict get $result id_w]
+    set high_value [dict get $top id_w]
+    if {$target < $low_value || $target > $high_value} {
+        error "tables: id_w $target is not reached in [dict get $table path] (range\
+            [format %.4g $low_value] to [format %.4g $high_value])"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set value [dict get [blend $table $lines [lindex $grid $middle] id_w] id_w]
+        if {$value < $target} {
+            set low $middle
+            set low_value $value
+        } else {
+            set high $middle
+        }
+    }
+    return [bisect $table $lines id_w $target [lindex $grid $low] $low_value [lindex $grid $high]]
+}
+
+# Halves a vgs step around a crossing until it is under a microvolt
+proc tables::bisect {table lines column target low low_value high} {
     while {$high - $low > 1e-6} {
         set middle [expr {0.5 * ($low + $high)}]
-        set value [dict get [blend $table $lines $middle] gm_id]
+        set value [dict get [blend $table $lines $middle [list $column]] $column]
         if {($value - $target) * ($low_value - $target) > 0.0} {
             set low $middle
             set low_value $value
@@ -359,30 +398,30 @@ proc tables::bisect {table lines target low low_value high} {
 # ------------------------------------------------------------------------------
 # MOS lookup
 # ------------------------------------------------------------------------------
-# A request names device, process, temp, finger_w, l, vsb, vds and either vgs
-# or gm_id. The result holds vgs and every column.
+# A request names device, process, temp, finger_w, l, vsb, vds and one of
+# vgs, gm_id and id_w. The result holds vgs and every column.
 proc tables::mos {directory request} {
     foreach key {device process temp finger_w l vsb vds} {
         if {![dict exists $request $key]} {
             error "tables: the request has no $key"
         }
     }
-    if {[dict exists $request vgs] == [dict exists $request gm_id]} {
-        error "tables: the request needs either vgs or gm_id"
+    set given [lmap key {vgs gm_id id_w} {expr {[dict exists $request $key] ? $key : [continue]}}]
+    if {[llength $given] != 1} {
+        error "tables: the request needs one of vgs, gm_id and id_w"
     }
     dict with request {
         set table [mos_table $directory $device $process $temp $finger_w]
     }
 
     set lines [lines $table [dict get $request l] [dict get $request vsb] [dict get $request vds]]
-    if {[dict exists $request vgs]} {
-        set vgs [dict get $request vgs]
+    set target [dict get $request $given]
+    if {$given eq "vgs"} {
+        set vgs $target
+    } elseif {![string is double -strict $target] || $target <= 0.0} {
+        error "tables: $given $target is not a positive number"
     } else {
-        set target [dict get $request gm_id]
-        if {![string is double -strict $target] || $target <= 0.0} {
-            error "tables: gm_id $target is not a positive number"
-        }
-        set vgs [vgs_at $table $lines $target]
+        set vgs [vgs_at $table $lines $given $target]
     }
     bracket $table vgs $vgs
     return [blend $table $lines $vgs]

@@ -11,7 +11,7 @@ Design Review Table
 
 This table follows each finding of the plan's design review (R1 to R7), each
 case of the second review of the plan (S1) and each finding of the review of
-the sizing engine that a part of the engine now answers (E3) into the
+the sizing engine that a part of the engine now answers (E1, E3) into the
 project. It states the
 failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
@@ -79,7 +79,8 @@ The following table gives one row per finding.
        row, or missed when the bias diode is drawn as a tail unit.
      - medium
      - ``make views`` writes the netlist and the layout from the committed
-       sizes file without resizing. The bias diode has its own entry in
+       sizes file without resizing, and ``make sizes``, which rewrites that
+       file, is no part of a fault's build. The bias diode has its own entry in
        ``design/lvds_tx.sizes.tcl``, apart from the tail.
      - The fault tail_w_half of ``signoff/lvds_tx.toml`` fails spec:vod in
        the whole run of README section 5 (174.4 mV at ss_hot). The fault check
@@ -140,3 +141,15 @@ The following table gives one row per finding.
        sense unit and the 25.6 um Miller unit) and requires more capacitance
        per area at wcs than at bcs. The proof decks, one per corner triple,
        are not written yet, and alavex:sizing:proof stays pending.
+   * - E1
+     - Size-fault patches hold lines of the sizes file, so they stop applying
+       once the engine writes that file, and the faults check fails on a
+       correct design.
+     - high
+     - The patches tail_w_half and cc_tenth were rewritten against the file
+       that the engine writes, in the commit that made it generated. Each
+       header gives the value before and after (tail 360 um to 180 um of width,
+       Cc 1.974 pF to 0.199 pF). A change of the engine that moves those
+       lines rewrites the patches in the same commit.
+     - The faults check of the whole run of README section 5, in which both
+       patches apply and each fails its row.

@@ -82,7 +82,7 @@ inversion, and it is not 2/(gm/ID).
 
 Each passive run loads cornerRES and cornerCAP at one corner (typ, bcs or wcs)
 and one temperature. It measures rhigh units of widths 0.5, 1, 2 and 4 um at
-lengths 5 and 40 um by a 10 mV operating point, and cap_cmim squares of 5 and
+lengths 2 and 40 um by a 10 mV operating point, and cap_cmim squares of 5 and
 30 um by an AC source at 1 MHz. The run fits the entries in the following
 table and writes them to ``passive_CORNER_TEMPC.tbl``.
 

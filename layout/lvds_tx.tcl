@@ -566,7 +566,7 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     set x_tail [- $x_quad [/ [width tail] 2.0]]
     set tail [strips [mos tail tail $x_tail $level(tail)] $strip_tail]
-    set bias [strips [mos bias bias_diode [+ [right $tail] 1.5] $level(tail)] $strip_small]
+    set bias [strips [mos bias bias_diode [+ [right $tail] 1.5] $level(tail) topc 0 botc 1] $strip_small]
     set otail [strips [mos otail ota_tail [+ [right $bias] 1.5] $level(tail) topc 0 botc 1] $strip_small]
 
     lassign [halves $tail] tail_low tail_high

@@ -49,3 +49,37 @@ margin {
     ring_vcm_high       0.05
     isupply_switching   1
 }
+
+# ------------------------------------------------------------------------------
+# Sizing rules
+# ------------------------------------------------------------------------------
+# The PMOS switch is the weaker device of the upper path, so the top source
+# takes the smaller share of it, which also keeps the top's gm, the second
+# stage of the CMFB loop, near that of the first cut.
+rules {
+    tail_share              0.5
+    top_share               0.25
+    saturation_v            0.1
+    early_v                 10
+    switch_triode           0.3
+    sense_w_um              1
+    sense_error_pct         0.25
+    sense_error_max_pct     1
+    pole_ratio              10
+    loop_ugf_mhz            16.1
+    gate_edge_ps            150
+    gate_cross              0.3
+    fanout                  4
+}
+
+# ------------------------------------------------------------------------------
+# Given devices
+# ------------------------------------------------------------------------------
+# The CMFB amplifier and the Miller capacitor are not computed yet. They keep
+# the sizes with which the loop was closed.
+given {
+    ota_tail    {type sg13_hv_nmos  finger_w 1.0    l 1.0    fingers 1}
+    ota_pair    {type sg13_hv_nmos  finger_w 10.0   l 1.0    fingers 2}
+    ota_load    {type sg13_hv_pmos  finger_w 0.86   l 0.5    fingers 1}
+    miller      {type cap_cmim      w 25.6          l 25.6   units 2}
+}

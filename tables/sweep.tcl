@@ -38,7 +38,7 @@ namespace eval sweep {
     # Passive units: rhigh at two lengths for each width, cap_cmim at two
     # squares, so that sheet, narrowing, head, area and edge separate
     variable rhigh_widths  {0.5 1 2 4}
-    variable rhigh_lengths {5 40}
+    variable rhigh_lengths {2 40}
     variable cmim_sides    {5 30}
     variable rhigh_volts   0.01
     variable cmim_hertz    1e6

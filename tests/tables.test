@@ -132,6 +132,16 @@ test lookup-inverse {a gm/ID request returns the vgs that gave it} -body {
     expr {abs([dict get [tables::mos $slice $request] vgs] - 0.83) < 1e-3}
 } -result 1
 
+test lookup-inverse-current {an ID/W request returns the vgs that gave it} -body {
+    set forward [tables::mos $slice [pmos vgs 1.37 vsb 0.2 vds 1.23]]
+    set request [dict remove [pmos vsb 0.2 vds 1.23 id_w [dict get $forward id_w]] vgs]
+    expr {abs([dict get [tables::mos $slice $request] vgs] - 1.37) < 1e-3}
+} -result 1
+
+test request-two-targets {a request with both vgs and id_w fails} -body {
+    fails {tables::mos $slice [nmos id_w 1e-6]} "*needs one of vgs, gm_id and id_w*"
+} -result error
+
 # The hand limit uses n from the slope of ID/W alone, so a gm/ID column off by
 # a factor (of two, or of ln 10) misses it by far more than 5%.
 test weak-inversion {gm/ID against 1/(n kT/q) with n from the slope of ID/W} -body {
@@ -172,7 +182,7 @@ test unknown-corner {a process and temperature without tables fails} -body {
 } -result error
 
 test unreached-gm-id {a gm/ID above weak inversion fails} -body {
-    fails {tables::mos $slice [dict remove [nmos gm_id 80] vgs]} "*gm/ID 80 is not reached*"
+    fails {tables::mos $slice [dict remove [nmos gm_id 80] vgs]} "*gm_id 80 is not reached*"
 } -result error
 
 test request-incomplete {a request without vds fails} -body {

@@ -1,0 +1,204 @@
+# ==============================================================================
+# engine.test    Sizing engine rules and hand checks
+# ==============================================================================
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set cases  [file join $root tests cases]
+set tables [file join $root build tables]
+source [file join $root alavex engine.tcl]
+
+set scratch [file join $root build tests engine]
+file delete -force $scratch
+file mkdir $scratch
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A copy of a targets file with one rule or target line replaced
+proc targets_with {name base key value} {
+    global scratch
+    set lines {}
+    foreach line [split [slurp $base] \n] {
+        if {[regexp "^\\s*$key\\s" $line]} {
+            set line [regsub "^(\\s*$key\\s+)\\S+" $line "\\1$value"]
+        }
+        lappend lines $line
+    }
+    set path [file join $scratch $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# The locked limits with only the corners named, in that order, and targets
+# that read them. The path is relative to the project root, as the targets
+# file requires.
+proc two_corners {name first second} {
+    global root scratch
+    set text [slurp [file join $root signoff lvds_tx.limits.toml]]
+    set head [string range $text 0 [expr {[string first {[[corner]]} $text] - 1}]]
+    set rows [string range $text [string first {[[spec]]} $text] end]
+    set blocks [dict create]
+    foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} $text] {
+        regexp {name\s*=\s*"([^"]+)"} $block -> corner
+        dict set blocks $corner "[string trim $block]\n\n"
+    }
+    set limits [file join build tests engine limits_$name.toml]
+    set channel [open [file join $root $limits] w]
+    puts -nonewline $channel "$head[dict get $blocks $first][dict get $blocks $second]$rows"
+    close $channel
+    return [targets_with targets_$name [file join $root spec lvds_tx.tcl] limits $limits]
+}
+
+proc sized {path} {
+    global tables
+    return [engine::size [spec::design $path] $tables]
+}
+
+# The sizing of the committed targets, made once for the hand checks
+proc committed {} {
+    global root committed_result
+    if {![info exists committed_result]} {
+        set committed_result [sized [file join $root spec lvds_tx.tcl]]
+    }
+    return $committed_result
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    return [expr {[string match $pattern $message] ? "error" : "wrong error: $message"}]
+}
+
+# ------------------------------------------------------------------------------
+# Hand checks
+# ------------------------------------------------------------------------------
+# Rs follows the kit's rhigh at res_typ: 1360 ohm/sq over the drawn width less
+# 0.08 um, and 80 ohm um of head at each end. The finger count of the tail is
+# rounded, so the current lands within half a finger of the target.
+test hand-tail {the tail current at tt against Vod over 100 ohm and 2 Rs} -body {
+    set result [committed]
+    set sense [dict get $result sizes sense]
+    set rs [expr {1360.0 * [dict get $sense l] / ([dict get $sense w] - 0.08) + 2.0 * 80.0 / [dict get $sense w]}]
+    set load [expr {1.0 / (1.0 / 100.0 + 1.0 / (2.0 * $rs))}]
+    set hand [expr {0.350 / $load}]
+    set fingers [dict get $result sizes tail fingers]
+    expr {abs([dict get $result itail] / $hand - 1.0) < 0.5 / $fingers + 0.01}
+} -result 1
+
+test hand-top {the top's overdrive against the square law of its gm/ID} -body {
+    set result [committed]
+    set top [dict get $result sizes top]
+    set corner [dict create process tt temp 27]
+    set density [expr {[dict get $result itail] / ([dict get $top fingers] * [dict get $top finger_w])}]
+    set point [tables::mos $tables [dict create device sg13_hv_pmos process tt temp 27 \
+        finger_w [dict get $top finger_w] l [dict get $top l] vsb 0 vds 1.9 id_w $density]]
+    set overdrive [expr {[dict get $point vgs] - [dict get $point vth]}]
+    set square [expr {2.0 / [dict get $point gm_id]}]
+    list [expr {$overdrive > 0.1}] [expr {abs($overdrive / $square - 1.0) < 0.2}]
+} -result {1 1}
+
+test sizes-on-grid {every size of the committed run passes the sizes check} -body {
+    dict for {name entry} [dict get [committed] sizes] {
+        sizes::check $name $entry
+    }
+    dict size [dict get [committed] sizes]
+} -result 16
+
+test sizes-text {the written sizes read back as the same dict} -body {
+    set path [file join $scratch written.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [engine::text [dict get [committed] sizes] "alavex/alavex.tcl size spec/lvds_tx.tcl"]
+    close $channel
+    set back [sizes::read $path]
+    set same 1
+    dict for {name entry} [dict get [committed] sizes] {
+        dict for {key value} $entry {
+            if {$value != [dict get $back $name $key] && $value ne [dict get $back $name $key]} {
+                set same 0
+            }
+        }
+    }
+    list $same [string match "# Generated by alavex/alavex.tcl size spec/lvds_tx.tcl*" [slurp $path]]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Worst corner
+# ------------------------------------------------------------------------------
+test worst-order {the least slack wins whichever record comes first} -body {
+    list [lindex [engine::worst {{0.20 tt} {0.05 ss_hot}}] 1] \
+        [lindex [engine::worst {{0.05 ss_hot} {0.20 tt}}] 1]
+} -result {ss_hot ss_hot}
+
+test worst-tie {a tie goes to the first corner by name} -body {
+    list [lindex [engine::worst {{0.1 tt} {0.1 ff_hot}}] 1] \
+        [lindex [engine::worst {{0.1 ff_hot} {0.1 tt}}] 1]
+} -result {ff_hot ff_hot}
+
+test corners-order {two corners of unequal headroom in both orders give one pick} -body {
+    set first  [sized [two_corners typical_first tt ss_hot]]
+    set second [sized [two_corners slow_first ss_hot tt]]
+    list [expr {[dict get $first sizes] eq [dict get $second sizes]}] \
+        [regexp {tail .*worst headroom ss_hot} [join [dict get $first notes] \n]] \
+        [regexp {tail .*worst headroom ss_hot} [join [dict get $second notes] \n]]
+} -result {1 1 1}
+
+# ------------------------------------------------------------------------------
+# Rules that fail
+# ------------------------------------------------------------------------------
+test vod-past-row {a target Vod just past the row stops the size command} -body {
+    set path [targets_with vod_past [file join $root spec lvds_tx.tcl] vod_mv 375.1]
+    set output [file join $scratch vod_past_sizes.tcl]
+    set failed [catch {exec tclsh [file join $root alavex alavex.tcl] size $path $output} message]
+    list $failed [string match "*vod_mv 375.1 mV plus its margin of 25 mV is above the max 400 mV of row vod*" $message] \
+        [file exists $output]
+} -result {1 1 0}
+
+test tail-headroom {a tail share that no width or length meets names the tail and a corner} -body {
+    set path [targets_with tail_tight [two_corners typical_first tt ss_hot] tail_share 0.05]
+    fails {sized $path} "engine: tail: no characterised finger width and length fits*over at ss_hot)"
+} -result error
+
+test top-headroom {a top share that no width or length meets names the top and a corner} -body {
+    set path [targets_with top_tight [two_corners typical_first tt ss_hot] top_share 0.02]
+    fails {sized $path} "engine: top: no characterised finger width and length fits*over at ss_hot)"
+} -result error
+
+test sense-error {a sense error above its most fails at the corner that loses most} -body {
+    set path [targets_with sense_loose [file join $root spec lvds_tx.tcl] sense_error_pct 0.9]
+    fails {sized $path} "engine: sense: 2 Rs takes *% of the tail current at ff_hot, above 1%"
+} -result error
+
+test no-tables {a folder without tables fails} -body {
+    fails {engine::size [spec::design [two_corners typical_first tt ss_hot]] [file join $scratch nothing]} \
+        "tables: no * table*"
+} -result error
+
+test rules-missing {targets without a rule fail} -body {
+    set path [file join $scratch no_rule.tcl]
+    set channel [open $path w]
+    puts $channel [string map {"    fanout                  4\n" ""} [slurp [file join $root spec lvds_tx.tcl]]]
+    close $channel
+    fails {spec::targets $path} "*rules has no fanout"
+} -result error
+
+test given-off-grid {a given device off the kit's grid fails} -body {
+    set path [file join $scratch off_grid.tcl]
+    set channel [open $path w]
+    puts $channel [string map {"finger_w 0.86" "finger_w 0.863"} [slurp [file join $root spec lvds_tx.tcl]]]
+    close $channel
+    fails {spec::targets $path} "*given sizes: ota_load finger_w = 0.863 um is off the kit's 5 nm grid"
+} -result error
+
+cleanupTests

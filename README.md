@@ -1,6 +1,6 @@
 # Alavex
 
-Alavex sizes, lays out and signs off a current-mode LVDS driver, `lvds_tx`, on IHP SG13G2. The driver is built only from the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) with rhigh resistors and cap_cmim capacitors, and it is sized with its 100 ohm termination inside the loop. The netlist is written in Tcl from a sizes file, the layout is drawn by Magic Tcl from the same file, and the block is judged by the `signoff` command.
+Alavex sizes, lays out and signs off a current-mode LVDS driver, `lvds_tx`, on IHP SG13G2. The driver is built only from the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) with rhigh resistors and cap_cmim capacitors, and it is sized with its 100 ohm termination inside the loop. A Tcl engine computes the sizes file from the specification and gm/ID tables, the netlist is written in Tcl from that file, the layout is drawn by Magic Tcl from the same file, and the block is judged by the `signoff` command.
 
 ## 1 Fresh Machine
 
@@ -11,7 +11,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 | `make`      | writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` of lvds_tx from source |
 | `make test` | runs the tcltest suites and the whole sign-off, `signoff run signoff/lvds_tx.toml`       |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file differs from its output (`make sizes`), runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -56,7 +56,7 @@ The repository is laid out as in the following table.
 | doc/       | design review table, compensation record, tables                   |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
-The sizes file `design/lvds_tx.sizes.tcl` is written by hand for the first cut and says so. `make views` writes the netlist and the layout from it without resizing, so a size fault planted in that file reaches both views.
+The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`) and says so in its first line. CI runs the engine again and fails when the committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
 
 ## 4 Files under Lock
 
@@ -97,7 +97,7 @@ The run times are given in the following table. A whole run was timed once as it
 
 ## 6 Sizing Engine
 
-The engine is plain Tcl 8.6. So far it reads the specification, checks the design targets against it and looks devices up in gm/ID tables. The sizes file is still written by hand.
+The engine is plain Tcl 8.6. It reads the specification, checks the design targets against it, looks devices up in gm/ID tables and computes the sense resistors, the tail with the bias diode, the top source, the switches and the predriver. The CMFB amplifier and the Miller capacitor are given in `spec/lvds_tx.tcl` and copied, because the engine does not compute them yet. `doc/sizing.rst` gives the rules and each step.
 
 `alavex/spec.tcl` reads the locked `signoff/lvds_tx.limits.toml` and `sizing/proof.limits.toml` with a reader of its own for the TOML subset that they use. tcllib 2.0 has no TOML module, and of the 61 packages that `apt-cache search toml` lists on this machine none is for Tcl. Anything outside the subset is an error that names the file and the line. The design targets that the table does not give (reference current, vref, target Vod, load, pin capacitance, lumped line and a margin for each binding row) are a Tcl dict in `spec/lvds_tx.tcl`.
 
@@ -106,6 +106,7 @@ The engine's commands and make targets are given in the following table.
 | Command                                       | Make target   | Effect                                                        |
 |-----------------------------------------------|---------------|---------------------------------------------------------------|
 | `tclsh alavex/alavex.tcl check spec/lvds_tx.tcl` | `make check` | checks each target and its margin against the rows it touches, and exits non-zero naming the row that it misses |
+| `tclsh alavex/alavex.tcl size spec/lvds_tx.tcl` | `make sizes` | runs the check, computes the sizes from the tables of `make tables` and rewrites `design/lvds_tx.sizes.tcl` |
 | `tclsh tables/sweep.tcl --out build/tables`   | `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at 5 processes, 3 temperatures and 6 finger widths, and rhigh and cap_cmim at 3 passive corners, into `build/tables` |
 | `tclsh tables/sweep.tcl` with a narrow grid   | `make slice`  | rewrites the slice of the lookup tests in `tests/cases/tables` |
 
