@@ -17,7 +17,7 @@ export PDK_ROOT PDK
 TABLES     := build/tables
 SLICE      := tests/cases/tables
 
-.PHONY: all views netlist layout tables slice check sizes test tcltest signoff mc clean
+.PHONY: all views netlist layout tables slice check sizes proof test tcltest signoff mc clean
 
 all: views
 
@@ -61,6 +61,14 @@ $(TABLES)/done: tables/sweep.tcl alavex/kit.tcl
 sizes: tables
 	tclsh alavex/alavex.tcl size spec/lvds_tx.tcl
 
+# Predictions of the committed sizes against their own simulation at the
+# proof points, one deck per corner triple
+proof: tables
+	tclsh alavex/alavex.tcl proof spec/lvds_tx.tcl
+	cd build/sizes && { ngspice -b proof.control >proof.out 2>&1 || { tail -n 20 proof.out; exit 1; }; }
+	tclsh alavex/proof.tcl compare build/sizes/predicted.csv build/sizes/proof.out \
+		signoff/pending sizing/proof.limits.toml
+
 # The committed slice of the lookup tests, plain text and small
 slice:
 	rm -rf $(SLICE)
@@ -76,7 +84,10 @@ slice:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: tcltest signoff
+# The proof and the sign-off both run whatever the proof returns, so that a
+# failed proof never hides the sign-off verdict
+test: tcltest
+	status=0; $(MAKE) proof || status=1; $(MAKE) signoff || status=1; exit $$status
 
 # The engine tests read the full tables
 tcltest: tables

@@ -2,7 +2,7 @@
 # alavex.tcl    Command line of the sizing engine
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] engine.tcl]
+source [file join [file dirname [file normalize [info script]]] predict.tcl]
 
 namespace eval alavex {
 
@@ -10,12 +10,14 @@ namespace eval alavex {
     variable commands {
         check    report_check
         size     report_size
+        proof    report_proof
     }
 
     # Where the size command reads its tables and writes its sizes, from the
     # project root
     variable tables_folder  build/tables
     variable sizes_file     design/lvds_tx.sizes.tcl
+    variable proof_folder   build/sizes
 
     # Targets and the figures of the rows that they touch
     # target      unit  figures
@@ -188,6 +190,22 @@ proc alavex::report_size {path {output ""}} {
     return 0
 }
 
+# Predictions and proof decks of the committed sizes, for make proof
+proc alavex::report_proof {path {folder ""}} {
+    variable tables_folder
+    variable sizes_file
+    variable proof_folder
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    if {$folder eq ""} {
+        set folder [file join $root $proof_folder]
+    }
+    set relative [file join [file tail [file dirname $path]] [file tail $path]]
+    set points [predict::write [spec::design $path] [file join $root $tables_folder] \
+        [file join $root $sizes_file] $folder "alavex/alavex.tcl proof $relative"]
+    puts "wrote [llength $points] predictions and [llength [predict::triples $points]] decks to $folder"
+    return 0
+}
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -195,7 +213,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     lassign $::argv command path output
     if {[llength $::argv] ni {2 3} || ![dict exists $alavex::commands $command]
         || ($command eq "check" && [llength $::argv] != 2)} {
-        puts stderr "usage: tclsh alavex/alavex.tcl check TARGETS | size TARGETS \[SIZES\]"
+        puts stderr "usage: tclsh alavex/alavex.tcl check TARGETS | size TARGETS \[SIZES\] | proof TARGETS \[FOLDER\]"
         exit 1
     }
     if {[catch {alavex::[dict get $alavex::commands $command] $path {*}[lrange $::argv 2 end]} status]} {

@@ -656,13 +656,17 @@ proc engine::input_pole {rs diode} {
 # Sizes in the order of the plan: sources, switches, predriver, then the
 # sense pole, with the tail's finger count recomputed once the switch drop at
 # tt is known
-proc engine::size {design_value tables_directory} {
+proc engine::begin {design_value tables_directory} {
     variable design $design_value
     variable directory $tables_directory
     variable corners [corners [dict get $design limits]]
     variable notes {}
     variable looked [dict create]
+}
 
+proc engine::size {design_value tables_directory} {
+    variable notes
+    begin $design_value $tables_directory
     set sense [sense]
     set load [expr {1.0 / (1.0 / [target load_ohm] + 1.0 / (2.0 * [dict get $sense rs]))}]
     set itail_target [expr {[target vod_mv] / 1000.0 / $load}]

@@ -4,8 +4,7 @@
 package require tcltest 2.5
 
 tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
-tcltest::runAllTests
 
-# runAllTests prints the counts but always returns, so the exit code comes
-# from the failures that it recorded.
-exit [expr {[llength $tcltest::failFiles] > 0 || $tcltest::numTests(Failed) > 0}]
+# runAllTests returns 1 when a test failed or a test file could not be
+# sourced. The counters it prints are cleared by then, so they cannot serve.
+exit [tcltest::runAllTests]
