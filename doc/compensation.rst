@@ -165,3 +165,14 @@ yet, must leave the switch well on ptop.
 The fault cc_tenth scales the width and length of both Miller units by
 1/sqrt(10), from 25.6 um to 8.095 um, which takes Cc from 1.974 pF to 0.199 pF.
 It must fail the phase_margin row with LVS passing.
+
+8 With the Engine's Sizes
+=========================
+
+The sizing engine now computes the output stage and the predriver, and keeps
+the OTA and the two Miller units of attempt 5 as given devices. In the whole
+run of README section 5, on the engine's sizes, the worst phase margin is
+78.0 deg at ss_cold_passive_fast, line 1, the phase margin over 30 Monte
+Carlo samples at tt, line 1 is 81.7 to 82.6 deg, and the unity-gain
+frequency lies between 4.96 and 13.1 MHz. The fault cc_tenth gives 28.8 deg
+at ss_cold, line 1.

@@ -135,12 +135,35 @@ The following table gives one row per finding.
        temperature, and fits the rhigh sheet resistance, narrowing and head
        resistance and the cap_cmim capacitance per area and per edge.
        ``alavex/tables.tcl`` gives the resistance or capacitance of a drawn
-       unit at a corner and temperature.
+       unit at a corner and temperature. ``make proof`` writes one deck per
+       corner triple of MOS process, resistor corner and capacitor corner,
+       each loading its three sections once, and a control script that
+       sources each deck and runs its points with ``alter`` and
+       ``set temp``. Each proof point takes the passives of the limits
+       corners that share its process, supply and temperature, both where
+       two do, and typ for the other typical points.
      - ``tests/tables.test`` holds the passive lookup at typ, 27 C against a
        hand calculation from the kit's parameters within 2% (the 1 by 14 um
        sense unit and the 25.6 um Miller unit) and requires more capacitance
-       per area at wcs than at bcs. The proof decks, one per corner triple,
-       are not written yet, and alavex:sizing:proof stays pending.
+       per area at wcs than at bcs. ``tests/predict.test`` requires 30
+       point and passive rows from the 26 points, typ at every typical point,
+       both passive corners at ss, 3.0 V, -40 C and ff, 3.6 V, 125 C, five
+       decks with no triple twice and three sections in each. ``make proof``
+       in CI runs all 30 rows. The loop and impedance figures are not in
+       the proof yet, and alavex:sizing:proof stays pending for them.
+   * - E4
+     - A listed proof miss still fails CI and hides the sign-off, so only
+       dropping the point or widening a tolerance would turn CI green.
+     - high
+     - ``alavex/proof.tcl`` reads the alavex:miss:proof rows of
+       ``signoff/pending``. A listed miss is printed and passes, an unlisted
+       miss fails, and a listed row whose figure passes, or that names no
+       point, fails. ``make test`` runs the proof and then the whole
+       sign-off whatever the proof returns, and fails if either failed.
+     - ``tests/proof.test`` runs a listed miss, the same miss unlisted, a
+       stale listed row and a row that names no point. The ``test`` target
+       of the Makefile runs ``make proof`` and ``make signoff`` in one shell
+       line that keeps the status of both.
    * - E1
      - Size-fault patches hold lines of the sizes file, so they stop applying
        once the engine writes that file, and the faults check fails on a

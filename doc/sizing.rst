@@ -217,3 +217,57 @@ written, a tail or top share that no width and length meets with the device
 and corner named, and a sense error above its most at the corner that loses
 most. Two limits files that hold tt and ss_hot in both orders give the same
 sizes and the same worst corner.
+
+8 Proof
+=======
+
+``make proof`` compares the engine's predictions of the committed sizes with
+an ngspice run of the schematic netlist at the points of the locked
+``sizing/proof.limits.toml``. ``tclsh alavex/alavex.tcl proof spec/lvds_tx.tcl``
+writes the files in the following table into ``build/sizes``.
+
+=====================  =========================================================
+File                   Content
+=====================  =========================================================
+lvds_tx_proof.sp       the bench: ideal sources, inp high, 100 ohm across the
+                       pins, and the lumped line behind a series resistance on
+                       each conductor, with 100 ohm across its far ends
+proof_MOS_RES_CAP.sp   one deck per corner triple, loading cornerMOShv,
+                       cornerRES and cornerCAP once each
+proof.control          sources each deck and runs the operating point of each
+                       of its points with ``alter`` and ``set temp``, printing
+                       ``point ID FIGURE = VALUE``
+predicted.csv          one row per point and passive corner
+=====================  =========================================================
+
+Each point takes the resistor and capacitor corner of the limits corners that
+share its process, supply and temperature. At ss, 3.0 V, -40 C and at ff,
+3.6 V, 125 C two limits corners do, so those points run at both, which makes
+30 rows from the 26 points and five decks. The other typical points take typ.
+The line is switched by the series resistance, 1 mohm at line 1 and 1 Tohm at
+line 0.
+
+The engine predicts the tail current from the diode's gate voltage at that
+corner and the tail's own drain voltage, nbot. nbot is the low pin less the
+NMOS switch's drop, and the low pin follows from the common mode and Vod
+across 100 ohm, or 50 ohm at line 1, in parallel with 2 Rs of that passive
+corner. The common mode is vref moved by the OTA's systematic offset, the
+gate voltage of its PMOS load less that of the top source, over the OTA's
+gain from the tables. ``alavex/proof.tcl`` compares each figure with the
+tolerance of the locked file, itail within 5% and vcm within 20 mV. A miss
+listed in ``signoff/pending`` as alavex:miss:proof_POINT_FIGURE is printed
+and passes, an unlisted miss fails, and a listed row whose figure passes or
+that names no point fails.
+
+On the sizes of section 6, ``make proof`` passed at all 30 rows. The worst
+tail current error was +0.065% at typical_3.6v_27c_line0_typ and the worst
+common-mode error 0.06 mV at fast_hot_3.0v_125c_line1_bcs. It took 11.6 s
+under ``taskset -c 2,3``, of which the ngspice run of all five decks took
+2.2 s.
+
+``tests/predict.test`` compares the predicted tail current at tt, 3.3 V,
+27 C with the mirror ratio times the reference current, moved by the tail's
+gds/ID over the difference between its drain voltage and the diode's, within
+0.5%. It also requires the prediction to differ from the bare mirror ratio by
+more than 0.5%, which a prediction read at the diode's drain voltage would
+not.

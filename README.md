@@ -9,7 +9,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
 | `make`      | writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` of lvds_tx from source |
-| `make test` | runs the tcltest suites and the whole sign-off, `signoff run signoff/lvds_tx.toml`       |
+| `make test` | runs the tcltest suites, the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, which runs whatever the proof returns |
 
 `.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file differs from its output (`make sizes`), runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
@@ -64,36 +64,38 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) on commit 9aa9688, on an 8-core machine. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance.
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 98d4be5, whose sizes the engine computed, on an 8-core machine. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance.
 
 | Figure                                   | Value                      | Limit          |
 |------------------------------------------|----------------------------|----------------|
-| Vod, 11 corners                          | 345.0 to 348.8 mV          | 300 to 400 mV  |
-| Vcm, 11 corners                          | 1.1991 to 1.2013 V         | 1.0 to 1.4 V   |
-| Supply current, 11 corners               | 3.569 to 3.613 mA          | at most 6 mA   |
-| CMFB loop gain at 1 Hz, 11 corners       | 73.4 to 77.4 dB            | at least 40 dB |
-| CMFB phase margin, 11 corners            | 73.5 to 84.5 deg           | at least 60 deg |
-| CMFB unity-gain frequency, 11 corners    | 6.38 to 16.1 MHz           |                |
-| zdiff at 1 kHz, 11 corners               | 7052 to 8778 ohm           | at least 1000 ohm |
-| Vod, 30 Monte Carlo samples              | 342.8 to 352.9 mV          | 300 to 400 mV  |
-| Vcm, 30 Monte Carlo samples              | 1.1888 to 1.2053 V         | 1.0 to 1.4 V   |
-| Phase margin, 30 samples, line 1         | 78.3 to 79.4 deg           | at least 60 deg |
-| zse at 1 kHz, 11 corners (stretch)       | 0.97 to 50.8 ohm           | 40 to 140 ohm  |
-| zcm at 1 kHz, 11 corners (stretch)       | 0.96 to 1.41 ohm           | at most 200 ohm |
-| zdiff at 100 MHz, 11 corners             | 699 to 1001 ohm            |                |
-| zcm at 100 MHz, 11 corners               | 145 to 205 ohm             |                |
-| zse at 100 MHz, 11 corners               | 137 to 257 ohm             |                |
-| Block area                               | 56696 um2                  |                |
-| Wiring capacitance                       | 851 fF                     |                |
+| Vod, 11 corners                          | 347.7 to 357.8 mV          | 300 to 400 mV  |
+| Vcm, 11 corners                          | 1.1988 to 1.2011 V         | 1.0 to 1.4 V   |
+| Supply current, 11 corners               | 3.593 to 3.699 mA          | at most 6 mA   |
+| CMFB loop gain at 1 Hz, 11 corners       | 70.3 to 73.9 dB            | at least 40 dB |
+| CMFB phase margin, 11 corners            | 78.0 to 86.1 deg           | at least 60 deg |
+| CMFB unity-gain frequency, 11 corners    | 4.96 to 13.1 MHz           |                |
+| zdiff at 1 kHz, 11 corners               | 4776 to 5882 ohm           | at least 1000 ohm |
+| Vod, 30 Monte Carlo samples              | 341.8 to 366.8 mV          | 300 to 400 mV  |
+| Vcm, 30 Monte Carlo samples              | 1.1895 to 1.2085 V         | 1.0 to 1.4 V   |
+| Phase margin, 30 samples, line 1         | 81.7 to 82.6 deg           | at least 60 deg |
+| zse at 1 kHz, 11 corners (stretch)       | 0.93 to 50.4 ohm           | 40 to 140 ohm  |
+| zcm at 1 kHz, 11 corners (stretch)       | 0.91 to 1.34 ohm           | at most 200 ohm |
+| zdiff at 100 MHz, 11 corners             | 592 to 923 ohm             |                |
+| zcm at 100 MHz, 11 corners               | 125 to 180 ohm             |                |
+| zse at 100 MHz, 11 corners               | 117 to 231 ohm             |                |
+| Block area                               | 56666 um2                  |                |
+| Wiring capacitance                       | 771 fF                     |                |
 
-DRC found no violation, and LVS matched. The fault tail_w_half gave a Vod of 174.4 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 22.4 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 1 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched. The fault tail_w_half gave a Vod of 181.0 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 28.8 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 1 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
-The run times are given in the following table. A whole run was timed once as it is and once under `taskset -c 0,1`, on the same commit.
+Against the hand-written sizes of commit 9aa9688, zdiff at 1 kHz falls from 7052 to 4776 ohm at its worst, still above the 2000 ohm that the row and its margin ask, and the worst phase margin rises from 73.5 to 78.0 deg. The Monte Carlo spread of Vod widens from 10 to 25 mV. The bias diode, whose area sets most of the mirror's spread, is 7 um2 instead of 10 um2, and the spread lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-| Run                            | Whole run | spec  | faults |
-|--------------------------------|-----------|-------|--------|
-| 8 cores                        | 250 s     | 124 s | 125 s  |
-| `taskset -c 0,1`               | 868 s     | 549 s | 318 s  |
+The run times are given in the following table. The 8-core run is the one above. The run under `taskset -c 0,1` is the sign-off step of `.ci/run` on a clean clone of commit 98d4be5, whose times are those that signoff printed for each check, and whose whole `.ci/run` took 17 min 47 s.
+
+| Run                            | Whole run           | spec  | faults |
+|--------------------------------|---------------------|-------|--------|
+| 8 cores                        | 286 s               | 154 s | 131 s  |
+| `taskset -c 0,1`               | 920 s, sum of checks | 630 s | 268 s  |
 
 ## 6 Sizing Engine
 
@@ -107,6 +109,7 @@ The engine's commands and make targets are given in the following table.
 |-----------------------------------------------|---------------|---------------------------------------------------------------|
 | `tclsh alavex/alavex.tcl check spec/lvds_tx.tcl` | `make check` | checks each target and its margin against the rows it touches, and exits non-zero naming the row that it misses |
 | `tclsh alavex/alavex.tcl size spec/lvds_tx.tcl` | `make sizes` | runs the check, computes the sizes from the tables of `make tables` and rewrites `design/lvds_tx.sizes.tcl` |
+| `tclsh alavex/alavex.tcl proof spec/lvds_tx.tcl` | `make proof` | writes the proof decks and predictions into `build/sizes`, runs them and compares each figure with the locked tolerances |
 | `tclsh tables/sweep.tcl --out build/tables`   | `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at 5 processes, 3 temperatures and 6 finger widths, and rhigh and cap_cmim at 3 passive corners, into `build/tables` |
 | `tclsh tables/sweep.tcl` with a narrow grid   | `make slice`  | rewrites the slice of the lookup tests in `tests/cases/tables` |
 
