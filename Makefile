@@ -19,7 +19,9 @@ SLICE      := tests/cases/tables
 
 .PHONY: all views netlist layout tables slice check sizes proof test tcltest signoff mc clean
 
-all: views
+# The engine sizes the driver from the specification before the views
+all: sizes
+	$(MAKE) views
 
 # ------------------------------------------------------------------------------
 # Views from the committed sizes

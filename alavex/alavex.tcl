@@ -2,7 +2,7 @@
 # alavex.tcl    Command line of the sizing engine
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] predict.tcl]
+source [file join [file dirname [file normalize [info script]]] cmfb.tcl]
 
 namespace eval alavex {
 
@@ -178,7 +178,7 @@ proc alavex::report_size {path {output ""}} {
     if {$output eq ""} {
         set output [file join $root $sizes_file]
     }
-    set result [engine::size [spec::design $path] [file join $root $tables_folder]]
+    set result [cmfb::size [engine::size [spec::design $path] [file join $root $tables_folder]]]
     puts [join [dict get $result notes] \n]
 
     set relative [file join [file tail [file dirname $path]] [file tail $path]]

@@ -631,23 +631,20 @@ proc engine::predriver {switches} {
 # ------------------------------------------------------------------------------
 # OTA input pole
 # ------------------------------------------------------------------------------
-# The two sense resistors in parallel drive the gate of the OTA's sense input
-proc engine::input_pole {rs diode} {
-    set given [target given]
-    set pair  [dict get $given ota_pair]
-    set tail  [dict get $given ota_tail]
-    set ratio [expr {([dict get $tail finger_w] * [dict get $tail fingers] / [dict get $tail l])
-        / ([dict get $diode finger_w] * [dict get $diode fingers] / [dict get $diode l])}]
-    set current [expr {[target ibias_ua] * 1e-6 * $ratio / 2.0}]
+# The two sense resistors in parallel drive the gate of the OTA's sense input,
+# a pole that must lie pole_ratio above the fastest loop of the model
+proc engine::input_pole {rs sizes current ugf_mhz where} {
+    set pair  [dict get $sizes ota_pair]
     set width [expr {[dict get $pair finger_w] * [dict get $pair fingers]}]
     set point [mos sg13_hv_nmos [corner tt] [dict get $pair finger_w] [dict get $pair l] 0.5 1.0 id_w [expr {$current / $width}]]
     set capacitance [expr {[dict get $point cgg_w] * $width * 1e-15}]
     set pole [expr {1.0 / (2.0 * acos(-1) * $rs / 2.0 * $capacitance)}]
-    set needed [expr {[rule pole_ratio] * [rule loop_ugf_mhz] * 1e6}]
+    set needed [expr {[rule pole_ratio] * $ugf_mhz * 1e6}]
     if {$pole < $needed} {
         error "engine: sense: the OTA input pole at [format %.1f [expr {$pole / 1e6}]] MHz lies below [format %.1f [expr {$needed / 1e6}]] MHz"
     }
-    note [format "pole      OTA input %.0f MHz, %.1f times the loop UGF" [expr {$pole / 1e6}] [expr {$pole / ([rule loop_ugf_mhz] * 1e6)}]]
+    note [format "pole      OTA input %.0f MHz, %.1f times the fastest loop, %.1f MHz at %s" \
+        [expr {$pole / 1e6}] [expr {$pole / ($ugf_mhz * 1e6)}] $ugf_mhz $where]
 }
 
 # ------------------------------------------------------------------------------
@@ -686,7 +683,6 @@ proc engine::size {design_value tables_directory} {
         set drop $new_drop
     }
     set predriver [predriver $switches]
-    input_pole [dict get $sense rs] [dict get $tail bias_diode]
 
     set sizes [dict create]
     foreach name {bias_diode tail} {
@@ -696,18 +692,12 @@ proc engine::size {design_value tables_directory} {
     foreach name {switch_p switch_n} {
         dict set sizes $name [dict get $switches $name]
     }
-    dict for {name entry} [target given] {
-        if {$name ne "miller"} {
-            dict set sizes $name $entry
-        }
-    }
     dict set sizes sense [dict get $sense entry]
-    dict set sizes miller [dict get [target given] miller]
     set sizes [dict merge $sizes $predriver]
     dict for {name entry} $sizes {
         sizes::check $name $entry
     }
-    return [dict create sizes $sizes notes $notes itail $itail]
+    return [dict create sizes $sizes notes $notes itail $itail rs [dict get $sense rs]]
 }
 
 # ------------------------------------------------------------------------------
@@ -746,9 +736,7 @@ proc engine::text {sizes generator} {
         "# The file is a plain Tcl dict read as data, never sourced. Widths and lengths" \
         "# are in um, finger_w is the width of one finger, and a resistor or capacitor" \
         "# entry gives one drawn unit. Each device named twice in the netlist (switch" \
-        "# pair, OTA pair and load, sense pair) is one entry drawn twice. The CMFB" \
-        "# amplifier and the Miller capacitor are copied from the targets, where they" \
-        "# are given." ""]
+        "# pair, OTA pair and load, sense pair) is one entry drawn twice." ""]
     foreach {title names comment} {
         "Output stage" {bias_diode tail top switch_p switch_n} {}
         "CMFB amplifier and compensation" {ota_tail ota_pair ota_load sense miller} {}

@@ -19,6 +19,12 @@ namespace eval proof {
         zdiff_ohm   {zdiff_pct  relative   100    %}
     }
 
+    # Figures that are predicted and simulated but that no tolerance binds.
+    # They are printed with their error and judge nothing.
+    variable unbound {
+        isupply_ma  {relative   100    %}
+    }
+
     # --------------------------------------------------------------------------
     # Inputs
     # --------------------------------------------------------------------------
@@ -70,8 +76,9 @@ proc proof::header {path number fields} {
     if {[llength $names] == 0} {
         error "proof: $path line $number names no figure"
     }
+    variable unbound
     foreach name $names {
-        if {![dict exists $figures $name]} {
+        if {![dict exists $figures $name] && ![dict exists $unbound $name]} {
             error "proof: $path line $number names the unknown figure $name"
         }
         if {[llength [lsearch -all -exact $names $name]] > 1} {
@@ -152,6 +159,7 @@ proc proof::predicted {path} {
 # ------------------------------------------------------------------------------
 proc proof::simulated {text {source "the simulation output"}} {
     variable figures
+    variable unbound
     set points [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -163,7 +171,7 @@ proc proof::simulated {text {source "the simulation output"}} {
             || [set value [real $given]] eq ""} {
             error "proof: $source line $number is garbled: [string trim $line]"
         }
-        if {![dict exists $figures $figure]} {
+        if {![dict exists $figures $figure] && ![dict exists $unbound $figure]} {
             error "proof: $source line $number names the unknown figure $figure"
         }
         if {[dict exists $points $point $figure]} {
@@ -249,6 +257,7 @@ proc proof::error_of {figure predicted simulated} {
 
 proc proof::compare {predicted simulated tolerances listed} {
     variable figures
+    variable unbound
     variable prefix
     variable verdicts
     variable rounding
@@ -282,9 +291,24 @@ proc proof::compare {predicted simulated tolerances listed} {
         }
         set present [concat [dict keys $predictions] [dict keys $simulations]]
         foreach figure $present {
-            if {![dict exists $figures $figure]} {
+            if {![dict exists $figures $figure] && ![dict exists $unbound $figure]} {
                 error "proof: $point has the figure $figure, which has no tolerance"
             }
+        }
+
+        foreach figure [dict keys $unbound] {
+            if {$figure ni $present} {
+                continue
+            }
+            lassign [dict get $unbound $figure] kind scale unit
+            set guess [expr {[dict exists $predictions $figure] ? [dict get $predictions $figure] : ""}]
+            set value [expr {[dict exists $simulations $figure] ? [dict get $simulations $figure] : ""}]
+            if {$guess eq "" || $value eq "" || $value == 0.0} {
+                lappend failures "proof: $point $figure lacks a prediction or a simulated value"
+                continue
+            }
+            set error [expr {$scale * ($guess - $value) / $value}]
+            lappend rows [list $point $figure [shown $guess] [shown $value] [format "%+.3f %-3s" $error $unit] - unbound]
         }
 
         foreach figure [dict keys $figures] {

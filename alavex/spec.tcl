@@ -38,10 +38,9 @@ namespace eval spec {
     variable line_numbers    {near_pf series_nh far_pf far_load_ohm}
     variable rule_numbers {
         tail_share top_share saturation_v early_v switch_triode
-        sense_w_um sense_error_pct sense_error_max_pct pole_ratio loop_ugf_mhz
-        gate_edge_ps gate_cross fanout
+        sense_w_um sense_error_pct sense_error_max_pct pole_ratio
+        gate_edge_ps gate_cross fanout pair_gm_id miller_unit_um zero_ratio
     }
-    variable given_devices   {ota_tail ota_pair ota_load miller}
 }
 
 # ------------------------------------------------------------------------------
@@ -587,7 +586,6 @@ proc spec::targets {path} {
     variable target_numbers
     variable line_numbers
     variable rule_numbers
-    variable given_devices
 
     set body {}
     foreach line [split [slurp $path] \n] {
@@ -599,7 +597,7 @@ proc spec::targets {path} {
         error "spec: $path is not a dict of design targets"
     }
 
-    set keys [list {*}$target_paths {*}$target_numbers line margin rules given]
+    set keys [list {*}$target_paths {*}$target_numbers line margin rules]
     set targets {}
     foreach {key value} $body {
         if {$key ni $keys} {
@@ -641,18 +639,6 @@ proc spec::targets {path} {
 
     positive_group $path rules [dict get $targets rules] $rule_numbers
 
-    # The given devices are those that the engine does not size yet. Each is
-    # a sizes entry and is checked as one.
-    set given [pairs $path given [dict get $targets given]]
-    known $path given $given $given_devices
-    foreach name $given_devices {
-        if {![dict exists $given $name]} {
-            error "spec: $path: given has no $name"
-        }
-        if {[catch {sizes::check $name [dict get $given $name]} message]} {
-            error "spec: $path: given $message"
-        }
-    }
     return $targets
 }
 

@@ -5,9 +5,7 @@
 # The file is a plain Tcl dict read as data, never sourced. Widths and lengths
 # are in um, finger_w is the width of one finger, and a resistor or capacitor
 # entry gives one drawn unit. Each device named twice in the netlist (switch
-# pair, OTA pair and load, sense pair) is one entry drawn twice. The CMFB
-# amplifier and the Miller capacitor are copied from the targets, where they
-# are given.
+# pair, OTA pair and load, sense pair) is one entry drawn twice.
 
 # ------------------------------------------------------------------------------
 # Output stage
@@ -21,9 +19,9 @@ switch_n        {type sg13_hv_nmos  finger_w 10.0   l 0.45   fingers 4}
 # ------------------------------------------------------------------------------
 # CMFB amplifier and compensation
 # ------------------------------------------------------------------------------
-ota_tail        {type sg13_hv_nmos  finger_w 1.0    l 1.0    fingers 1}
-ota_pair        {type sg13_hv_nmos  finger_w 10.0   l 1.0    fingers 2}
-ota_load        {type sg13_hv_pmos  finger_w 0.86   l 0.5    fingers 1}
+ota_tail        {type sg13_hv_nmos  finger_w 1.0    l 0.7    fingers 1}
+ota_pair        {type sg13_hv_nmos  finger_w 10.0   l 0.45   fingers 2}
+ota_load        {type sg13_hv_pmos  finger_w 0.86   l 0.4    fingers 1}
 sense           {type rhigh         w 1.0           l 13.39}
 miller          {type cap_cmim      w 25.6          l 25.6   units 2}
 

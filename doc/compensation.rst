@@ -169,10 +169,11 @@ It must fail the phase_margin row with LVS passing.
 8 With the Engine's Sizes
 =========================
 
-The sizing engine now computes the output stage and the predriver, and keeps
-the OTA and the two Miller units of attempt 5 as given devices. In the whole
-run of README section 5, on the engine's sizes, the worst phase margin is
-78.0 deg at ss_cold_passive_fast, line 1, the phase margin over 30 Monte
-Carlo samples at tt, line 1 is 81.7 to 82.6 deg, and the unity-gain
-frequency lies between 4.96 and 13.1 MHz. The fault cc_tenth gives 28.8 deg
-at ss_cold, line 1.
+The sizing engine now computes every size, the OTA and the Miller capacitor
+with it, from a nodal model of the loop (``doc/sizing.rst`` section 5.7). It
+came out at the two units of attempt 5, with the OTA's current at 11.65 uA
+and its input pair at 0.45 um. In the whole run of README section 5, on the
+engine's sizes, the worst phase margin is 74.2 deg at ss_cold_passive_fast,
+line 1, the phase margin over 30 Monte Carlo samples at tt, line 1 is 79.4
+to 80.7 deg, and the unity-gain frequency lies between 7.60 and 20.8 MHz. The
+fault cc_tenth gives 26.6 deg at ss_cold, line 1.

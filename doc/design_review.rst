@@ -58,22 +58,28 @@ The following table gives one row per finding.
        -40 C on the first cut.
      - high
      - The PMOS switch bulks moved from vdd to ptop, in their own n-well, so
-       the on switch stays in triode, and the Miller capacitor became two
-       units (1.97 pF). ``doc/compensation.rst`` gives the five attempts and
-       the mechanism.
-     - The rows phase_margin (73.5 deg or more over 11 corners at line 0 and
-       1) and phase_margin_mc (78.3 deg or more over 30 samples at line 1) in
+       the on switch stays in triode. ``doc/compensation.rst`` gives the five
+       attempts by hand and the mechanism. The engine now sizes the Miller
+       capacitor from its loop model with the line and both terminations at
+       line 1, ss, 3.6 V, -40 C with the wcs and the bcs passives, and then
+       at every limits corner, and holds its switches to 0.3 of their vdsat.
+       It came out at two units of 25.6 um (1.97 pF).
+     - The rows phase_margin (74.2 deg or more over 11 corners at line 0 and
+       1) and phase_margin_mc (79.4 deg or more over 30 samples at line 1) in
        the whole run of README section 5, and the fault cc_tenth, which the
-       phase_margin row catches.
+       phase_margin row catches. ``make proof`` holds the model's phase
+       margin against Tian's probe at all 30 proof rows, within 4.3 deg.
    * - R4
      - The loop gain read at 1 kHz lies above the dominant pole.
      - high
      - The loop bench sweeps from 0.1 Hz and reads gain_db at 1 Hz.
-     - The row loop_gain in the whole run of README section 5 (73.4 dB or
+     - The row loop_gain in the whole run of README section 5 (61.8 dB or
        more). ``tests/loop_cross.test`` compares the gain at 1 Hz at tt with a
        two-stage hand estimate from the operating point within 3 dB, and the
        unity-gain frequency and phase margin with the closed-loop response to
-       vref within 10% and 3 deg.
+       vref within 10% and 3 deg. The engine's model predicts the gain at
+       1 Hz, and ``make proof`` holds it against the probe within 0.25 dB at
+       all 30 proof rows.
    * - R5
      - A size fault could be undone by resizing, caught by LVS instead of its
        row, or missed when the bias diode is drawn as a tail unit.
@@ -100,9 +106,10 @@ The following table gives one row per finding.
        sizes file names a finger width that the sweep does not hold. The
        tables of ``make tables`` give a 1 um nmos finger 1.25 (tt, 27 C) and
        1.58 (ss, -40 C) times the ID/W of a 10 um finger at vds 0.4 V
-       (``doc/tables.rst`` section 7), as the review found. The proof of the
-       tail current and unity-gain frequency is not written yet, and
-       alavex:sizing:proof stays pending.
+       (``doc/tables.rst`` section 7), as the review found. ``make proof``
+       holds the predicted tail current within 0.064% and the unity-gain
+       frequency within 4.4% at all 30 proof rows, with the 1 um CMFB tail
+       finger looked up in its own table.
    * - R7
      - CI time is underestimated for transients.
      - high
@@ -141,7 +148,9 @@ The following table gives one row per finding.
        sources each deck and runs its points with ``alter`` and
        ``set temp``. Each proof point takes the passives of the limits
        corners that share its process, supply and temperature, both where
-       two do, and typ for the other typical points.
+       two do, and typ for the other typical points. The compensation is
+       sized at ss, 3.6 V, -40 C, line 1 with the wcs and the bcs passives,
+       and the worse is taken.
      - ``tests/tables.test`` holds the passive lookup at typ, 27 C against a
        hand calculation from the kit's parameters within 2% (the 1 by 14 um
        sense unit and the 25.6 um Miller unit) and requires more capacitance
@@ -149,8 +158,9 @@ The following table gives one row per finding.
        point and passive rows from the 26 points, typ at every typical point,
        both passive corners at ss, 3.0 V, -40 C and ff, 3.6 V, 125 C, five
        decks with no triple twice and three sections in each. ``make proof``
-       in CI runs all 30 rows. The loop and impedance figures are not in
-       the proof yet, and alavex:sizing:proof stays pending for them.
+       in CI runs all 30 rows with every figure. The notes of ``make sizes``
+       give the least phase margin of the model over the sizing point and
+       every corner, 73.4 deg at ss_cold_passive_fast, line 1.
    * - E4
      - A listed proof miss still fails CI and hides the sign-off, so only
        dropping the point or widening a tolerance would turn CI green.
@@ -170,9 +180,22 @@ The following table gives one row per finding.
        correct design.
      - high
      - The patches tail_w_half and cc_tenth were rewritten against the file
-       that the engine writes, in the commit that made it generated. Each
-       header gives the value before and after (tail 360 um to 180 um of width,
-       Cc 1.974 pF to 0.199 pF). A change of the engine that moves those
-       lines rewrites the patches in the same commit.
+       that the engine writes, in the commit that made it generated, and again
+       when the engine came to write the CMFB amplifier and the Miller
+       capacitor. Each header gives the value before and after (tail 360 um to
+       180 um of width, Cc 1.974 pF to 0.199 pF, the two units scaled by
+       1/sqrt(10)). A change of the engine that moves those lines rewrites the
+       patches in the same commit.
      - The faults check of the whole run of README section 5, in which both
        patches apply and each fails its row.
+   * - E2
+     - At line 1 the far-end 100 ohm lies across the pins at 1 kHz, so
+       1/Iac minus 100 reads about 99 ohm, and a driver of half the
+       impedance would move that reading by about 1%.
+     - high
+     - The proof's zdiff figure takes both terminations out at line 1,
+       Z = 1 / (1 / (1/Iac - 100) - 1/100), computed in ngspice.
+     - ``tests/predict.test`` runs the proof's zdiff lines on a stand-in
+       driver that is a resistor across the pins. A driver of the predicted
+       5 kohm passes at line 0 and line 1, and one of half that fails at
+       both. ``make proof`` holds zdiff within 2.1% at all 30 proof rows.

@@ -13,15 +13,13 @@ This document describes how ``tclsh alavex/alavex.tcl size spec/lvds_tx.tcl``
 (``make sizes``) computes the sizes of lvds_tx from the locked specification,
 the design targets in ``spec/lvds_tx.tcl`` and the gm/ID and passive tables of
 ``make tables``. It gives the rules, each step and the sizes that the engine
-writes to ``design/lvds_tx.sizes.tcl``. The CMFB amplifier and the Miller
-capacitor are not computed yet. They are given in ``spec/lvds_tx.tcl`` with
-the sizes with which the loop was closed, and the engine copies them.
+writes to ``design/lvds_tx.sizes.tcl``. No size of lvds_tx is chosen by hand.
 
 2 Flow
 ======
 
 The size command first runs the targets check of ``make check`` and stops
-when a target or its margin falls outside a row. It then computes four steps
+when a target or its margin falls outside a row. It then computes six steps
 in the order below, because each needs the one before, and writes the sizes
 file. Its first line names the generator and its input.
 
@@ -29,12 +27,14 @@ file. Its first line names the generator and its input.
 2. Tail with the bias diode, and the top source.
 3. PMOS and NMOS switches, from the headroom that the sources leave.
 4. Predriver, from the gate load of the switches.
+5. CMFB amplifier, from the top source's current density and the loop gain.
+6. Miller compensation, from the phase margin of the loop model.
 
 The tail's finger count is computed with the tail at the drain voltage it has
 at tt. That voltage depends on the NMOS switch's drop, so the first three
 steps run again until the drop at tt moves by less than 1 mV. Last, the pole
-that the sense resistors make at the OTA input is checked against the loop's
-unity-gain frequency.
+that the sense resistors make at the OTA input is checked against the fastest
+loop of the model.
 
 Every device is searched over the finger widths and lengths that the tables
 hold, at every corner of ``signoff/lvds_tx.limits.toml``. Where a step picks a
@@ -75,11 +75,14 @@ switch_triode          0.3      most drop of an on switch over its own vdsat
 sense_w_um             1 um     drawn width of a sense unit
 sense_error_pct        0.25 %   share of the tail current that 2 Rs takes at typ, 27 C
 sense_error_max_pct    1 %      most share at any corner
-pole_ratio             10       least OTA input pole over loop_ugf_mhz
-loop_ugf_mhz           16.1     highest CMFB unity-gain frequency of the closed loop
+pole_ratio             10       least OTA input pole over the fastest unity-gain frequency
 gate_edge_ps           150 ps   strong edge into a switch gate at tt
 gate_cross             0.3      PMOS gates cross below 0.3 vdd, NMOS gates above 0.7 vdd
 fanout                 4        first stage over the wider last stage
+pair_gm_id             15 /V    least gm/ID of the OTA input pair, moderate to weak inversion
+miller_unit_um         25.6 um  side of a Miller unit
+zero_ratio             10       least Miller zero over the unity-gain frequency without a
+                                nulling resistor
 =====================  =======  =====================================================================
 
 The PMOS switch is the weaker device of the upper path, so the top source
@@ -151,12 +154,52 @@ that two complementary edges cross below 0.3 vdd on the PMOS gates and above
 0.7 vdd on the NMOS gates. The first stage is balanced at tt and drives the
 wider last stage with the fanout rule.
 
+5.6 CMFB Amplifier
+------------------
+
+The OTA's PMOS load is the same device type as the top source at the same
+length and current density, so that the OTA's output rests at the top's gate
+voltage with little systematic offset. It is one finger of the narrowest
+characterised width, which sets the OTA's current at twice the load's. The
+OTA tail mirrors the bias diode at the diode's length, in the finger width
+and count whose current at tt comes nearest that. The input pair is drawn in
+the widest fingers, in an even count of two or more, which the layout joins
+by a gate rail. Of the lengths and counts whose gm/ID stays at pair_gm_id or
+above at every corner, with the OTA tail in saturation under the pair at
+vref, the least area whose loop gain at 1 Hz meets the loop_gain row plus its
+margin at every corner and line value wins.
+
+5.7 Compensation
+----------------
+
+The loop is a nodal model of the terminated driver in the bench's data state,
+solved in complex arithmetic at each frequency. It holds the transconductance,
+output conductance and gate capacitance of every device from the tables at
+its operating point, the OTA with its mirror, the top source, the on and off
+switches, the tail, the sense resistors with the OTA's input capacitance on
+vcms, the Miller capacitor from the passive table of the corner, the pin
+capacitance, the 100 ohm load and at line 1 the lumped line with its far-end
+load. The return ratio is taken at the OTA input's transconductance, with its
+gate capacitance left on vcms. The gain is read at 1 Hz, the unity-gain
+frequency at the first 0 dB crossing and the phase margin there. The device
+junction capacitances are not in the model.
+
+The Miller capacitor is the fewest units that meet the phase_margin row plus
+its margin at line 1, ss, 3.6 V, -40 C with both the wcs and the bcs
+passives, found by doubling and halving, and then one more unit at a time
+until every limits corner at both line values meets it too. The engine then
+requires that a tenth of Cc leaves the phase margin below the row at the
+sizing point, so that the cc_tenth fault is caught, and that the Miller
+zero, gm_top / Cc, lies zero_ratio above the unity-gain frequency, in which
+case the nulling resistor of 1/gm_top is left out.
+
 6 Result
 ========
 
 The following table gives the sizes that ``make sizes`` writes from the
 committed targets and the tables of ``make tables``, beside those of the
-hand-written first cut that they replace. Each MOS entry is fingers times
+hand-written sizes that they replace, whose CMFB amplifier and Miller
+capacitor were closed by hand with the loop bench. Each MOS entry is fingers times
 finger width by length, in um.
 
 =============  ===========================  ===========================
@@ -168,6 +211,10 @@ top            60 x 10 by 0.5               52 x 10 by 0.4
 switch_p       20 x 10 by 0.4               21 x 10 by 0.4
 switch_n       10 x 10 by 0.45              4 x 10 by 0.45
 sense          1 by 14.0                    1 by 13.39
+ota_tail       1 x 1 by 1.0                 1 x 1 by 0.7
+ota_pair       2 x 10 by 1.0                2 x 10 by 0.45
+ota_load       1 x 0.86 by 0.5              1 x 0.86 by 0.4
+miller         2 units of 25.6 um           2 units of 25.6 um
 pre_first_n    1 x 2 by 0.45                1 x 4 by 0.45
 pre_first_p    1 x 4 by 0.4                 2 x 5 by 0.4
 pre_pgate_n    4 x 5 by 0.45                4 x 5 by 0.45
@@ -193,16 +240,24 @@ switch_p       widest need at ss_hot, line 1, drop 0.223 V, gate load 388 fF
 pgate          weak device at most 18.57 um, set at sf_cold
 ngate          weak device at most 2.21 um, set at fs_hot
 first stage    for 35.0 um of last stage
-pole           OTA input 307 MHz, 19.0 times the loop UGF
+ota load       at the top's 6.84 uA/um, ota tail 11.65 uA at tt, 0.9% from
+               twice the load
+ota pair       least gm/ID 18.7, least loop gain 62.0 dB at fs_hot, line 0
+miller         least phase margin 73.4 deg at ss_cold_passive_fast, line 1,
+               20.7 deg with a tenth of Cc at ss, 3.6 V, -40 C, line 1, wcs
+nulling        1/gm_top is 54.9 ohm and left out, the zero at 1336 MHz is 76
+               times the 17.6 MHz loop at ss, 3.6 V, -40 C, line 1, wcs
+pole           OTA input 578 MHz, 27.3 times the fastest loop, 21.2 MHz at ss,
+               3.6 V, -40 C, line 1, bcs
 =============  ==================================================================
 
 The slow and hot corner, not the slow and cold one, binds both sources,
 because the hv devices need more overdrive for the same current when hot,
-where their mobility is lower. The bias diode now has the tail's 0.7 um
-length while the given CMFB tail keeps 1.0 um, so the CMFB amplifier runs at
-8.6 uA instead of 10 uA at tt (an ngspice operating point of the schematic
-with ``benches/dc.sp``), until the engine sizes it. The same run gives a tail
-current of 3.5525 mA against the engine's 3.5553 mA.
+where their mobility is lower. The OTA's current rose from the 8.6 uA that
+the hand-written CMFB tail carried with the engine's diode to 11.65 uA, and
+its input pair moved to the least length, because the loop gain at 1 Hz
+meets its row plus margin there. The Miller capacitor came out at the two
+units that were closed by hand.
 
 7 Checks
 ========
@@ -214,9 +269,12 @@ parameters, within half a finger plus 1%. It compares the top source's
 overdrive, vgs less vth from the table, with the square law 2/(gm/ID) at tt
 within 20%. It fails a target Vod just past the vod row before any size is
 written, a tail or top share that no width and length meets with the device
-and corner named, and a sense error above its most at the corner that loses
-most. Two limits files that hold tt and ss_hot in both orders give the same
-sizes and the same worst corner.
+and corner named, a sense error above its most at the corner that loses
+most, a pair gm/ID that no length and count reaches, and a phase margin that
+50 Miller units do not reach, with the point named. Two limits files that
+hold tt and ss_hot in both orders give the same sizes and the same worst
+corner, and the committed sizes file is byte for byte what the engine
+writes.
 
 8 Proof
 =======
@@ -230,12 +288,18 @@ writes the files in the following table into ``build/sizes``.
 File                   Content
 =====================  =========================================================
 lvds_tx_proof.sp       the bench: ideal sources, inp high, 100 ohm across the
-                       pins, and the lumped line behind a series resistance on
-                       each conductor, with 100 ohm across its far ends
+                       pins in series with the zdiff source, the pin
+                       capacitance of the targets, and the lumped line behind a
+                       series resistance on each conductor, with 100 ohm across
+                       its far ends
+lvds_tx_cut.spice      the netlist with the OTA input gate moved off vcms onto
+                       Tian's probe, as the loop bench cuts it
 proof_MOS_RES_CAP.sp   one deck per corner triple, loading cornerMOShv,
                        cornerRES and cornerCAP once each
-proof.control          sources each deck and runs the operating point of each
-                       of its points with ``alter`` and ``set temp``, printing
+proof.control          sources each deck and, at each of its points, sets the
+                       supply, temperature and line with ``alter`` and
+                       ``set temp``, runs the operating point, both injections
+                       of Tian's probe and the zdiff sweep, and prints
                        ``point ID FIGURE = VALUE``
 predicted.csv          one row per point and passive corner
 =====================  =========================================================
@@ -245,7 +309,9 @@ share its process, supply and temperature. At ss, 3.0 V, -40 C and at ff,
 3.6 V, 125 C two limits corners do, so those points run at both, which makes
 30 rows from the 26 points and five decks. The other typical points take typ.
 The line is switched by the series resistance, 1 mohm at line 1 and 1 Tohm at
-line 0.
+line 0. At line 1 the far-end 100 ohm lies across the pins at 1 kHz, so the
+zdiff figure takes both terminations out, Z = 1 / (1 / (1/Iac - 100) - 1/100),
+computed in ngspice.
 
 The engine predicts the tail current from the diode's gate voltage at that
 corner and the tail's own drain voltage, nbot. nbot is the low pin less the
@@ -253,21 +319,41 @@ NMOS switch's drop, and the low pin follows from the common mode and Vod
 across 100 ohm, or 50 ohm at line 1, in parallel with 2 Rs of that passive
 corner. The common mode is vref moved by the OTA's systematic offset, the
 gate voltage of its PMOS load less that of the top source, over the OTA's
-gain from the tables. ``alavex/proof.tcl`` compares each figure with the
-tolerance of the locked file, itail within 5% and vcm within 20 mV. A miss
-listed in ``signoff/pending`` as alavex:miss:proof_POINT_FIGURE is printed
-and passes, an unlisted miss fails, and a listed row whose figure passes or
-that names no point fails.
+gain from the tables. The loop gain, unity-gain frequency and phase margin
+come from the loop model of section 5.7 with the passives of that corner,
+zdiff from the same network with the loop closed and a current into the
+pins without the load, and the supply current from the top, reference and
+OTA currents. ``alavex/proof.tcl`` compares each figure with the tolerance of
+the locked file (itail 5%, vcm 20 mV, gain 3 dB, UGF 20%, PM 5 deg, zdiff
+20%) and prints the supply current with its error, bound by no tolerance. A
+miss listed in ``signoff/pending`` as alavex:miss:proof_POINT_FIGURE is
+printed and passes, an unlisted miss fails, and a listed row whose figure
+passes or that names no point fails.
 
-On the sizes of section 6, ``make proof`` passed at all 30 rows. The worst
-tail current error was +0.065% at typical_3.6v_27c_line0_typ and the worst
-common-mode error 0.06 mV at fast_hot_3.0v_125c_line1_bcs. It took 11.6 s
-under ``taskset -c 2,3``, of which the ngspice run of all five decks took
-2.2 s.
+On the sizes of section 6, ``make proof`` passed at all 30 rows for each of
+the six figures. The worst error of each figure is given in the following
+table. The model leaves out the junction capacitances, so it reads the phase
+margin high by 2.0 to 4.3 deg.
+
+==============  ====================================  ==========  ==========
+Figure          Worst point                           Error       Tolerance
+==============  ====================================  ==========  ==========
+itail_ma        typical_3.6v_27c_line0_typ            +0.064%     5%
+vcm_v           fast_hot_3.6v_125c_line0_bcs          -0.29 mV    20 mV
+gain_db         typical_3.6v_125c_line1_typ           +0.25 dB    3 dB
+ugf_mhz         slow_cold_3.0v_-40c_line1_bcs         +4.4%       20%
+pm_deg          slow_cold_3.0v_-40c_line0_bcs         +4.3 deg    5 deg
+zdiff_ohm       typical_3.6v_125c_line1_typ           +2.1%       20%
+isupply_ma      typical_3.6v_27c_line0_typ            +0.062%     none
+==============  ====================================  ==========  ==========
+
+``make proof`` took 23 s under ``taskset -c 2,3`` on COMMIT.
 
 ``tests/predict.test`` compares the predicted tail current at tt, 3.3 V,
 27 C with the mirror ratio times the reference current, moved by the tail's
 gds/ID over the difference between its drain voltage and the diode's, within
 0.5%. It also requires the prediction to differ from the bare mirror ratio by
 more than 0.5%, which a prediction read at the diode's drain voltage would
-not.
+not. It runs the bench's zdiff lines on a stand-in driver that is a resistor
+across the pins: one of the predicted 5 kohm passes at line 0 and at line 1,
+and one of half that fails at both.

@@ -7,7 +7,7 @@ namespace import tcltest::*
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set cases  [file join $root tests cases]
 set tables [file join $root build tables]
-source [file join $root alavex engine.tcl]
+source [file join $root alavex cmfb.tcl]
 
 set scratch [file join $root build tests engine]
 file delete -force $scratch
@@ -65,11 +65,11 @@ proc sized {path} {
     return [engine::size [spec::design $path] $tables]
 }
 
-# The sizing of the committed targets, made once for the hand checks
+# The whole sizing of the committed targets, made once for the hand checks
 proc committed {} {
     global root committed_result
     if {![info exists committed_result]} {
-        set committed_result [sized [file join $root spec lvds_tx.tcl]]
+        set committed_result [cmfb::size [sized [file join $root spec lvds_tx.tcl]]]
     }
     return $committed_result
 }
@@ -193,12 +193,22 @@ test rules-missing {targets without a rule fail} -body {
     fails {spec::targets $path} "*rules has no fanout"
 } -result error
 
-test given-off-grid {a given device off the kit's grid fails} -body {
-    set path [file join $scratch off_grid.tcl]
-    set channel [open $path w]
-    puts $channel [string map {"finger_w 0.86" "finger_w 0.863"} [slurp [file join $root spec lvds_tx.tcl]]]
-    close $channel
-    fails {spec::targets $path} "*given sizes: ota_load finger_w = 0.863 um is off the kit's 5 nm grid"
+test pair-gm-id {a pair gm/ID that no length or finger count reaches fails} -body {
+    set path [targets_with pair_strong [file join $root spec lvds_tx.tcl] pair_gm_id 40]
+    fails {cmfb::size [sized $path]} "engine: ota pair: no characterised length and finger count keeps gm/ID at 40*"
 } -result error
+
+test compensation-out-of-reach {a phase margin that 50 Miller units do not reach fails at its point} -body {
+    set path [targets_with margin_wide [file join $root spec lvds_tx.tcl] phase_margin 35]
+    fails {cmfb::size [sized $path]} "engine: compensation: 50 Miller units leave * deg at ss, 3.6 V, -40 C, line 1, *, below 95 deg"
+} -result error
+
+test committed-sizes {the committed sizes file is what the engine writes} -body {
+    set path [file join $scratch committed.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [engine::text [dict get [committed] sizes] "alavex/alavex.tcl size spec/lvds_tx.tcl"]
+    close $channel
+    expr {[slurp $path] eq [slurp [file join $root design lvds_tx.sizes.tcl]]}
+} -result 1
 
 cleanupTests

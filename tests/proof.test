@@ -378,4 +378,27 @@ test real-pending {the real pending file reads and has no proof row yet} -body {
     proof::listed [file join $root signoff pending]
 } -result {}
 
+# ------------------------------------------------------------------------------
+# Unbound figures
+# ------------------------------------------------------------------------------
+proc unbound_case {simulated_supply} {
+    set predicted [dict create p1 [dict create process tt vdd 3.3 temp 27 line 0 res typ cap typ \
+        figures [dict create itail_ma 3.5 isupply_ma 3.6]]]
+    set text "point p1 itail_ma = 3.5\n"
+    if {$simulated_supply ne ""} {
+        append text "point p1 isupply_ma = $simulated_supply\n"
+    }
+    return [proof::compare $predicted [proof::simulated $text] $::tolerances {}]
+}
+
+test unbound-printed {an unbound figure far off is printed with its error and fails nothing} -body {
+    set result [unbound_case 7.2]
+    list [dict get $result failures] [lindex [lsearch -inline [dict get $result lines] *isupply_ma*] end] \
+        [string match "*-50.000 %*" [lsearch -inline [dict get $result lines] *isupply_ma*]]
+} -result {{} unbound 1}
+
+test unbound-missing {an unbound figure that is predicted but not simulated fails} -body {
+    dict get [unbound_case ""] failures
+} -result {{proof: p1 isupply_ma lacks a prediction or a simulated value}}
+
 cleanupTests

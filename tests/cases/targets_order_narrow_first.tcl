@@ -18,11 +18,6 @@ margin {
 rules {
     tail_share 0.5  top_share 0.25  saturation_v 0.1  early_v 10  switch_triode 0.5
     sense_w_um 1  sense_error_pct 0.25  sense_error_max_pct 1  pole_ratio 10
-    loop_ugf_mhz 16.1  gate_edge_ps 150  gate_cross 0.3  fanout 4
-}
-given {
-    ota_tail    {type sg13_hv_nmos  finger_w 1.0    l 1.0    fingers 1}
-    ota_pair    {type sg13_hv_nmos  finger_w 10.0   l 1.0    fingers 2}
-    ota_load    {type sg13_hv_pmos  finger_w 0.86   l 0.5    fingers 1}
-    miller      {type cap_cmim      w 25.6          l 25.6   units 2}
+    gate_edge_ps 150  gate_cross 0.3  fanout 4
+    pair_gm_id 15  miller_unit_um 25.6  zero_ratio 10
 }
