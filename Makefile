@@ -17,7 +17,7 @@ export PDK_ROOT PDK
 TABLES     := build/tables
 SLICE      := tests/cases/tables
 
-.PHONY: all views netlist layout tables slice check sizes proof test tcltest signoff mc clean
+.PHONY: all views netlist layout tables slice check sizes proof study test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views
 all: sizes
@@ -70,6 +70,11 @@ proof: tables
 	cd build/sizes && { ngspice -b proof.control >proof.out 2>&1 || { tail -n 20 proof.out; exit 1; }; }
 	tclsh alavex/proof.tcl compare build/sizes/predicted.csv build/sizes/proof.out \
 		signoff/pending sizing/proof.limits.toml
+
+# The termination study, outside CI: the engine with open pins inside the
+# CMFB loop, both drivers in the terminated benches
+study: tables
+	tclsh benches/study.tcl
 
 # The committed slice of the lookup tests, plain text and small
 slice:

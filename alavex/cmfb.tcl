@@ -18,23 +18,37 @@ namespace eval cmfb {
 proc cmfb::corner_points {} {
     set points {}
     foreach corner $engine::corners {
-        foreach line {0 1} {
+        foreach line [lines] {
             lappend points [dict merge $corner [dict create line $line id "[dict get $corner name] line $line"]]
         }
     }
     return $points
 }
 
-proc cmfb::gain {sizes point} {
+# The targets give the load that these steps see. With the load inside the
+# loop, the pins carry the 100 ohm and at line 1 the line. With open pins
+# they carry their own capacitance only, while the operating point stays that
+# of the terminated driver.
+proc cmfb::lines {} {
+    return [expr {[engine::target loop_load] eq "terminated" ? {0 1} : {0}}]
+}
+
+proc cmfb::network {sizes point} {
     set op [predict::operating $sizes $point]
-    set elements [concat [predict::elements $sizes $point $op 1] [predict::load_elements [dict get $point line]]]
+    set elements [predict::elements $sizes $point $op 1]
+    if {[engine::target loop_load] eq "terminated"} {
+        lappend elements {*}[predict::load_elements [dict get $point line]]
+    }
+    return $elements
+}
+
+proc cmfb::gain {sizes point} {
+    set elements [network $sizes $point]
     return [dict create gain_db [expr {20.0 * log10([model::magnitude [predict::return_ratio $elements 1.0]])}]]
 }
 
 proc cmfb::loop {sizes point} {
-    set op [predict::operating $sizes $point]
-    set elements [concat [predict::elements $sizes $point $op 1] [predict::load_elements [dict get $point line]]]
-    return [predict::loop_figures $elements]
+    return [predict::loop_figures [network $sizes $point]]
 }
 
 # The least of a figure over points, with the point that gives it
@@ -155,8 +169,8 @@ proc cmfb::pair_figures {sizes} {
 # Compensation
 # ------------------------------------------------------------------------------
 # The fewest Miller units that keep the phase margin at the row plus its
-# margin at line 1, ss, 3.6 V, -40 C with each passive corner there, and at
-# every limits corner and line value
+# margin at the last line value, ss, 3.6 V, -40 C with each passive corner
+# there, and at every limits corner and line value
 proc cmfb::compensation {sizes} {
     variable units_most
     set side [engine::rule miller_unit_um]
@@ -164,9 +178,10 @@ proc cmfb::compensation {sizes} {
     set sizing {}
     foreach corner $engine::corners {
         if {[dict get $corner process] eq "ss" && [dict get $corner vdd] == 3.6 && [dict get $corner temp] == -40} {
+            set line [lindex [lines] end]
             foreach passive {wcs bcs} {
-                lappend sizing [dict merge $corner [dict create line 1 res $passive cap $passive \
-                    id "ss, 3.6 V, -40 C, line 1, $passive"]]
+                lappend sizing [dict merge $corner [dict create line $line res $passive cap $passive \
+                    id "ss, 3.6 V, -40 C, line $line, $passive"]]
             }
         }
     }

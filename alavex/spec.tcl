@@ -597,7 +597,7 @@ proc spec::targets {path} {
         error "spec: $path is not a dict of design targets"
     }
 
-    set keys [list {*}$target_paths {*}$target_numbers line margin rules]
+    set keys [list {*}$target_paths {*}$target_numbers line margin rules loop_load]
     set targets {}
     foreach {key value} $body {
         if {$key ni $keys} {
@@ -638,6 +638,10 @@ proc spec::targets {path} {
     }
 
     positive_group $path rules [dict get $targets rules] $rule_numbers
+
+    if {[dict get $targets loop_load] ni {terminated open}} {
+        error "spec: $path: loop_load = [dict get $targets loop_load] is not terminated or open"
+    }
 
     return $targets
 }

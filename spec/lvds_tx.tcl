@@ -33,6 +33,14 @@ line {
 }
 
 # ------------------------------------------------------------------------------
+# Load inside the CMFB loop
+# ------------------------------------------------------------------------------
+# The CMFB amplifier and the compensation are sized with the 100 ohm and the
+# line inside the loop. open gives those two steps the pins with their own
+# capacitance only, and every other step keeps the terminated driver.
+loop_load       terminated
+
+# ------------------------------------------------------------------------------
 # Design margins
 # ------------------------------------------------------------------------------
 margin {

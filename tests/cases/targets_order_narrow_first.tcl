@@ -9,6 +9,7 @@ vod_mv          350
 load_ohm        100
 pin_pf          2
 line            {near_pf 0.85  series_nh 5  far_pf 0.85  far_load_ohm 100}
+loop_load       terminated
 margin {
     vod_wide    25
     vod_narrow  25
