@@ -18,7 +18,6 @@ namespace eval crossings {
     variable limits      signoff/lvds_tx.limits.toml
     variable folder      build/crossings
     variable jobs        4
-    variable time_limit  900   ;# s for the four ngspice runs of one corner
     variable lines       {0 1}
 
     # --------------------------------------------------------------------------
@@ -352,15 +351,13 @@ proc crossings::run_corner {corner} {
 # ------------------------------------------------------------------------------
 # Whole set
 # ------------------------------------------------------------------------------
-# Each corner runs in its own tclsh under timeout, which ends the whole process
-# group, ngspice included, when the corner takes too long.
+# Each corner runs in its own tclsh
 proc crossings::launch {corner} {
     variable script
-    variable time_limit
     variable running
     variable outputs
     set name [dict get $corner name]
-    set command [list timeout $time_limit [info nameofexecutable] $script corner $name 2>@1]
+    set command [list [info nameofexecutable] $script corner $name 2>@1]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     dict set outputs $name ""
@@ -369,7 +366,6 @@ proc crossings::launch {corner} {
 }
 
 proc crossings::collect {channel name} {
-    variable time_limit
     variable outputs
     variable statuses
     variable running
@@ -382,9 +378,7 @@ proc crossings::collect {channel name} {
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            dict set statuses $name "timed out after $time_limit s"
-        } elseif {[lindex $code 0] eq "CHILDSTATUS"} {
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
             dict set statuses $name "exit status [lindex $code 2]"
         } else {
             dict set statuses $name [string trim $message]

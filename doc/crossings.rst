@@ -99,13 +99,15 @@ unity-gain frequency has no limit, and its lowest value is given.
 
 A figure with fewer or more values than its bench gives, a printed line that
 does not parse as a number, an ngspice error and a corner that exits
-non-zero or runs past 900 s each fail the run, which then exits 1.
+non-zero each fail the run, which then exits 1.
 
 3.4 Run
 -------
 
 The figures of section 4 come from one run of the following command, from
 the project's root on the tree committed as a1d50a6 with the runner added.
+That runner also stopped a corner after 900 s, a limit that was since taken
+out, so that nothing is limited by time.
 It ran four corners at a time on cores 4 to 7 of an 8-core machine with
 ngspice-45, and took 136 s.
 

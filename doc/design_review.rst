@@ -199,3 +199,18 @@ The following table gives one row per finding.
        driver that is a resistor across the pins. A driver of the predicted
        5 kohm passes at line 0 and line 1, and one of half that fails at
        both. ``make proof`` holds zdiff within 2.1% at all 30 proof rows.
+   * - E5
+     - A termination study that sizes the tail with the pins open sizes it
+       for 8.4 uA across the sense resistors alone, so the terminated driver
+       shows Vod near 1 mV and the study measures a bias error.
+     - medium
+     - The study's targets differ from the committed ones only in
+       ``loop_load``, which gives open pins to the CMFB amplifier and
+       compensation steps alone. The tail current, the switches and the
+       operating point of the loop model stay those of the terminated
+       driver. ``benches/study.tcl`` stops before any loop figure of the
+       study driver when its Vod at tt lies outside the vod row.
+     - The run of ``make study`` in ``doc/termination_study.rst``, where the
+       study driver's Vod at tt is 354.4 mV and only its Miller capacitor
+       differs. ``tests/study.test`` holds the Vod gate just inside and just
+       past both ends of the row.

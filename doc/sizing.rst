@@ -347,7 +347,8 @@ zdiff_ohm       typical_3.6v_125c_line1_typ           +2.1%       20%
 isupply_ma      typical_3.6v_27c_line0_typ            +0.062%     none
 ==============  ====================================  ==========  ==========
 
-``make proof`` took 23 s under ``taskset -c 2,3`` on COMMIT.
+``make proof`` took 23 s under ``taskset -c 2,3`` on the code of commit
+a1d50a6.
 
 ``tests/predict.test`` compares the predicted tail current at tt, 3.3 V,
 27 C with the mirror ratio times the reference current, moved by the tail's

@@ -8,7 +8,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
-| `make`      | writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` of lvds_tx from source |
+| `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl`, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
 | `make test` | runs the tcltest suites, the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, which runs whatever the proof returns |
 
 `.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file differs from its output (`make sizes`), runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
@@ -51,7 +51,7 @@ The repository is laid out as in the following table.
 | tables/    | generator of the gm/ID and passive tables                          |
 | design/    | sizes file and netlist of lvds_tx                                  |
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
-| benches/   | ngspice testbenches and the loop bench's Tcl command               |
+| benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners |
 | signoff/   | signoff configuration, locked limits, pending list                 |
 | doc/       | design review table, compensation record, tables                   |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
@@ -64,42 +64,42 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 98d4be5, whose sizes the engine computed, on an 8-core machine. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance.
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as a1d50a6, in which the engine computed every size, on an 8-core machine. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance.
 
 | Figure                                   | Value                      | Limit          |
 |------------------------------------------|----------------------------|----------------|
 | Vod, 11 corners                          | 347.7 to 357.8 mV          | 300 to 400 mV  |
-| Vcm, 11 corners                          | 1.1988 to 1.2011 V         | 1.0 to 1.4 V   |
-| Supply current, 11 corners               | 3.593 to 3.699 mA          | at most 6 mA   |
-| CMFB loop gain at 1 Hz, 11 corners       | 70.3 to 73.9 dB            | at least 40 dB |
-| CMFB phase margin, 11 corners            | 78.0 to 86.1 deg           | at least 60 deg |
-| CMFB unity-gain frequency, 11 corners    | 4.96 to 13.1 MHz           |                |
-| zdiff at 1 kHz, 11 corners               | 4776 to 5882 ohm           | at least 1000 ohm |
-| Vod, 30 Monte Carlo samples              | 341.8 to 366.8 mV          | 300 to 400 mV  |
-| Vcm, 30 Monte Carlo samples              | 1.1895 to 1.2085 V         | 1.0 to 1.4 V   |
-| Phase margin, 30 samples, line 1         | 81.7 to 82.6 deg           | at least 60 deg |
-| zse at 1 kHz, 11 corners (stretch)       | 0.93 to 50.4 ohm           | 40 to 140 ohm  |
-| zcm at 1 kHz, 11 corners (stretch)       | 0.91 to 1.34 ohm           | at most 200 ohm |
-| zdiff at 100 MHz, 11 corners             | 592 to 923 ohm             |                |
-| zcm at 100 MHz, 11 corners               | 125 to 180 ohm             |                |
-| zse at 100 MHz, 11 corners               | 117 to 231 ohm             |                |
+| Vcm, 11 corners                          | 1.1978 to 1.2015 V         | 1.0 to 1.4 V   |
+| Supply current, 11 corners               | 3.596 to 3.704 mA          | at most 6 mA   |
+| CMFB loop gain at 1 Hz, 11 corners       | 61.8 to 65.5 dB            | at least 40 dB |
+| CMFB phase margin, 11 corners            | 74.2 to 85.4 deg           | at least 60 deg |
+| CMFB unity-gain frequency, 11 corners    | 7.60 to 20.8 MHz           |                |
+| zdiff at 1 kHz, 11 corners               | 4772 to 5885 ohm           | at least 1000 ohm |
+| Vod, 30 Monte Carlo samples              | 345.3 to 365.0 mV          | 300 to 400 mV  |
+| Vcm, 30 Monte Carlo samples              | 1.1904 to 1.2097 V         | 1.0 to 1.4 V   |
+| Phase margin, 30 samples, line 1         | 79.4 to 80.7 deg           | at least 60 deg |
+| zse at 1 kHz, 11 corners (stretch)       | 1.81 to 51.5 ohm           | 40 to 140 ohm  |
+| zcm at 1 kHz, 11 corners (stretch)       | 1.77 to 2.51 ohm           | at most 200 ohm |
+| zdiff at 100 MHz, 11 corners             | 585 to 918 ohm             |                |
+| zcm at 100 MHz, 11 corners               | 127 to 182 ohm             |                |
+| zse at 100 MHz, 11 corners               | 119 to 234 ohm             |                |
 | Block area                               | 56666 um2                  |                |
-| Wiring capacitance                       | 771 fF                     |                |
+| Wiring capacitance                       | 769 fF                     |                |
 
-DRC found no violation, and LVS matched. The fault tail_w_half gave a Vod of 181.0 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 28.8 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 1 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched. The fault tail_w_half gave a Vod of 181.0 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.6 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
-Against the hand-written sizes of commit 9aa9688, zdiff at 1 kHz falls from 7052 to 4776 ohm at its worst, still above the 2000 ohm that the row and its margin ask, and the worst phase margin rises from 73.5 to 78.0 deg. The Monte Carlo spread of Vod widens from 10 to 25 mV. The bias diode, whose area sets most of the mirror's spread, is 7 um2 instead of 10 um2, and the spread lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
+Against the hand-written sizes of commit 9aa9688, zdiff at 1 kHz falls from 7052 to 4772 ohm at its worst, still above the 2000 ohm that the row and its margin ask, the loop gain at 1 Hz falls from 73.4 to 61.8 dB, above the 50 dB of the row and its margin, and the worst phase margin rises from 73.5 to 74.2 deg. The Monte Carlo spread of Vod widens from 10 to 20 mV. The bias diode, whose area sets most of the mirror's spread, is 7 um2 instead of 10 um2, and the spread lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table. The 8-core run is the one above. The run under `taskset -c 0,1` is the sign-off step of `.ci/run` on a clean clone of commit 98d4be5, whose times are those that signoff printed for each check, and whose whole `.ci/run` took 17 min 47 s.
+The run times are given in the following table. The 8-core run is the one above. The two-core run is the sign-off step of `.ci/run` under `taskset -c 2,3` on a clean clone of commit a1d50a6, whose times are those that signoff printed for each check, and whose whole `.ci/run` took 18 min 32 s.
 
 | Run                            | Whole run           | spec  | faults |
 |--------------------------------|---------------------|-------|--------|
-| 8 cores                        | 286 s               | 154 s | 131 s  |
-| `taskset -c 0,1`               | 920 s, sum of checks | 630 s | 268 s  |
+| 8 cores                        | 365 s               | 220 s | 144 s  |
+| `taskset -c 2,3`               | 823 s, sum of checks | 563 s | 244 s  |
 
 ## 6 Sizing Engine
 
-The engine is plain Tcl 8.6. It reads the specification, checks the design targets against it, looks devices up in gm/ID tables and computes the sense resistors, the tail with the bias diode, the top source, the switches and the predriver. The CMFB amplifier and the Miller capacitor are given in `spec/lvds_tx.tcl` and copied, because the engine does not compute them yet. `doc/sizing.rst` gives the rules and each step.
+The engine is plain Tcl 8.6. It reads the specification, checks the design targets against it, looks devices up in gm/ID tables and computes every size of lvds_tx: the sense resistors, the tail with the bias diode, the top source, the switches, the predriver, the CMFB amplifier and the Miller capacitor, the last from a nodal model of the loop with the line and both terminations. The same model predicts the loop gain, unity-gain frequency, phase margin, zdiff and supply current at the proof points, which `make proof` holds against ngspice. `doc/sizing.rst` gives the rules, each step and the proof.
 
 `alavex/spec.tcl` reads the locked `signoff/lvds_tx.limits.toml` and `sizing/proof.limits.toml` with a reader of its own for the TOML subset that they use. tcllib 2.0 has no TOML module, and of the 61 packages that `apt-cache search toml` lists on this machine none is for Tcl. Anything outside the subset is an error that names the file and the line. The design targets that the table does not give (reference current, vref, target Vod, load, pin capacitance, lumped line and a margin for each binding row) are a Tcl dict in `spec/lvds_tx.tcl`.
 
@@ -120,6 +120,12 @@ The engine's commands and make targets are given in the following table.
 | 8 cores          | 31 s      | 24   | 88 MB (87 MB of tables, gzip, and the run decks) |
 | `taskset -c 0,1` | 1 min 54 s | 24  | 88 MB                                          |
 
-## 7 More Monte Carlo Samples
+## 7 Termination Study and Crossings
+
+`make study` sizes a driver whose CMFB amplifier and compensation see open pins instead of the terminated line, and runs it beside the engine's driver in the terminated dc, loop, zse and zcm benches, with the zse and zcm benches also run with open pins and with a DC current load. `doc/termination_study.rst` gives the figures. It runs outside CI, and `tests/study.test` holds its Vod gate, figure reading and comparison in CI.
+
+`tclsh benches/crossings.tcl` runs the dc, zdiff and loop benches on the extracted netlist at crossing corners that the limits file does not list, outside CI. `doc/crossings.rst` gives the corners and the figures.
+
+## 8 More Monte Carlo Samples
 
 `make mc SAMPLES=N` runs the dc and loop benches at tt with N mismatch samples through `signoff sim`, outside CI. The seeds are those of signoff, one a sample, so a run repeats. With SAMPLES=40 on commit 9aa9688 it took 1 min 45 s on 8 cores and gave a Vod of 342.8 to 352.9 mV, a Vcm of 1.1888 to 1.2105 V and a phase margin at line 1 of 78.3 to 79.6 deg.
