@@ -8,12 +8,10 @@ source [file join $engine_root alavex tables.tcl]
 source [file join $engine_root alavex kit.tcl]
 
 namespace eval engine {
-    variable root $engine_root
 
     # --------------------------------------------------------------------------
     # Devices and kit
     # --------------------------------------------------------------------------
-    variable mos        {sg13_hv_nmos sg13_hv_pmos}
     variable minimum_l  {sg13_hv_nmos 0.45  sg13_hv_pmos 0.4}
     variable grid       0.005
     variable diode_fingers {1 2 3 4}

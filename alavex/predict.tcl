@@ -8,7 +8,6 @@ source [file join $predict_root benches loop.tcl]
 source [file join $predict_root alavex model.tcl]
 
 namespace eval predict {
-    variable root $predict_root
     variable figures {itail_ma vcm_v gain_db ugf_mhz pm_deg zdiff_ohm isupply_ma}
 
     # The far-end load is switched by a series resistance on each conductor
@@ -330,12 +329,6 @@ proc predict::csv {points predictions generator} {
     return [join $lines \n]\n
 }
 
-proc predict::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Writes the bench, the decks, the control script and the predictions into a
 # folder, and returns the points with their predictions
 proc predict::write {design tables_directory sizes_path folder generator} {
@@ -346,16 +339,16 @@ proc predict::write {design tables_directory sizes_path folder generator} {
 
     file mkdir $folder
     kit::spiceinit $folder
-    spit [file join $folder lvds_tx_proof.sp] [bench $generator]
+    loop::spit [file join $folder lvds_tx_proof.sp] [bench $generator]
     # The OTA input gate is cut off vcms for the loop probe, which carries no
     # DC, so the operating point is that of the whole netlist
     set netlist [file join [file dirname $sizes_path] lvds_tx.spice]
-    spit [file join $folder lvds_tx_cut.spice] [loop::cut [loop::slurp $netlist] $sizes]\n
+    loop::spit [file join $folder lvds_tx_cut.spice] [loop::cut [loop::slurp $netlist] $sizes]\n
     foreach triple [triples $points] {
-        spit [file join $folder [deck_name $triple]] [deck $triple lvds_tx_cut.spice $generator]
+        loop::spit [file join $folder [deck_name $triple]] [deck $triple lvds_tx_cut.spice $generator]
     }
-    spit [file join $folder proof.control] [control $points $generator]
-    spit [file join $folder predicted.csv] [csv $points $predictions $generator]
+    loop::spit [file join $folder proof.control] [control $points $generator]
+    loop::spit [file join $folder predicted.csv] [csv $points $predictions $generator]
     return [lmap point $points prediction $predictions {dict merge $point $prediction}]
 }
 
