@@ -46,14 +46,14 @@ The repository is laid out as in the following table.
 
 | Folder     | Content                                                            |
 |------------|--------------------------------------------------------------------|
-| alavex/    | sizing engine (Tcl): specification reader, targets check, table lookup, sizes reader, netlist writer |
+| alavex/    | sizing engine (Tcl): specification reader, targets check, table lookup, sizing steps, loop model, proof, sizes reader, netlist writer |
 | spec/      | design targets that the specification table does not give         |
 | tables/    | generator of the gm/ID and passive tables                          |
 | design/    | sizes file and netlist of lvds_tx                                  |
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
 | benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners |
 | signoff/   | signoff configuration, locked limits, pending list                 |
-| doc/       | design review table, compensation record, tables                   |
+| doc/       | design review table, compensation record, tables, sizing, termination study, crossings |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
 The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`) and says so in its first line. CI runs the engine again and fails when the committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
