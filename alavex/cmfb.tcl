@@ -71,13 +71,13 @@ proc cmfb::amplifier {sizes itail} {
     variable tail_fingers
     set top   [dict get $sizes top]
     set diode [dict get $sizes bias_diode]
-    set density [expr {$itail / [predict::width $top]}]
+    set density [expr {$itail / [engine::width $top]}]
     set load_w [lindex [lsort -real [engine::widths sg13_hv_pmos]] 0]
     set half [expr {$load_w * $density}]
     set load [dict create type sg13_hv_pmos finger_w $load_w l [dict get $top l] fingers 1]
 
     set typical [engine::corner tt]
-    set vgs [dict get [predict::diode sg13_hv_nmos $typical $diode [expr {[engine::target ibias_ua] * 1e-6}]] vgs]
+    set vgs [dict get [engine::diode sg13_hv_nmos $typical $diode [expr {[engine::target ibias_ua] * 1e-6}]] vgs]
     set best {}
     foreach finger_w [engine::widths sg13_hv_nmos] {
         foreach fingers $tail_fingers {
@@ -153,7 +153,7 @@ proc cmfb::pair_figures {sizes} {
     set gm_id 1e9
     foreach corner $engine::corners {
         set process [dict create process [dict get $corner process] temp [dict get $corner temp]]
-        set vgs [dict get [predict::diode sg13_hv_nmos $process [dict get $sizes bias_diode] [expr {[engine::target ibias_ua] * 1e-6}]] vgs]
+        set vgs [dict get [engine::diode sg13_hv_nmos $process [dict get $sizes bias_diode] [expr {[engine::target ibias_ua] * 1e-6}]] vgs]
         set vdd [dict get $corner vdd]
         set ota [predict::ota_bias $sizes $process $vdd $vgs [expr {$vdd - 1.0}]]
         set gm_id [expr {min($gm_id, [dict get $ota reference gm] / [dict get $ota half])}]
@@ -282,7 +282,7 @@ proc cmfb::size {result} {
     set compensation [compensation $sizes]
     dict set sizes miller [dict get $compensation entry]
     set typical [engine::corner tt]
-    set vgs [dict get [predict::diode sg13_hv_nmos $typical [dict get $sizes bias_diode] [expr {[engine::target ibias_ua] * 1e-6}]] vgs]
+    set vgs [dict get [engine::diode sg13_hv_nmos $typical [dict get $sizes bias_diode] [expr {[engine::target ibias_ua] * 1e-6}]] vgs]
     set ota [predict::ota_bias $sizes $typical [dict get $typical vdd] $vgs [expr {[dict get $typical vdd] - 1.0}]]
     engine::input_pole [dict get $result rs] $sizes [dict get $ota half] \
         [dict get $compensation ugf_mhz] [dict get $compensation fastest]

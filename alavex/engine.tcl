@@ -228,21 +228,57 @@ proc engine::sigma {device gm_id finger_w l fingers} {
 }
 
 # ------------------------------------------------------------------------------
-# Tail and bias diode
+# Operating points
 # ------------------------------------------------------------------------------
-# The diode's vgs, with its drain on its gate
-proc engine::diode_vgs {corner finger_w l density} {
-    set vgs 1.0
-    for {set step 0} {$step < 4} {incr step} {
-        set vgs [dict get [mos sg13_hv_nmos $corner $finger_w $l 0 $vgs id_w $density] vgs]
-    }
-    return $vgs
+proc engine::width {entry} {
+    return [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
 }
 
+# A drop across an on switch that carries a current, by halving
+proc engine::drop {device corner entry current gate_of} {
+    set low 0.0
+    set high 1.0
+    for {set step 0} {$step < 30} {incr step} {
+        set drop [expr {0.5 * ($low + $high)}]
+        lassign [{*}$gate_of $drop] vgs vsb
+        set point [mos $device $corner [dict get $entry finger_w] [dict get $entry l] $vsb $drop vgs $vgs]
+        if {[dict get $point id_w] * [width $entry] > $current} {
+            set high $drop
+        } else {
+            set low $drop
+        }
+    }
+    return $drop
+}
+
+proc engine::nmos_gate_at {vdd low drop} {
+    set nbot [expr {$low - $drop}]
+    return [list [expr {$vdd - $nbot}] $nbot]
+}
+
+proc engine::pmos_gate_at {high drop} {
+    return [list [expr {$high + $drop}] 0]
+}
+
+# A diode-connected device at a current, with its drain on its gate
+proc engine::diode {device corner entry current} {
+    set density [expr {$current / [width $entry]}]
+    set vgs 1.0
+    for {set step 0} {$step < 4} {incr step} {
+        set point [mos $device $corner [dict get $entry finger_w] [dict get $entry l] 0 $vgs id_w $density]
+        set vgs [dict get $point vgs]
+    }
+    return $point
+}
+
+# ------------------------------------------------------------------------------
+# Tail and bias diode
+# ------------------------------------------------------------------------------
 # The tail's finger count and current at tt, with the tail at its own vds
 proc engine::mirror {itail finger_w l diode density tail_vds} {
     set corner [corner tt]
-    set vgs [diode_vgs $corner $finger_w $l $density]
+    set entry [dict create finger_w $finger_w l $l fingers $diode]
+    set vgs [dict get [diode sg13_hv_nmos $corner $entry [expr {$density * [width $entry]}]] vgs]
     set tail_density [dict get [mos sg13_hv_nmos $corner $finger_w $l 0 $tail_vds vgs $vgs] id_w]
     set fingers [expr {max(1, int(round($itail / ($tail_density * $finger_w))))}]
     return [list $fingers [expr {$fingers * $finger_w * $tail_density}] $vgs]
@@ -487,27 +523,6 @@ proc engine::low_path {corner line} {
     return [low_pin $line]
 }
 
-# The NMOS switch's drop at tt with the low pin at the typical common mode,
-# by halving the drop until the switch carries the tail current
-proc engine::typical_drop {itail entry} {
-    set corner [corner tt]
-    set width [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
-    set low 0.0
-    set high 0.5
-    for {set step 0} {$step < 30} {incr step} {
-        set drop [expr {0.5 * ($low + $high)}]
-        set nbot [expr {[vref_low] - $drop}]
-        set point [mos sg13_hv_nmos $corner [dict get $entry finger_w] [dict get $entry l] $nbot $drop \
-            vgs [expr {[dict get $corner vdd] - $nbot}]]
-        if {[dict get $point id_w] * $width > $itail} {
-            set high $drop
-        } else {
-            set low $drop
-        }
-    }
-    return $drop
-}
-
 # ------------------------------------------------------------------------------
 # Predriver
 # ------------------------------------------------------------------------------
@@ -674,7 +689,9 @@ proc engine::size {design_value tables_directory} {
         set itail [dict get $tail itail]
         set top [top $itail]
         set switches [switches $itail [dict merge $tail $top]]
-        set new_drop [typical_drop $itail [dict get $switches switch_n]]
+        set typical [corner tt]
+        set new_drop [drop sg13_hv_nmos $typical [dict get $switches switch_n] $itail \
+            [list engine::nmos_gate_at [dict get $typical vdd] [vref_low]]]
         if {abs($new_drop - $drop) < 1e-3} {
             break
         }

@@ -80,47 +80,6 @@ proc predict::points {design} {
 # ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
-proc predict::width {entry} {
-    return [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
-}
-
-# A drop across an on switch that carries a current, by halving
-proc predict::drop {device corner entry current gate_of} {
-    set low 0.0
-    set high 1.0
-    for {set step 0} {$step < 30} {incr step} {
-        set drop [expr {0.5 * ($low + $high)}]
-        lassign [{*}$gate_of $drop] vgs vsb
-        set point [engine::mos $device $corner [dict get $entry finger_w] [dict get $entry l] $vsb $drop vgs $vgs]
-        if {[dict get $point id_w] * [width $entry] > $current} {
-            set high $drop
-        } else {
-            set low $drop
-        }
-    }
-    return $drop
-}
-
-proc predict::nmos_switch_gate {vdd low drop} {
-    set nbot [expr {$low - $drop}]
-    return [list [expr {$vdd - $nbot}] $nbot]
-}
-
-proc predict::pmos_switch_gate {high drop} {
-    return [list [expr {$high + $drop}] 0]
-}
-
-# A diode-connected device at a current, with its drain on its gate
-proc predict::diode {device corner entry current} {
-    set density [expr {$current / [width $entry]}]
-    set vgs 1.0
-    for {set step 0} {$step < 4} {incr step} {
-        set point [engine::mos $device $corner [dict get $entry finger_w] [dict get $entry l] 0 $vgs id_w $density]
-        set vgs [dict get $point vgs]
-    }
-    return $point
-}
-
 # The tail current is read at the tail's own drain voltage, nbot, which
 # follows from the pins and the NMOS switch's drop. The common mode is vref
 # moved by the OTA's systematic offset, the difference between the gate
@@ -137,23 +96,23 @@ proc predict::operating {sizes point} {
     set resistance [expr {1.0 / (1.0 / $load + 1.0 / (2.0 * $rs))}]
 
     set tail  [dict get $sizes tail]
-    set vgs [dict get [diode sg13_hv_nmos $corner [dict get $sizes bias_diode] $ibias] vgs]
-    set itail [expr {[dict get [engine::mos sg13_hv_nmos $corner [dict get $tail finger_w] [dict get $tail l] 0 1.0 vgs $vgs] id_w] * [width $tail]}]
+    set vgs [dict get [engine::diode sg13_hv_nmos $corner [dict get $sizes bias_diode] $ibias] vgs]
+    set itail [expr {[dict get [engine::mos sg13_hv_nmos $corner [dict get $tail finger_w] [dict get $tail l] 0 1.0 vgs $vgs] id_w] * [engine::width $tail]}]
     set vcm $vref
     for {set step 0} {$step < 6} {incr step} {
         set vod [expr {$itail * $resistance}]
         set low  [expr {$vcm - $vod / 2.0}]
         set high [expr {$vcm + $vod / 2.0}]
-        set drop_n [drop sg13_hv_nmos $corner [dict get $sizes switch_n] $itail [list predict::nmos_switch_gate $vdd $low]]
+        set drop_n [engine::drop sg13_hv_nmos $corner [dict get $sizes switch_n] $itail [list engine::nmos_gate_at $vdd $low]]
         set nbot [expr {$low - $drop_n}]
-        set itail [expr {[dict get [engine::mos sg13_hv_nmos $corner [dict get $tail finger_w] [dict get $tail l] 0 $nbot vgs $vgs] id_w] * [width $tail]}]
-        set drop_p [drop sg13_hv_pmos $corner [dict get $sizes switch_p] $itail [list predict::pmos_switch_gate $high]]
+        set itail [expr {[dict get [engine::mos sg13_hv_nmos $corner [dict get $tail finger_w] [dict get $tail l] 0 $nbot vgs $vgs] id_w] * [engine::width $tail]}]
+        set drop_p [engine::drop sg13_hv_pmos $corner [dict get $sizes switch_p] $itail [list engine::pmos_gate_at $high]]
         set ptop [expr {$high + $drop_p}]
         set vcm [expr {$vref + [offset $sizes $corner $vdd $vgs $itail $ptop]}]
     }
     set top [dict get $sizes top]
     set vcmfb [expr {$vdd - [dict get [engine::mos sg13_hv_pmos $corner [dict get $top finger_w] [dict get $top l] 0 \
-        [expr {$vdd - $ptop}] id_w [expr {$itail / [width $top]}]] vgs]}]
+        [expr {$vdd - $ptop}] id_w [expr {$itail / [engine::width $top]}]] vgs]}]
     return [dict create itail_ma [expr {$itail * 1e3}] vcm_v $vcm nbot $nbot ptop $ptop \
         low $low high $high vgs_diode $vgs vcmfb $vcmfb rs $rs itail $itail]
 }
@@ -164,13 +123,13 @@ proc predict::offset {sizes corner vdd vgs itail ptop} {
     set load     [dict get $sizes ota_load]
     set top      [dict get $sizes top]
 
-    set current [expr {[dict get [engine::mos sg13_hv_nmos $corner [dict get $ota_tail finger_w] [dict get $ota_tail l] 0 0.4 vgs $vgs] id_w] * [width $ota_tail] / 2.0}]
-    set load_point [diode sg13_hv_pmos $corner $load $current]
-    set top_point [engine::mos sg13_hv_pmos $corner [dict get $top finger_w] [dict get $top l] 0 [expr {$vdd - $ptop}] id_w [expr {$itail / [width $top]}]]
+    set current [expr {[dict get [engine::mos sg13_hv_nmos $corner [dict get $ota_tail finger_w] [dict get $ota_tail l] 0 0.4 vgs $vgs] id_w] * [engine::width $ota_tail] / 2.0}]
+    set load_point [engine::diode sg13_hv_pmos $corner $load $current]
+    set top_point [engine::mos sg13_hv_pmos $corner [dict get $top finger_w] [dict get $top l] 0 [expr {$vdd - $ptop}] id_w [expr {$itail / [engine::width $top]}]]
     set vcmfb [expr {$vdd - [dict get $top_point vgs]}]
 
-    set pair_point [engine::mos sg13_hv_nmos $corner [dict get $pair finger_w] [dict get $pair l] 0.4 [expr {$vcmfb - 0.4}] id_w [expr {$current / [width $pair]}]]
-    set output_point [engine::mos sg13_hv_pmos $corner [dict get $load finger_w] [dict get $load l] 0 [expr {$vdd - $vcmfb}] id_w [expr {$current / [width $load]}]]
+    set pair_point [engine::mos sg13_hv_nmos $corner [dict get $pair finger_w] [dict get $pair l] 0.4 [expr {$vcmfb - 0.4}] id_w [expr {$current / [engine::width $pair]}]]
+    set output_point [engine::mos sg13_hv_pmos $corner [dict get $load finger_w] [dict get $load l] 0 [expr {$vdd - $vcmfb}] id_w [expr {$current / [engine::width $load]}]]
     set gain [expr {[dict get $pair_point gm_id] / ([dict get $pair_point gds_id] + [dict get $output_point gds_id])}]
     return [expr {([dict get $load_point vgs] - [dict get $top_point vgs]) / $gain}]
 }
@@ -360,7 +319,7 @@ proc predict::device {sizes name corner vsb vds key value} {
     set entry [dict get $sizes $name]
     set type  [dict get $entry type]
     set point [engine::mos $type $corner [dict get $entry finger_w] [dict get $entry l] $vsb $vds $key $value]
-    set width [width $entry]
+    set width [engine::width $entry]
     set current [expr {[dict get $point id_w] * $width}]
     set cgg [expr {[dict get $point cgg_w] * $width * 1e-15}]
     set cgd [expr {[dict get $point cgd_w] * $width * 1e-15}]
@@ -376,16 +335,16 @@ proc predict::ota_bias {sizes corner vdd vgs_diode vcmfb} {
     for {set step 0} {$step < 4} {incr step} {
         set tail [device $sizes ota_tail $corner 0 $otail vgs $vgs_diode]
         set half [expr {[dict get $tail current] / 2.0}]
-        set pair [device $sizes ota_pair $corner $otail [expr {$vcmfb - $otail}] id_w [expr {$half / [width [dict get $sizes ota_pair]]}]]
+        set pair [device $sizes ota_pair $corner $otail [expr {$vcmfb - $otail}] id_w [expr {$half / [engine::width [dict get $sizes ota_pair]]}]]
         set otail [expr {[engine::target vref_v] - [dict get $pair vgs]}]
     }
-    set load [dict get [diode sg13_hv_pmos $corner [dict get $sizes ota_load] $half] vgs]
+    set load [dict get [engine::diode sg13_hv_pmos $corner [dict get $sizes ota_load] $half] vgs]
     set omirror [expr {$vdd - $load}]
     return [dict create tail $tail half $half otail $otail omirror $omirror \
-        sense [device $sizes ota_pair $corner $otail [expr {$omirror - $otail}] id_w [expr {$half / [width [dict get $sizes ota_pair]]}]] \
+        sense [device $sizes ota_pair $corner $otail [expr {$omirror - $otail}] id_w [expr {$half / [engine::width [dict get $sizes ota_pair]]}]] \
         reference $pair \
-        diode [device $sizes ota_load $corner 0 $load id_w [expr {$half / [width [dict get $sizes ota_load]]}]] \
-        output [device $sizes ota_load $corner 0 [expr {$vdd - $vcmfb}] id_w [expr {$half / [width [dict get $sizes ota_load]]}]]]
+        diode [device $sizes ota_load $corner 0 $load id_w [expr {$half / [engine::width [dict get $sizes ota_load]]}]] \
+        output [device $sizes ota_load $corner 0 [expr {$vdd - $vcmfb}] id_w [expr {$half / [engine::width [dict get $sizes ota_load]]}]]]
 }
 
 # The loop's elements in the bench's data state, inp high: the PMOS switch to
