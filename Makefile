@@ -17,7 +17,7 @@ export PDK_ROOT PDK
 TABLES     := build/tables
 SLICE      := tests/cases/tables
 
-.PHONY: all views netlist layout tables slice check sizes proof study test tcltest signoff mc clean
+.PHONY: all views netlist layout figures tables slice check sizes proof study test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views
 all: sizes
@@ -36,14 +36,19 @@ $(NETLIST): $(SIZES) alavex/netlist.tcl alavex/sizes.tcl
 layout: $(GDS)
 
 # Magic exits 0 after an error in the script, so the old GDS goes first and a
-# failed layout leaves none behind.
+# failed layout leaves none behind, with the script's message printed.
 $(GDS): $(SIZES) alavex/sizes.tcl $(wildcard layout/*)
 	mkdir -p build/gds build/magic
 	rm -f $@
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lvds_tx.tcl </dev/null >magic.out 2>&1 \
 		|| { tail -n 40 magic.out; exit 1; }
+	test -s $@ || { grep -E 'Error|lvds_tx:' build/magic/magic.out || tail -n 40 build/magic/magic.out; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
-	test -s $@
+
+# Figures of the matched arrays for doc/layout.rst, outside CI
+figures: layout
+	$(PYTHON_EXE) doc/layout_figures.py $(GDS) build/gds/lvds_tx.arrays doc/figures \
+		$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
 
 # ------------------------------------------------------------------------------
 # Specification targets and gm/ID tables

@@ -7,7 +7,8 @@ source [file join $cmfb_root alavex predict.tcl]
 
 namespace eval cmfb {
     variable pair_fingers {2 4 6 8}
-    variable tail_fingers {1 2 3 4}
+    variable tail_fingers {2 4 6 8}
+    variable load_fingers 2
     variable units_most   50
 }
 
@@ -63,18 +64,20 @@ proc cmfb::least {sizes points figure} {
 # ------------------------------------------------------------------------------
 # Amplifier
 # ------------------------------------------------------------------------------
-# The PMOS load is one finger of the narrowest characterised width at the
-# top's length and current density, which sets the OTA's current. The tail
-# mirrors the bias diode at its length, in the fingers whose current at tt
-# comes nearest twice the load's.
+# The PMOS load is two fingers a side of the narrowest characterised width,
+# the fewest that an ABBA array can centre, at the top's length and current
+# density, which sets the OTA's current. The tail mirrors the bias diode at
+# its length, in the even finger count, split in two halves about the mirror,
+# whose current at tt comes nearest twice the load's.
 proc cmfb::amplifier {sizes itail} {
     variable tail_fingers
+    variable load_fingers
     set top   [dict get $sizes top]
     set diode [dict get $sizes bias_diode]
     set density [expr {$itail / [engine::width $top]}]
     set load_w [lindex [lsort -real [engine::widths sg13_hv_pmos]] 0]
-    set half [expr {$load_w * $density}]
-    set load [dict create type sg13_hv_pmos finger_w $load_w l [dict get $top l] fingers 1]
+    set half [expr {$load_fingers * $load_w * $density}]
+    set load [dict create type sg13_hv_pmos finger_w $load_w l [dict get $top l] fingers $load_fingers]
 
     set typical [engine::corner tt]
     set vgs [dict get [engine::diode sg13_hv_nmos $typical $diode [expr {[engine::target ibias_ua] * 1e-6}]] vgs]
@@ -89,15 +92,15 @@ proc cmfb::amplifier {sizes itail} {
         }
     }
     lassign $best miss finger_w fingers current
-    engine::note [format "ota load  1 x %s um by %s um at the top's %.2f uA/um; ota tail %d x %s um by %s um, %.2f uA at tt (%.1f%% from twice the load)" \
-        $load_w [dict get $top l] [expr {$density * 1e6}] $fingers $finger_w [dict get $diode l] [expr {$current * 1e6}] [expr {100.0 * $miss}]]
+    engine::note [format "ota load  %d x %s um by %s um a side at the top's %.2f uA/um; ota tail %d x %s um by %s um in two halves, %.2f uA at tt (%.1f%% from twice the load)" \
+        $load_fingers $load_w [dict get $top l] [expr {$density * 1e6}] $fingers $finger_w [dict get $diode l] [expr {$current * 1e6}] [expr {100.0 * $miss}]]
     return [dict create \
         ota_load $load \
         ota_tail [dict create type sg13_hv_nmos finger_w $finger_w l [dict get $diode l] fingers $fingers]]
 }
 
-# The layout joins the pair's fingers by a gate rail and draws them in pairs,
-# so each side has an even count of two or more.
+# Each side of the pair is drawn in ABBA pairs, so it has an even count of
+# two or more.
 #
 # The input pair in the widest fingers, at the least area that keeps gm/ID at
 # pair_gm_id or above at every corner, the OTA tail in saturation under it at
@@ -291,6 +294,10 @@ proc cmfb::size {result} {
     foreach name {bias_diode tail top switch_p switch_n ota_tail ota_pair ota_load sense miller
         pre_first_n pre_first_p pre_pgate_n pre_pgate_p pre_ngate_n pre_ngate_p} {
         dict set ordered $name [sizes::check $name [dict get $sizes $name]]
+    }
+    set errors [sizes::arrays $ordered]
+    if {[llength $errors] > 0} {
+        error "engine: [join $errors "; "]"
     }
     return [dict replace $result sizes $ordered notes $engine::notes]
 }

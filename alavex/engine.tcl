@@ -6,6 +6,7 @@ set engine_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $engine_root alavex spec.tcl]
 source [file join $engine_root alavex tables.tcl]
 source [file join $engine_root alavex kit.tcl]
+source [file join $engine_root alavex sizes.tcl]
 
 namespace eval engine {
 
@@ -274,14 +275,16 @@ proc engine::diode {device corner entry current} {
 # ------------------------------------------------------------------------------
 # Tail and bias diode
 # ------------------------------------------------------------------------------
-# The tail's finger count and current at tt, with the tail at its own vds
+# The tail's finger count and current at tt, with the tail at its own vds.
+# The nearest count is raised to the next that centres the diode in the row.
 proc engine::mirror {itail finger_w l diode density tail_vds} {
     set corner [corner tt]
     set entry [dict create finger_w $finger_w l $l fingers $diode]
     set vgs [dict get [diode sg13_hv_nmos $corner $entry [expr {$density * [width $entry]}]] vgs]
     set tail_density [dict get [mos sg13_hv_nmos $corner $finger_w $l 0 $tail_vds vgs $vgs] id_w]
-    set fingers [expr {max(1, int(round($itail / ($tail_density * $finger_w))))}]
-    return [list $fingers [expr {$fingers * $finger_w * $tail_density}] $vgs]
+    set nearest [expr {max(1, int(round($itail / ($tail_density * $finger_w))))}]
+    set fingers [sizes::centred mirror $nearest $diode]
+    return [list $fingers [expr {$fingers * $finger_w * $tail_density}] $vgs $nearest]
 }
 
 # One candidate: the worst headroom slack with its corner, the largest gds/ID
@@ -342,13 +345,13 @@ proc engine::tail {itail switch_drop} {
                     continue
                 }
                 set tail_vds [expr {[vref_low] - $switch_drop}]
-                lassign [mirror $itail $finger_w $l $diode $density $tail_vds] fingers current vgs
+                lassign [mirror $itail $finger_w $l $diode $density $tail_vds] fingers current vgs nearest
                 set sigma [expr {hypot([sigma sg13_hv_nmos $gm_id $finger_w $l $fingers], [sigma sg13_hv_nmos $gm_id $finger_w $l $diode])}]
                 if {3.0 * $sigma * $vod > $allowed} {
                     continue
                 }
                 set area [expr {($fingers + $diode) * $finger_w * $l}]
-                set candidate [list $area [expr {-$finger_w}] $diode $finger_w $l $fingers $current $name $slack $gds_id $sigma $vgs]
+                set candidate [list $area [expr {-$finger_w}] $diode $finger_w $l $fingers $current $name $slack $gds_id $sigma $vgs $nearest]
                 if {$best eq "" || [before [lrange $candidate 0 2] [lrange $best 0 2]]} {
                     set best $candidate
                 }
@@ -363,7 +366,10 @@ proc engine::tail {itail switch_drop} {
         error "engine: tail: no characterised finger width and length fits [format %.3f [tail_budget {}]] V of vdsat\
             with the Early voltage and mirror spread met (nearest: $finger_w um by $l um, [format %.3f [expr {-$slack}]] V over at $name)"
     }
-    lassign $best area - diode finger_w l fingers current name slack gds_id sigma vgs
+    lassign $best area - diode finger_w l fingers current name slack gds_id sigma vgs nearest
+    if {$nearest != $fingers} {
+        note [format "centroid  %d tail fingers would leave an even row with %d diode finger(s), %d taken" $nearest $diode $fingers]
+    }
     note [format "tail      %d x %s um by %s um, diode %d x %s um by %s um; itail %.4f mA at tt; worst headroom %s (%.3f V left); 3 sigma Vod %.1f mV" \
         $fingers $finger_w $l $diode $finger_w $l [expr {$current * 1e3}] $name $slack [expr {3.0 * $sigma * $vod}]]
     return [dict create \

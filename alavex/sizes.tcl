@@ -119,6 +119,64 @@ proc sizes::check {name entry} {
 }
 
 # ------------------------------------------------------------------------------
+# Matched groups
+# ------------------------------------------------------------------------------
+# Finger counts that a common-centroid array can take. The tail mirror is one
+# row with the diode fingers at its centre, so diode and tail together must
+# be odd. ota_tail is drawn as two equal halves on either side of the mirror,
+# and each side of the OTA pair and load as ABBA pairs.
+proc sizes::admits {group count {other 0}} {
+    switch -- $group {
+        mirror  {return [expr {$count >= 1 && ($count + $other) % 2 == 1}]}
+        halves  {return [expr {$count >= 2 && $count % 2 == 0}]}
+        pairs   {return [expr {$count >= 2 && $count % 2 == 0}]}
+        default {error "sizes: no matched group of kind $group"}
+    }
+}
+
+# The least count at or above count that the group admits
+proc sizes::centred {group count {other 0}} {
+    while {![admits $group $count $other]} {
+        incr count
+    }
+    return $count
+}
+
+# Every rule that the matched arrays put on a sizes table, as messages that
+# name the device; an empty list where all hold
+proc sizes::arrays {table} {
+    set errors {}
+    set diode [dict get $table bias_diode]
+    set tail  [dict get $table tail]
+    foreach field {finger_w l} {
+        if {[dict get $diode $field] != [dict get $tail $field]} {
+            lappend errors "tail mirror: bias_diode $field [dict get $diode $field] um differs from tail $field\
+                [dict get $tail $field] um, and the mirror is one array of equal fingers"
+        }
+    }
+    set diode_fingers [dict get $diode fingers]
+    set tail_fingers  [dict get $tail fingers]
+    if {![admits mirror $tail_fingers $diode_fingers]} {
+        lappend errors "tail mirror: bias_diode $diode_fingers and tail $tail_fingers fingers make an even row of\
+            [expr {$diode_fingers + $tail_fingers}], which has no centre for the diode"
+    }
+    if {[dict get $table ota_tail l] != [dict get $diode l]} {
+        lappend errors "ota_tail: l [dict get $table ota_tail l] um differs from the l [dict get $diode l] um of bias_diode, which it mirrors"
+    }
+    set count [dict get $table ota_tail fingers]
+    if {![admits halves $count]} {
+        lappend errors "ota_tail: $count fingers do not split into two equal halves about the tail mirror"
+    }
+    foreach name {ota_pair ota_load} {
+        set count [dict get $table $name fingers]
+        if {![admits pairs $count]} {
+            lappend errors "$name: $count fingers a side do not make ABBA pairs, which need an even count of two or more"
+        }
+    }
+    return $errors
+}
+
+# ------------------------------------------------------------------------------
 # Lookups
 # ------------------------------------------------------------------------------
 proc sizes::total_w {table name} {

@@ -19,11 +19,11 @@ switch_n        {type sg13_hv_nmos  finger_w 10.0   l 0.45   fingers 4}
 # ------------------------------------------------------------------------------
 # CMFB amplifier and compensation
 # ------------------------------------------------------------------------------
-ota_tail        {type sg13_hv_nmos  finger_w 1.0    l 0.7    fingers 1}
+ota_tail        {type sg13_hv_nmos  finger_w 1.0    l 0.7    fingers 2}
 ota_pair        {type sg13_hv_nmos  finger_w 10.0   l 0.45   fingers 2}
-ota_load        {type sg13_hv_pmos  finger_w 0.86   l 0.4    fingers 1}
+ota_load        {type sg13_hv_pmos  finger_w 0.86   l 0.4    fingers 2}
 sense           {type rhigh         w 1.0           l 13.39}
-miller          {type cap_cmim      w 25.6          l 25.6   units 2}
+miller          {type cap_cmim      w 25.6          l 25.6   units 3}
 
 # ------------------------------------------------------------------------------
 # Predriver

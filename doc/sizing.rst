@@ -121,7 +121,11 @@ The spread is the Pelgrom sum of the threshold, current factor and length
 parameters of the kit's mismatch library for each finger, over the tail's and
 the diode's fingers. The tail's finger count is the target current over the
 tail's current per finger at the diode's gate voltage and the tail's own
-drain voltage at tt. Of the candidates, the least gate area wins.
+drain voltage at tt, rounded to the nearest count. The layout draws the
+mirror as one row with the diode at its centre, which needs an odd total of
+diode and tail fingers, so a count that leaves an even row is raised to the
+next and the engine says so in a note beginning with centroid. Of the
+candidates, the least gate area wins.
 
 5.3 Top Source
 --------------
@@ -159,15 +163,19 @@ wider last stage with the fanout rule.
 
 The OTA's PMOS load is the same device type as the top source at the same
 length and current density, so that the OTA's output rests at the top's gate
-voltage with little systematic offset. It is one finger of the narrowest
-characterised width, which sets the OTA's current at twice the load's. The
-OTA tail mirrors the bias diode at the diode's length, in the finger width
-and count whose current at tt comes nearest that. The input pair is drawn in
-the widest fingers, in an even count of two or more, which the layout joins
-by a gate rail. Of the lengths and counts whose gm/ID stays at pair_gm_id or
-above at every corner, with the OTA tail in saturation under the pair at
-vref, the least area whose loop gain at 1 Hz meets the loop_gain row plus its
-margin at every corner and line value wins.
+voltage with little systematic offset. It is two fingers a side of the
+narrowest characterised width, the fewest that an ABBA array can centre,
+since two single fingers lie a finger pitch apart. That sets the OTA's
+current at twice the load's. The OTA tail mirrors the bias diode at the
+diode's length, in the finger width and even count, drawn as two halves
+about the mirror, whose current at tt comes nearest that. The input pair is
+drawn in the widest fingers, in an even count of two or more a side, which
+the layout draws in ABBA pairs. Of the lengths and counts whose gm/ID stays
+at pair_gm_id or above at every corner, with the OTA tail in saturation
+under the pair at vref, the least area whose loop gain at 1 Hz meets the
+loop_gain row plus its margin at every corner and line value wins. The last
+step checks every count against the rules of the arrays in
+``alavex/sizes.tcl`` and fails on any that breaks one.
 
 5.7 Compensation
 ----------------
@@ -211,10 +219,10 @@ top            60 x 10 by 0.5               52 x 10 by 0.4
 switch_p       20 x 10 by 0.4               21 x 10 by 0.4
 switch_n       10 x 10 by 0.45              4 x 10 by 0.45
 sense          1 by 14.0                    1 by 13.39
-ota_tail       1 x 1 by 1.0                 1 x 1 by 0.7
+ota_tail       1 x 1 by 1.0                 2 x 1 by 0.7
 ota_pair       2 x 10 by 1.0                2 x 10 by 0.45
-ota_load       1 x 0.86 by 0.5              1 x 0.86 by 0.4
-miller         2 units of 25.6 um           2 units of 25.6 um
+ota_load       1 x 0.86 by 0.5              2 x 0.86 by 0.4
+miller         2 units of 25.6 um           3 units of 25.6 um
 pre_first_n    1 x 2 by 0.45                1 x 4 by 0.45
 pre_first_p    1 x 4 by 0.4                 2 x 5 by 0.4
 pre_pgate_n    4 x 5 by 0.45                4 x 5 by 0.45
@@ -240,24 +248,39 @@ switch_p       widest need at ss_hot, line 1, drop 0.223 V, gate load 388 fF
 pgate          weak device at most 18.57 um, set at sf_cold
 ngate          weak device at most 2.21 um, set at fs_hot
 first stage    for 35.0 um of last stage
-ota load       at the top's 6.84 uA/um, ota tail 11.65 uA at tt, 0.9% from
-               twice the load
-ota pair       least gm/ID 18.7, least loop gain 62.0 dB at fs_hot, line 0
-miller         least phase margin 73.4 deg at ss_cold_passive_fast, line 1,
-               20.7 deg with a tenth of Cc at ss, 3.6 V, -40 C, line 1, wcs
-nulling        1/gm_top is 54.9 ohm and left out, the zero at 1336 MHz is 76
-               times the 17.6 MHz loop at ss, 3.6 V, -40 C, line 1, wcs
-pole           OTA input 578 MHz, 27.3 times the fastest loop, 21.2 MHz at ss,
+ota load       two fingers a side at the top's 6.84 uA/um, ota tail in two
+               halves, 23.30 uA at tt, 0.9% from twice the load
+ota pair       least gm/ID 16.5, least loop gain 61.8 dB at fs_hot, line 0
+miller         least phase margin 71.8 deg at ss, 3.6 V, -40 C, line 1, bcs,
+               17.4 deg with a tenth of Cc at ss, 3.6 V, -40 C, line 1, wcs
+nulling        1/gm_top is 54.9 ohm and left out, the zero at 890 MHz is 45
+               times the 19.9 MHz loop at ss, 3.6 V, -40 C, line 1, wcs
+pole           OTA input 531 MHz, 22.1 times the fastest loop, 24.0 MHz at ss,
                3.6 V, -40 C, line 1, bcs
 =============  ==================================================================
 
 The slow and hot corner, not the slow and cold one, binds both sources,
 because the hv devices need more overdrive for the same current when hot,
-where their mobility is lower. The OTA's current rose from the 8.6 uA that
-the hand-written CMFB tail carried with the engine's diode to 11.65 uA, and
-its input pair moved to the least length, because the loop gain at 1 Hz
-meets its row plus margin there. The Miller capacitor came out at the two
-units that were closed by hand.
+where their mobility is lower. The tail's nearest count, 36, already leaves
+an odd row of 37 with the diode, so the centroid rule moved no output-stage
+size.
+
+The finger counts that the arrays need changed the CMFB amplifier, as the
+following table gives. The OTA load went from one finger a side to two,
+because two single fingers can never share a centroid. At the same density
+that doubled the OTA's current, so the OTA tail, which must now be even, went
+from one 1 um finger at 11.65 uA to two at 23.30 uA. The pair's gm/ID fell
+from 18.7 to 16.5 at the higher current and stayed above pair_gm_id at the
+same size. The larger OTA transconductance raised the loop's unity-gain
+frequency, so the compensation step took a third Miller unit.
+
+=============  =======================  =======================  ================================
+Device         Before the arrays        With the arrays          Reason
+=============  =======================  =======================  ================================
+ota_load       1 x 0.86 by 0.4 a side   2 x 0.86 by 0.4 a side   ABBA needs two fingers a side
+ota_tail       1 x 1 by 0.7, 11.65 uA   2 x 1 by 0.7, 23.30 uA   two equal halves, twice the load
+miller         2 units, 1.97 pF         3 units, 2.96 pF         phase margin with the faster OTA
+=============  =======================  =======================  ================================
 
 7 Checks
 ========
@@ -271,7 +294,14 @@ within 20%. It fails a target Vod just past the vod row before any size is
 written, a tail or top share that no width and length meets with the device
 and corner named, a sense error above its most at the corner that loses
 most, a pair gm/ID that no length and count reaches, and a phase margin that
-50 Miller units do not reach, with the point named. Two limits files that
+50 Miller units do not reach, with the point named. A target Vod of 345 mV,
+whose nearest tail count is 35, gives 36 with the centroid note, and the
+committed run gives an even OTA tail and two load fingers a side.
+``tests/arrays.test`` holds the committed sizes file to the rules of the
+arrays and fails a case just past each: an odd and a single OTA tail, one
+and three load fingers a side, three pair fingers a side, a tail one finger
+short of an odd row, a tail of another finger width and an OTA tail of
+another length than the diode. Two limits files that
 hold tt and ss_hot in both orders give the same sizes and the same worst
 corner, and the committed sizes file is byte for byte what the engine
 writes.
@@ -333,22 +363,22 @@ passes or that names no point fails.
 On the sizes of section 6, ``make proof`` passed at all 30 rows for each of
 the six figures. The worst error of each figure is given in the following
 table. The model leaves out the junction capacitances, so it reads the phase
-margin high by 2.0 to 4.3 deg.
+margin high, by up to 4.1 deg.
 
 ==============  ====================================  ==========  ==========
 Figure          Worst point                           Error       Tolerance
 ==============  ====================================  ==========  ==========
 itail_ma        typical_3.6v_27c_line0_typ            +0.064%     5%
-vcm_v           fast_hot_3.6v_125c_line0_bcs          -0.29 mV    20 mV
-gain_db         typical_3.6v_125c_line1_typ           +0.25 dB    3 dB
-ugf_mhz         slow_cold_3.0v_-40c_line1_bcs         +4.4%       20%
-pm_deg          slow_cold_3.0v_-40c_line0_bcs         +4.3 deg    5 deg
+vcm_v           fast_hot_3.6v_125c_line0_bcs          -0.26 mV    20 mV
+gain_db         typical_3.6v_125c_line1_typ           +0.26 dB    3 dB
+ugf_mhz         typical_3.3v_-40c_line0_typ           +6.3%       20%
+pm_deg          slow_cold_3.0v_-40c_line0_bcs         +4.1 deg    5 deg
 zdiff_ohm       typical_3.6v_125c_line1_typ           +2.1%       20%
-isupply_ma      typical_3.6v_27c_line0_typ            +0.062%     none
+isupply_ma      typical_3.6v_27c_line0_typ            +0.064%     none
 ==============  ====================================  ==========  ==========
 
-``make proof`` took 23 s under ``taskset -c 2,3`` on the code of commit
-a1d50a6.
+``make proof`` took 23.5 s on eight cores on the sizes of section 6, in
+the session that added the arrays.
 
 ``tests/predict.test`` compares the predicted tail current at tt, 3.3 V,
 27 C with the mirror ratio times the reference current, moved by the tail's

@@ -4,7 +4,17 @@
 
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $root alavex sizes.tcl]
-set sizes [sizes::read [file join $root design lvds_tx.sizes.tcl]]
+
+# Sizes file and GDS, by default the committed sizes and the build's GDS
+set sizes_path [file join $root design lvds_tx.sizes.tcl]
+set gds_path   [file join $root build gds lvds_tx.gds]
+if {[info exists ::env(ALAVEX_SIZES)]} {
+    set sizes_path [file normalize $::env(ALAVEX_SIZES)]
+}
+if {[info exists ::env(ALAVEX_GDS)]} {
+    set gds_path [file normalize $::env(ALAVEX_GDS)]
+}
+set sizes [sizes::read $sizes_path]
 
 namespace eval layout {
     namespace path {::tcl::mathop ::tcl::mathfunc}
@@ -49,8 +59,22 @@ namespace eval layout {
     variable via_inset      0.06    ;# via area inside its metals
     variable cut_pitch      0.48    ;# Via1 to Via4 cut and space in a large array
 
+    # --------------------------------------------------------------------------
+    # Matched arrays
+    # --------------------------------------------------------------------------
+    # Islands of one row stand 0.34 um apart, close enough that their
+    # ThickGateOx and pSD merge, since apart they would need 0.86 um (TGO.e)
+    # and 0.31 um (pSD.b) of space. The Metal2 to Metal4 stack on a CMFB tail
+    # drain runs 0.15 um inside each end of the diffusion and is 0.4 um wide,
+    # so a finger under 0.66 um leaves its Metal2 and Metal3 below the least
+    # area of 0.144 um2 (M2.d, M3.d) and cannot be contacted.
+    variable island_gap     0.34
+    variable half_gap       1.5     ;# tail row to each CMFB tail half, TGO.e kept
+    variable finger_least   0.66
+
     variable level
     array set level {}
+    variable windows {}
 }
 
 # ------------------------------------------------------------------------------
@@ -150,12 +174,12 @@ proc layout::mos {name key x y args} {
     set type [dict get $entry type]
     set w [dict get $entry finger_w]
     set l [dict get $entry l]
-    set nf [dict get $entry fingers]
-    set options [dict merge {topc 1 botc 1} $args]
+    set options [dict merge [dict create topc 1 botc 1 fingers [dict get $entry fingers] viagate 100] $args]
     set topc [dict get $options topc]
     set botc [dict get $options botc]
+    set nf [dict get $options fingers]
 
-    set span [width $key]
+    set span [span $key $nf]
     if {$type eq "sg13_hv_pmos"} {
         set llx [- $x $well_margin]
         set lly [- $y $well_margin]
@@ -167,7 +191,7 @@ proc layout::mos {name key x y args} {
     }
     box values [um $llx] [um $lly] [um $llx] [um $lly]
     magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 \
-        viasrc 0 viadrn 0 viagate 100 conn_gates [expr {$nf > 1}] \
+        viasrc 0 viadrn 0 viagate [dict get $options viagate] conn_gates [expr {$nf > 1}] \
         topc $topc botc $botc
 
     select cell $name
@@ -176,8 +200,12 @@ proc layout::mos {name key x y args} {
     if {abs($bx1 - $llx) > 0.003 || abs($by1 - $lly) > 0.003 || abs($bx2 - $urx) > 0.003} {
         error "lvds_tx: $name is drawn from $bx1 $by1 to $bx2, expected $llx $lly to $urx"
     }
+    set nets {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend nets [expr {$j % 2 == 0 ? "drain" : "source"}]
+    }
     return [dict create name $name type $type x $x y $y w $w l $l nf $nf \
-                pitch [+ $l $column_extra] strip 0.2]
+                pitch [+ $l $column_extra] strip 0.2 nets $nets]
 }
 
 proc layout::col {device j} {
@@ -199,19 +227,26 @@ proc layout::top {device} {
 }
 
 proc layout::width {key} {
-    variable column_extra
-    variable diffusion_end
-    set entry [dict get $::sizes $key]
-    return [expr {[dict get $entry fingers] * ([dict get $entry l] + $column_extra) + $diffusion_end}]
+    return [span $key [dict get $::sizes $key fingers]]
 }
 
-# Drain columns are the even ones, source columns the odd ones
+# Diffusion length of a number of fingers of a size entry
+proc layout::span {key fingers} {
+    variable column_extra
+    variable diffusion_end
+    return [expr {$fingers * ([dict get $::sizes $key l] + $column_extra) + $diffusion_end}]
+}
+
+# Columns by net. A plain device has its drains on the even columns and its
+# sources on the odd ones, and an array device carries the nets it was given.
 proc layout::columns {device kind} {
     set list {}
-    for {set j 0} {$j <= [dict get $device nf]} {incr j} {
-        if {$kind eq "all" || ($kind eq "drain") == ($j % 2 == 0)} {
+    set j 0
+    foreach net [dict get $device nets] {
+        if {$kind eq "all" || $kind eq $net} {
             lappend list $j
         }
+        incr j
     }
     return $list
 }
@@ -241,11 +276,11 @@ proc layout::gate_bar {device side x1 x2} {
     rect m2 $x1 [- $yc $rail_half] $x2 [+ $yc $rail_half]
 }
 
-# Via1 and a Metal2 strip on every contact column
-proc layout::strips {device width} {
+# Via1 and a Metal2 strip on every contact column, or on those of one net
+proc layout::strips {device width {kind all}} {
     variable strip_end
     set y [dict get $device y]
-    foreach j [columns $device all] {
+    foreach j [columns $device $kind] {
         set xc [col $device $j]
         rect m2 [- $xc [/ $width 2.0]] [+ $y $strip_end] [+ $xc [/ $width 2.0]] [- [top $device] $strip_end]
         rect via1 [- $xc 0.1] [+ $y 0.2] [+ $xc 0.1] [- [top $device] 0.2]
@@ -283,7 +318,7 @@ proc layout::strap {device kind y1 y2 {x1 {}} {x2 {}}} {
     set v1 [max [+ $y1 $via_inset] [+ [dict get $device y] $strip_end 0.05]]
     set v2 [min [- $y2 $via_inset] [- [top $device] $strip_end 0.05]]
     if {$v2 - $v1 < 0.2} {
-        return
+        error "lvds_tx: [dict get $device name] leaves no room for Via2 between [um $v1] and [um $v2] on its $kind columns"
     }
     foreach j [columns $device $kind] {
         set xc [col $device $j]
@@ -304,6 +339,147 @@ proc layout::tie_column {device j yc} {
     }
     rect m1 [- $xc 0.2] [- $yc 0.2] [+ $xc 0.2] [+ $yc 0.2]
     rect via1 [- $xc 0.1] [- $yc 0.1] [+ $xc 0.1] [+ $yc 0.1]
+}
+
+# ------------------------------------------------------------------------------
+# Matched arrays
+# ------------------------------------------------------------------------------
+# Finger labels of the tail mirror from the left: the diode fingers at the
+# centre and the tail fingers split evenly about them, or for an even diode
+# count one tail finger at the centre between the diode's two halves
+proc layout::mirror_labels {diode tail} {
+    if {$diode % 2 == 1} {
+        set side [expr {$tail / 2}]
+        return [concat [lrepeat $side tail] [lrepeat $diode bias] [lrepeat $side tail]]
+    }
+    set side [expr {($tail - 1) / 2}]
+    set half [lrepeat [expr {$diode / 2}] bias]
+    return [concat [lrepeat $side tail] $half tail $half [lrepeat $side tail]]
+}
+
+# ABBA pairs of two devices of count fingers each
+proc layout::abba_labels {a b count} {
+    set labels {}
+    for {set k 0} {$k < $count / 2} {incr k} {
+        lappend labels $a $b $b $a
+    }
+    return $labels
+}
+
+# Runs of equal labels, each as the label and its length
+proc layout::runs {labels} {
+    set runs {}
+    foreach label $labels {
+        if {[llength $runs] > 0 && [lindex $runs end 0] eq $label} {
+            lset runs end 1 [expr {[lindex $runs end 1] + 1}]
+        } else {
+            lappend runs [list $label 1]
+        }
+    }
+    return $runs
+}
+
+# Length of a row of runs between its two dummies
+proc layout::row_span {labels kinds} {
+    variable island_gap
+    set runs [runs $labels]
+    set key [dict get $kinds [lindex $runs 0 0] key]
+    set length [expr {2.0 * ([span $key 1] + $island_gap) - $island_gap}]
+    foreach run $runs {
+        lassign $run label count
+        set length [expr {$length + [span [dict get $kinds $label key] $count] + $island_gap}]
+    }
+    return $length
+}
+
+# A dummy finger of a size entry with its gate contact on one side. Gate,
+# source and drain are joined on Metal1 and carried to the tie row at
+# rail_y. The gate contact has no Via1, so a gate rail on Metal2 may pass.
+proc layout::dummy {name key x y side rail_y} {
+    set device [mos $name $key $x $y fingers 1 viagate 0 \
+        topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]
+    set yg [gate_y $device $side]
+    set x1 [- [col $device 0] 0.13]
+    set x2 [+ [col $device 1] 0.13]
+    foreach j {0 1} {
+        set xc [col $device $j]
+        if {$side eq "bottom"} {
+            rect m1 [- $xc 0.13] $yg [+ $xc 0.13] [+ [dict get $device y] 0.4]
+        } else {
+            rect m1 [- $xc 0.13] [- [top $device] 0.4] [+ $xc 0.13] $yg
+        }
+    }
+    rect m1 $x1 [min [- $yg 0.105] $rail_y] $x2 [max [+ $yg 0.105] $rail_y]
+    return $device
+}
+
+# A row of islands from x at height y, one device a run, between two dummies
+# whose gate contacts lie on dummy_side. Each label names its size entry, its
+# drain and source nets and its gate contacts in kinds. In the first island
+# the source faces the next island, and every later island starts on a
+# source, so the sources meet across each gap. A single finger takes only the
+# lower gate contact where its kind allows both, because alone its upper Metal2
+# pad would fall below the least Metal2 area (M2.d).
+proc layout::islands {name labels x y kinds strip dummy_side rail_y} {
+    variable island_gap
+    set runs [runs $labels]
+    set key [dict get $kinds [lindex $runs 0 0] key]
+    set left [dummy ${name}_dl $key $x $y $dummy_side $rail_y]
+    set xi [+ [right $left] $island_gap]
+    set devices {}
+    set index 0
+    foreach run $runs {
+        lassign $run label count
+        set kind [dict get $kinds $label]
+        set topc [expr {[dict get $kind topc] && ($count > 1 || ![dict get $kind botc])}]
+        set device [mos ${name}_$index [dict get $kind key] $xi $y fingers $count \
+            topc $topc botc [dict get $kind botc]]
+        set nets {}
+        for {set j 0} {$j <= $count} {incr j} {
+            set from_source [expr {$index == 0 ? $count - $j : $j}]
+            lappend nets [dict get $kind [expr {$from_source % 2 == 0 ? "source" : "drain"}]]
+        }
+        dict set device nets $nets
+        dict set device label $label
+        lappend devices [strips $device $strip]
+        set xi [+ [right $device] $island_gap]
+        incr index
+    }
+    set right_dummy [dummy ${name}_dr $key $xi $y $dummy_side $rail_y]
+    return [dict create devices $devices x1 $x x2 [right $right_dummy]]
+}
+
+# Window round an array for the layout figures
+proc layout::window {name x1 y1 x2 y2} {
+    variable windows
+    lappend windows [list $name [um $x1] [um $y1] [um $x2] [um $y2]]
+}
+
+# Centre of a row of devices, between its first and last columns
+proc layout::centre {devices} {
+    return [expr {([col [lindex $devices 0] 0] + [last [lindex $devices end]]) / 2.0}]
+}
+
+# The devices of a row drawn for one label
+proc layout::labelled {devices label} {
+    set list {}
+    foreach device $devices {
+        if {[dict get $device label] eq $label} {
+            lappend list $device
+        }
+    }
+    return $list
+}
+
+# Every column of a net in a row of devices, as x centres
+proc layout::net_columns {devices net} {
+    set list {}
+    foreach device $devices {
+        foreach j [columns $device $net] {
+            lappend list [col $device $j]
+        }
+    }
+    return $list
 }
 
 # ------------------------------------------------------------------------------
@@ -407,6 +583,26 @@ box values 0um 0um 0um 0um
 namespace eval layout {
 
     # --------------------------------------------------------------------------
+    # Sizes that the generator can draw
+    # --------------------------------------------------------------------------
+    # Every fault is gathered first, so that one run names them all and draws
+    # nothing.
+    set faults [sizes::arrays $::sizes]
+    dict for {key entry} $::sizes {
+        if {[dict exists $entry finger_w] && [dict get $entry finger_w] < $finger_least - 1e-9} {
+            lappend faults "$key: a finger of [dict get $entry finger_w] um is narrower than the $finger_least um\
+                that its strips and vias need, so it cannot be contacted"
+        }
+    }
+    if {[dict get $::sizes ota_tail finger_w] > [dict get $::sizes tail finger_w]} {
+        lappend faults "ota_tail: a finger of [dict get $::sizes ota_tail finger_w] um is wider than the tail's\
+            [dict get $::sizes tail finger_w] um, so its halves cannot be centred on the mirror's row"
+    }
+    if {[llength $faults] > 0} {
+        error "lvds_tx: [join $faults "\nlvds_tx: "]"
+    }
+
+    # --------------------------------------------------------------------------
     # Floorplan
     # --------------------------------------------------------------------------
     # From the bottom: the vss rail, the tail array with the bias diode, the
@@ -427,6 +623,7 @@ namespace eval layout {
     set level(ptie_bottom) [- $rail_vss 0.4]
     set level(tail)        [+ $rail_vss 1.6]
     set level(ptie_tail)   [+ $level(tail) $w_tail_row 2.0]
+    set level(otail_route) [+ $level(ptie_tail) 1.5]
     set level(nband)       50.0
     set level(ptie_n)      [- $level(nband) 1.8]
     set level(nband_top)   [+ $level(nband) $w_switch_n]
@@ -562,33 +759,90 @@ namespace eval layout {
     set x_vss_edge  [+ $x_vss 0.6]
 
     # --------------------------------------------------------------------------
-    # Tail array, bias diode and CMFB tail
+    # Tail mirror and CMFB tail
     # --------------------------------------------------------------------------
-    set x_tail [- $x_quad [/ [width tail] 2.0]]
-    set tail [strips [mos tail tail $x_tail $level(tail)] $strip_tail]
-    set bias [strips [mos bias bias_diode [+ [right $tail] 1.5] $level(tail) topc 0 botc 1] $strip_small]
-    set otail [strips [mos otail ota_tail [+ [right $bias] 1.5] $level(tail) topc 0 botc 1] $strip_small]
+    # One row centred on the switch quad, with the diode at its centre and a
+    # dummy at each end. The CMFB tail stands in two halves, one beyond each
+    # end of the row, each a row of its own between dummies and centred on the
+    # mirror's height, so both share the diode's centroid.
+    set mirror_kinds [dict create \
+        tail [dict create key tail       drain nbot  source vss topc 1 botc 1] \
+        bias [dict create key bias_diode drain ibias source vss topc 0 botc 1]]
+    set labels [mirror_labels [dict get $::sizes bias_diode fingers] [dict get $::sizes tail fingers]]
+    set y_tail $level(tail)
+    set x_row  [- $x_quad [/ [row_span $labels $mirror_kinds] 2.0]]
+    set mirror [islands mirror $labels $x_row $y_tail $mirror_kinds $strip_tail bottom $level(ptie_bottom)]
+    set tail_devices [dict get $mirror devices]
+    set tail [lindex $tail_devices 0]
 
     lassign [halves $tail] tail_low tail_high
-    set x_vss_plate [list [- [col $tail 0] 0.3] [+ [col $otail 1] 0.3]]
-    foreach device [list $tail $bias $otail] {
-        strap $device source {*}$tail_low {*}$x_vss_plate
+    set x_vss_plate [list [- [col $tail 0] 0.3] [+ [last [lindex $tail_devices end]] 0.3]]
+    foreach device $tail_devices {
+        strap $device vss {*}$tail_low {*}$x_vss_plate
+        strap $device nbot {*}$tail_high {*}$x_vss_plate
     }
     rect m3 [lindex $x_vss_plate 0] 0 [lindex $x_vss_plate 1] [lindex $tail_low 1]
-    strap $tail drain {*}$tail_high
 
-    # ibias: the bottom gate rail of the tail runs on through the diode, whose
-    # drain comes down to it, to the CMFB tail
-    lassign [gate_span $otail] g1 g2
-    gate_bar $tail bottom [last $tail] $g2
-    rect m2 [- [col $bias 0] 0.1] [gate_y $bias bottom] [+ [col $bias 0] 0.1] [+ [dict get $bias y] 0.15]
+    # Diode drains down to the ibias rail under the row
+    set y_ibias [gate_y $tail bottom]
+    foreach x [net_columns $tail_devices ibias] {
+        rect m2 [- $x 0.1] $y_ibias [+ $x 0.1] [+ $y_tail 0.15]
+    }
 
-    # otail leaves on Metal2 above its device and climbs the corridor on Metal3
-    set y_otail [+ [top $otail] 1.4]
-    set x_drain [col $otail 0]
-    rect m2 [- $x_drain 0.1] [- [top $otail] 0.15] [+ $x_drain 0.1] [+ $y_otail 0.145]
-    rect m2 [- $x_drain 0.1] [- $y_otail 0.145] [+ $x_otail 0.25] [+ $y_otail 0.145]
-    rect via2 [- $x_otail 0.1] [- $y_otail 0.1] [+ $x_otail 0.1] [+ $y_otail 0.1]
+    # CMFB tail halves, the left one with its drain at its outer end and the
+    # right one mirrored
+    set w_otail     [dict get $::sizes ota_tail finger_w]
+    set half_count  [expr {[dict get $::sizes ota_tail fingers] / 2}]
+    set y_half      [+ $y_tail [/ [- $w_tail $w_otail] 2.0]]
+    set dummy_span  [span ota_tail 1]
+    set half_row    [+ $dummy_span $island_gap [span ota_tail $half_count] $island_gap $dummy_span]
+    set x_halves    [list [- [dict get $mirror x1] $half_gap $half_row] [+ [dict get $mirror x2] $half_gap]]
+    set otail_halves {}
+    set x_risers {}
+    foreach side {left right} x0 $x_halves {
+        dummy otail_${side}_dl ota_tail $x0 $y_half bottom $level(ptie_bottom)
+        set half [mos otail_$side ota_tail [+ $x0 $dummy_span $island_gap] $y_half \
+            fingers $half_count topc 1 botc 0]
+        set nets {}
+        for {set j 0} {$j <= $half_count} {incr j} {
+            lappend nets [expr {($half_count - $j) % 2 == 0 ? "vss" : "otail"}]
+        }
+        dict set half nets [expr {$side eq "left" ? $nets : [lreverse $nets]}]
+        set half [strips $half $strip_small otail]
+        dummy otail_${side}_dr ota_tail [+ [right $half] $island_gap] $y_half bottom $level(ptie_bottom)
+        lappend otail_halves $half
+
+        # Sources on Metal1 down to the tie row, drains up to Metal4
+        foreach j [columns $half vss] {
+            set xc [col $half $j]
+            rect m1 [- $xc 0.13] $level(ptie_bottom) [+ $xc 0.13] [+ $y_half 0.4]
+        }
+        foreach j [columns $half otail] {
+            set xc [col $half $j]
+            stack [- $xc 0.2] [+ $y_half $strip_end] [+ $xc 0.2] [- [top $half] $strip_end] 2 4
+            rect m4 [- $xc 0.2] [+ $y_half $strip_end] [+ $xc 0.2] [+ $level(otail_route) 0.3]
+        }
+
+        # ibias rises beside the outer dummy to the upper gate contacts
+        set x_riser [expr {$side eq "left" ? $x0 - 0.6 : $x0 + $half_row + 0.6}]
+        set y_gate  [gate_y $half top]
+        lassign [gate_span $half] g1 g2
+        rect m2 [- $x_riser 0.15] [- $y_ibias 0.145] [+ $x_riser 0.15] [+ $y_gate 0.145]
+        rect m2 [min [- $x_riser 0.15] $g1] [- $y_gate 0.145] [max [+ $x_riser 0.15] $g2] [+ $y_gate 0.145]
+        lappend x_risers $x_riser
+    }
+
+    # ibias rail from the pin under the whole row to the right riser
+    rect m2 0 [- $y_ibias 0.145] [+ [lindex $x_risers end] 0.15] [+ $y_ibias 0.145]
+
+    window tail_mirror [- [lindex $x_halves 0] 1.0] [- $level(ptie_bottom) 0.5] \
+        [+ [lindex $x_halves 1] $half_row 1.0] [+ $level(ptie_tail) 0.5]
+
+    # otail from both halves on Metal4 to the corridor, up which it climbs on
+    # Metal3
+    set x_left_drain [lindex [net_columns [lrange $otail_halves 0 0] otail] 0]
+    rect m4 [- $x_left_drain 0.2] [- $level(otail_route) 0.3] [+ $x_otail 0.3] [+ $level(otail_route) 0.3]
+    rect via3 [- $x_otail 0.15] [- $level(otail_route) 0.15] [+ $x_otail 0.15] [+ $level(otail_route) 0.15]
 
     # nbot bar up to the nmos switch sources
     set x_bar [list [- $x_quad [/ $bar_width 2.0]] [+ $x_quad [/ $bar_width 2.0]]]
@@ -597,8 +851,15 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # Top array
     # --------------------------------------------------------------------------
-    set x_top [- $x_quad [/ [width top] 2.0]]
+    # One device between two dummies whose gate contacts face the vdd ties
+    set top_dummy [span top 1]
+    set x_top_row [- $x_quad [/ [width top] 2.0] $island_gap $top_dummy]
+    dummy top_dl top $x_top_row $level(top) top $level(ntie_top)
+    set x_top [+ $x_top_row $top_dummy $island_gap]
     set top [strips [mos top top $x_top $level(top)] $strip_top]
+    dummy top_dr top [+ [right $top] $island_gap] $level(top) top $level(ntie_top)
+    set top_right [+ [right $top] $island_gap $top_dummy]
+    window top [- $x_top_row 1.0] [- $level(top) 1.0] [+ $top_right 1.0] [+ $level(ntie_top) 0.5]
     lassign [halves $top] top_low top_high
     strap $top drain {*}$top_low
     strap $top source [lindex $top_high 0] $level(vdd_rail)
@@ -609,41 +870,77 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # CMFB amplifier
     # --------------------------------------------------------------------------
-    set x_ota [+ [right $top] 3.0]
-    set insense [strips [mos insense ota_pair $x_ota $level(ota)] $strip_small]
-    set inref [strips [mos inref ota_pair [+ [right $insense] 2.0] $level(ota)] $strip_small]
-    set y_load [- $level(top_high) $w_load]
-    set loadd [strips [mos loadd ota_load [+ $x_ota 0.5] $y_load topc 0 botc 1] $strip_small]
-    set loado [strips [mos loado ota_load [+ [dict get $inref x] 0.5] $y_load topc 0 botc 1] $strip_small]
-    require {[top $inref] + 0.62 <= $y_load - 0.92} "the CMFB pair reaches the n-well of its loads"
+    # The input pair and the load above it are each one ABBA row between
+    # dummies, centred on one line. In the pair the sources share the otail
+    # band in the lower half, and the upper half holds the omirror band over
+    # the whole row with the vcmfb band above it over the reference drains.
+    set pair_kinds [dict create \
+        insense [dict create key ota_pair drain omirror source otail topc 0 botc 1] \
+        inref   [dict create key ota_pair drain vcmfb   source otail topc 1 botc 0]]
+    set load_kinds [dict create \
+        loadd [dict create key ota_load drain omirror source vdd topc 0 botc 1] \
+        loado [dict create key ota_load drain vcmfb   source vdd topc 0 botc 1]]
+    set pair_labels [abba_labels insense inref [dict get $::sizes ota_pair fingers]]
+    set load_labels [abba_labels loadd loado [dict get $::sizes ota_load fingers]]
 
-    set pair_low  [list [+ $level(ota) 0.2] [+ $level(ota) [/ $w_pair 2.0] -0.3]]
-    set pair_high [list [+ $level(ota) [/ $w_pair 2.0] 0.3] [- [top $insense] 0.2]]
-    set x_pair [list [- [col $insense 0] 0.3] [+ $x_otail 0.25]]
-    strap $insense source {*}$pair_low {*}$x_pair
-    strap $inref source {*}$pair_low {*}$x_pair
-    strap $insense drain {*}$pair_high
-    strap $inref drain {*}$pair_high
-    rect m3 [- $x_otail 0.25] [- $y_otail 0.2] [+ $x_otail 0.25] [lindex $pair_low 1]
+    set x_ota  [+ $top_right 3.0]
+    set pair   [islands pair $pair_labels $x_ota $level(ota) $pair_kinds $strip_small bottom $level(ptie_ota)]
+    set pair_devices [dict get $pair devices]
+    set x_amp  [centre $pair_devices]
+    set y_load [- $level(top_high) $w_load]
+    set x_load [- $x_amp [/ [row_span $load_labels $load_kinds] 2.0]]
+    set load   [islands load $load_labels $x_load $y_load $load_kinds $strip_small top $level(ntie_top)]
+    set load_devices [dict get $load devices]
+    set pair_top [top [lindex $pair_devices 0]]
+    require {$pair_top + 0.62 <= $y_load - 0.92} "the CMFB pair reaches the n-well of its loads"
+    window ota [- [min [dict get $pair x1] [dict get $load x1]] 1.0] [- $level(ptie_ota) 0.5] \
+        [+ [max [dict get $pair x2] [dict get $load x2]] 1.0] [+ $level(ntie_top) 0.5]
+
+    set vcmfb_columns [net_columns $pair_devices vcmfb]
+    set pair_low   [list [+ $level(ota) 0.2] [+ $level(ota) [/ $w_pair 2.0] -0.3]]
+    set upper        [list [+ $level(ota) [/ $w_pair 2.0] 0.3] [- $pair_top 0.2]]
+    set pair_split   [/ [+ {*}$upper] 2.0]
+    set omirror_band [list [lindex $upper 0] [- $pair_split 0.15]]
+    set vcmfb_band   [list [+ $pair_split 0.15] [lindex $upper 1]]
+    set x_pair  [list [- [col [lindex $pair_devices 0] 0] 0.3] [+ $x_otail 0.25]]
+    set x_vcmfb [list [- [lindex $vcmfb_columns 0] 0.3] [+ [lindex $vcmfb_columns end] 0.3]]
+    foreach device $pair_devices {
+        strap $device otail {*}$pair_low {*}$x_pair
+        strap $device omirror {*}$omirror_band [lindex $x_pair 0] [+ [last [lindex $pair_devices end]] 0.3]
+        strap $device vcmfb {*}$vcmfb_band {*}$x_vcmfb
+    }
+    rect m3 [- $x_otail 0.25] [- $level(otail_route) 0.3] [+ $x_otail 0.25] [lindex $pair_low 1]
 
     # Load sources to the n-well tie row
-    tie_column $loadd 1 $level(ntie_top)
-    tie_column $loado 1 $level(ntie_top)
+    foreach device $load_devices {
+        foreach j [columns $device vdd] {
+            tie_column $device $j $level(ntie_top)
+        }
+    }
 
-    # omirror: diode load, gate of the output load and the sense-side drains
-    set y_gate [gate_y $loadd bottom]
-    set x_drain [col $loadd 0]
-    lassign [gate_span $loado] g1 g2
-    rect m2 [- $x_drain 0.1] [- $y_gate 0.145] [+ $x_drain 0.1] [- $level(top_high) 0.15]
-    rect m2 [- $x_drain 0.1] [- $y_gate 0.145] $g2 [+ $y_gate 0.145]
-    set x_mirror [/ [+ [col $insense 1] [col $insense 2]] 2.0]
-    rect m3 [- $x_mirror 0.3] [lindex $pair_high 0] [+ $x_mirror 0.3] [+ $y_gate 0.2]
-    rect via2 [- $x_mirror 0.2] [- $y_gate 0.1] [+ $x_mirror 0.2] [+ $y_gate 0.1]
+    # omirror: the diode load's drains down to the load's gate rail, which
+    # Metal3 joins to the omirror band at the outer sense drain
+    set y_rail  [gate_y [lindex $load_devices 0] bottom]
+    set x_mirror [lindex [net_columns $pair_devices omirror] 0]
+    lassign [gate_span [lindex $load_devices end]] g1 g2
+    foreach x [net_columns $load_devices omirror] {
+        rect m2 [- $x 0.1] [- $y_rail 0.145] [+ $x 0.1] [+ $y_load 0.15]
+    }
+    set x_rail [max $g2 [+ [lindex [net_columns $load_devices omirror] end] 0.1]]
+    rect m2 [- $x_mirror 0.2] [- $y_rail 0.145] $x_rail [+ $y_rail 0.145]
+    rect m3 [- $x_mirror 0.2] [lindex $omirror_band 0] [+ $x_mirror 0.2] [+ $y_rail 0.2]
+    rect via2 [- $x_mirror 0.1] [- $y_rail 0.1] [+ $x_mirror 0.1] [+ $y_rail 0.1]
 
-    # vcmfb: output load drain down to the reference-side drains
-    set x_drain [col $loado 0]
-    rect m3 [- $x_drain 0.25] [lindex $pair_high 0] [+ $x_drain 0.25] [- $level(top_high) 0.15]
-    rect via2 [- $x_drain 0.1] [+ $y_load 0.2] [+ $x_drain 0.1] [- $level(top_high) 0.2]
+    # vcmfb: the output load's drains down on Metal3 to the vcmfb band. Each
+    # strip runs on above its finger, so that a narrow one keeps the least
+    # Metal2 area (M2.d).
+    foreach x [net_columns $load_devices vcmfb] {
+        rect m2 [- $x 0.15] [+ $y_load $strip_end] [+ $x 0.15] [+ $level(top_high) 0.3]
+        rect m3 [- $x 0.15] [lindex $vcmfb_band 0] [+ $x 0.15] [- $level(top_high) 0.15]
+        rect via2 [- $x 0.1] [+ $y_load 0.2] [+ $x 0.1] [- $level(top_high) 0.2]
+        require {$x - 0.15 >= [lindex $x_vcmfb 0] && $x + 0.15 <= [lindex $x_vcmfb 1]} \
+            "the output load's drain misses the vcmfb band of the CMFB pair"
+    }
 
     # --------------------------------------------------------------------------
     # Sense resistors
@@ -724,7 +1021,7 @@ namespace eval layout {
         stack $xs [- $level(ptie_bottom) 0.3] [+ $xs 1.0] [+ $level(ptie_bottom) 0.3] 1 3
     }
 
-    tie_row p [dict get $tail x] [- $x_vss_edge 1.2] $level(ptie_tail)
+    tie_row p [lindex $x_halves 0] [- $x_vss_edge 1.2] $level(ptie_tail)
     tie_row p [+ $x_predriver 0.5] [- $x_vss_edge 1.2] $level(ptie_n)
     tie_row p [- $x_ota 0.5] [- $x_vss_edge 1.2] $level(ptie_ota)
     foreach yc [list $level(ptie_tail) $level(ptie_n)] {
@@ -757,13 +1054,13 @@ namespace eval layout {
     rect m1 $x_spine [- $level(ntie_p) 0.13] [- [lindex $x_wells 3] 0.82] [+ $level(ntie_p) 0.13]
 
     # n-well of the top array and the amplifier loads, tied under the vdd rail
-    set x_well [list [- $x_top 0.92] [+ [right $top] 0.92] [+ [right $loado] 0.92]]
+    set x_well [list [- $x_top_row 0.92] [+ $top_right 0.92] [+ [dict get $load x2] 0.92]]
     set y_well [+ $level(ntie_top) 1.0]
     rect nwell [lindex $x_well 0] [- $level(top) 0.92] [lindex $x_well 1] $y_well
     rect nwell [lindex $x_well 0] [- $y_load 0.92] [lindex $x_well 2] $y_well
-    tie_row n [+ [lindex $x_well 0] 0.75] [+ [right $loado] 0.2] $level(ntie_top)
+    tie_row n [+ [lindex $x_well 0] 0.75] [+ [dict get $load x2] 0.2] $level(ntie_top)
     rect m1 $x_spine [- $level(ntie_top) 0.13] [+ [lindex $x_well 0] 1.0] [+ $level(ntie_top) 0.13]
-    for {set xs [+ [lindex $x_well 0] 1.5]} {$xs < [right $loado] - 1.0} {set xs [+ $xs 6.0]} {
+    for {set xs [+ [lindex $x_well 0] 1.5]} {$xs < [dict get $load x1] - 1.5} {set xs [+ $xs 6.0]} {
         stack $xs [- $level(ntie_top) 0.3] [+ $xs 1.0] [+ $level(ntie_top) 0.3] 1 3
     }
 
@@ -794,43 +1091,42 @@ namespace eval layout {
     drop $pn1 $level(inp)
     rect m4 0 [- $level(inp) 0.25] [+ [dict get $pn1 gate] 0.3] [+ $level(inp) 0.25]
 
-    # ibias pin to the bottom gate rail of the tail
-    set y_ibias [gate_y $tail bottom]
-    rect m2 0 [- $y_ibias 0.145] [col $tail 0] [+ $y_ibias 0.145]
-
     # vcms: resistor tops to the sense input
     set y_vcms [+ $y_sense $sense_reach 0.3]
     set x_vcms [/ [+ $xc_sensen $xc_sensep] 2.0]
-    set y_gate [gate_y $insense bottom]
-    set x_gate [- [col $insense 0] 1.0]
+    set sense_devices [labelled $pair_devices insense]
+    set y_gate [gate_y [lindex $sense_devices 0] bottom]
+    set x_gate [- [dict get $pair x1] 0.8]
+    lassign [gate_span [lindex $sense_devices end]] g1 g2
     rect m4 [- $xc_sensen 0.3] [- $y_vcms 0.3] [+ $xc_sensep 0.3] [+ $y_vcms 0.3]
     rect m4 [- $x_vcms 0.3] $y_vcms [+ $x_vcms 0.3] [+ $y_gate 0.3]
     rect m4 [- $x_gate 0.3] [- $y_gate 0.3] [+ $x_vcms 0.3] [+ $y_gate 0.3]
-    gate_bar $insense bottom [- $x_gate 0.3] [col $insense 0]
+    gate_bar [lindex $sense_devices 0] bottom [- $x_gate 0.3] $g2
     stack [- $x_gate 0.3] [- $y_gate 0.3] [+ $x_gate 0.3] [+ $y_gate 0.3] 2 4
     net_label vcms m4 [- $x_vcms 0.3] [+ $y_vcms 2.0] [+ $x_vcms 0.3] [+ $y_vcms 3.0]
 
     # vref to the reference input
-    set y_ref [gate_y $inref top]
-    set x_ref [+ [last $inref] 1.0]
-    gate_bar $inref top [last $inref] [+ $x_ref 0.3]
+    set reference_devices [labelled $pair_devices inref]
+    set y_ref [gate_y [lindex $reference_devices 0] top]
+    set x_ref [+ [dict get $pair x2] 0.8]
+    lassign [gate_span [lindex $reference_devices 0]] g1 g2
+    gate_bar [lindex $reference_devices 0] top $g1 [+ $x_ref 0.3]
     stack [- $x_ref 0.3] [- $y_ref 0.3] [+ $x_ref 0.3] [+ $y_ref 0.3] 2 4
     rect m4 0 [- $y_ref 0.25] [+ $x_ref 0.3] [+ $y_ref 0.25]
 
     # vcmfb: top array gates, amplifier output and the capacitor top plates. The
     # tab meets the first column of units, from above where the units stop below it.
     set y_fb [gate_y $top bottom]
-    set x_fb [+ [right $top] 1.0]
+    set x_fb [+ $top_right 1.0]
     set x_tab [- $x_cap 4.4]
     set x_drop [+ $x_cap [/ $unit_w 2.0] 0.6]
     set y_drop [min [- $y_fb 1.0] [- $cap_top 1.6]]
     gate_bar $top bottom [last $top] [+ $x_fb 0.3]
     stack [- $x_fb 0.3] [- $y_fb 0.3] [+ $x_fb 0.3] [+ $y_fb 0.3] 2 4
     rect m4 [- $x_fb 0.3] [- $y_fb 0.4] [+ $x_tab 1.0] [+ $y_fb 0.4]
-    set y_mid [/ [+ {*}$pair_high] 2.0]
-    set x_mid [list [+ [col $inref 0] 0.1] [- [last $inref] 0.1]]
-    rect m4 [lindex $x_mid 0] [- [min $y_fb $y_mid] 0.4] [lindex $x_mid 1] [+ [max $y_fb $y_mid] 0.4]
-    rect via3 [lindex $x_mid 0] [- $y_mid 0.34] [lindex $x_mid 1] [+ $y_mid 0.34]
+    set y_mid [/ [+ {*}$vcmfb_band] 2.0]
+    rect m4 [- $x_amp 0.4] [- [min $y_fb $y_mid] 0.4] [+ $x_amp 0.4] [+ [max $y_fb $y_mid] 0.4]
+    rect via3 [- $x_amp 0.3] [- $y_mid 0.34] [+ $x_amp 0.3] [+ $y_mid 0.34]
     stack [- $x_tab 0.4] [- $y_fb 1.0] [+ $x_tab 1.4] [+ $y_fb 1.0] 4 6
     rect m6 [- $x_tab 0.4] [- $y_fb 1.0] [+ $x_drop 1.8] [+ $y_fb 1.0]
     rect m6 [- $x_drop 1.8] $y_drop [+ $x_drop 1.8] [+ $y_fb 1.0]
@@ -861,5 +1157,14 @@ namespace eval layout {
 # Output
 # ------------------------------------------------------------------------------
 select top cell
-gds write [file join $root build gds lvds_tx.gds]
+gds write $gds_path
+
+# Array windows beside the GDS, for the layout figures
+set channel [open [file rootname $gds_path].arrays w]
+puts $channel "# Written by layout/lvds_tx.tcl from [file tail $sizes_path], do not edit"
+puts $channel "# name x1 y1 x2 y2 (um)"
+foreach window $::layout::windows {
+    puts $channel [join [string map {um {}} $window]]
+}
+close $channel
 quit -noprompt
