@@ -10,9 +10,9 @@ Design Review Table
 =======
 
 This table follows each finding of the plan's design review (R1 to R7), each
-case of the second review of the plan (S1) and each finding of the review of
-the sizing engine that a part of the engine now answers (E1, E3) into the
-project. It states the
+case of the second review of the plan (S1), each finding of the review of
+the sizing engine (E1 to E5) and each finding of the review of the layout
+that a part of the layout now answers (F1, F2) into the project. It states the
 failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
@@ -63,22 +63,23 @@ The following table gives one row per finding.
        capacitor from its loop model with the line and both terminations at
        line 1, ss, 3.6 V, -40 C with the wcs and the bcs passives, and then
        at every limits corner, and holds its switches to 0.3 of their vdsat.
-       It came out at two units of 25.6 um (1.97 pF).
-     - The rows phase_margin (74.2 deg or more over 11 corners at line 0 and
-       1) and phase_margin_mc (79.4 deg or more over 30 samples at line 1) in
+       It came out at two units of 25.6 um (1.97 pF), and at three units
+       (2.96 pF) once the OTA load took two fingers a side (F2).
+     - The rows phase_margin (73.5 deg or more over 11 corners at line 0 and
+       1) and phase_margin_mc (78.4 deg or more over 30 samples at line 1) in
        the whole run of README section 5, and the fault cc_tenth, which the
        phase_margin row catches. ``make proof`` holds the model's phase
-       margin against Tian's probe at all 30 proof rows, within 4.3 deg.
+       margin against Tian's probe at all 30 proof rows, within 4.1 deg.
    * - R4
      - The loop gain read at 1 kHz lies above the dominant pole.
      - high
      - The loop bench sweeps from 0.1 Hz and reads gain_db at 1 Hz.
-     - The row loop_gain in the whole run of README section 5 (61.8 dB or
+     - The row loop_gain in the whole run of README section 5 (61.6 dB or
        more). ``tests/loop_cross.test`` compares the gain at 1 Hz at tt with a
        two-stage hand estimate from the operating point within 3 dB, and the
        unity-gain frequency and phase margin with the closed-loop response to
        vref within 10% and 3 deg. The engine's model predicts the gain at
-       1 Hz, and ``make proof`` holds it against the probe within 0.25 dB at
+       1 Hz, and ``make proof`` holds it against the probe within 0.26 dB at
        all 30 proof rows.
    * - R5
      - A size fault could be undone by resizing, caught by LVS instead of its
@@ -89,12 +90,13 @@ The following table gives one row per finding.
        file, is no part of a fault's build. The bias diode has its own entry in
        ``design/lvds_tx.sizes.tcl``, apart from the tail.
      - The fault tail_w_half of ``signoff/lvds_tx.toml`` fails spec:vod in
-       the whole run of README section 5 (174.4 mV at ss_hot). The fault check
+       the whole run of README section 5 (177.7 mV at ss_hot). The fault check
        does not report LVS of its copy, so ``signoff extract`` was run on a
        copy with the patch applied and ``make views`` rebuilt, and LVS
-       matched. The same was done for cc_tenth, which fails spec:phase_margin
-       (22.4 deg at ss_cold, line 1), and LVS matched with the two 8.1 um
-       units. Those LVS runs are not part of CI.
+       matched with the tail at 18 fingers. The same was done for cc_tenth,
+       which fails spec:phase_margin (25.9 deg at ss_cold, line 1), and LVS
+       matched with the three 8.095 um units. Those LVS runs were made by
+       hand on the layout of commit cb9b7a6 and are not part of CI.
    * - R6
      - gm/ID tables without a width axis mispredict narrow devices.
      - high
@@ -108,8 +110,8 @@ The following table gives one row per finding.
        1.58 (ss, -40 C) times the ID/W of a 10 um finger at vds 0.4 V
        (``doc/tables.rst`` section 7), as the review found. ``make proof``
        holds the predicted tail current within 0.064% and the unity-gain
-       frequency within 4.4% at all 30 proof rows, with the 1 um CMFB tail
-       finger looked up in its own table.
+       frequency within 6.3% at all 30 proof rows, with the two 1 um CMFB
+       tail fingers looked up in their own table.
    * - R7
      - CI time is underestimated for transients.
      - high
@@ -160,7 +162,7 @@ The following table gives one row per finding.
        decks with no triple twice and three sections in each. ``make proof``
        in CI runs all 30 rows with every figure. The notes of ``make sizes``
        give the least phase margin of the model over the sizing point and
-       every corner, 73.4 deg at ss_cold_passive_fast, line 1.
+       every corner, 71.8 deg at ss, 3.6 V, -40 C, line 1, bcs.
    * - E4
      - A listed proof miss still fails CI and hides the sign-off, so only
        dropping the point or widening a tolerance would turn CI green.
@@ -180,10 +182,11 @@ The following table gives one row per finding.
        correct design.
      - high
      - The patches tail_w_half and cc_tenth were rewritten against the file
-       that the engine writes, in the commit that made it generated, and again
+       that the engine writes, in the commit that made it generated, again
        when the engine came to write the CMFB amplifier and the Miller
-       capacitor. Each header gives the value before and after (tail 360 um to
-       180 um of width, Cc 1.974 pF to 0.199 pF, the two units scaled by
+       capacitor, and again with the matched arrays. Each header gives the
+       value before and after (tail 36 to 18 fingers of 10 um, 360 um to
+       180 um of width, Cc 2.961 pF to 0.299 pF, the three units scaled by
        1/sqrt(10)). A change of the engine that moves those lines rewrites the
        patches in the same commit.
      - The faults check of the whole run of README section 5, in which both
@@ -214,3 +217,38 @@ The following table gives one row per finding.
        study driver's Vod at tt is 354.4 mV and only its Miller capacitor
        differs. ``tests/study.test`` holds the Vod gate just inside and just
        past both ends of the row.
+   * - F1
+     - Once the mirror is one array of equal fingers, a tail_w_half patch
+       that writes the tail at 5 um fingers beside the 10 um diode can't be
+       drawn. The fault copy then crashes, which is no catch, and the faults
+       check fails on a correct design.
+     - high
+     - The patch halves the tail's finger count instead, 36 to 18 fingers of
+       10 um (360 um to 180 um), which keeps 19 fingers in a row centred on
+       the diode. The layout generator refuses a tail of another finger width
+       than the diode's with a message that names the mirror.
+     - The faults check of the whole run of README section 5, where
+       tail_w_half fails spec:vod with 177.7 mV at ss_hot. ``signoff
+       extract`` on a patched copy rebuilt with ``make views`` matched LVS,
+       run by hand outside CI. ``tests/layout.test`` runs Magic on a sizes
+       file with the tail at 5 um fingers, which must write no GDS and name
+       the mirror.
+   * - F2
+     - Two single fingers of the OTA load lie a finger pitch apart and can
+       never share a centroid, and the CMFB tail, a source mirrored from the
+       diode, was in no matched group.
+     - high
+     - The engine sizes the OTA load with two fingers a side, which the
+       layout draws as ABBA, and reruns the amplifier and compensation steps
+       on it. The OTA's current doubled to 23.3 uA at tt, and the Miller
+       capacitor took a third unit. The CMFB tail takes an even count, two
+       1 um fingers, drawn in two halves placed symmetrically about the
+       mirror's centre and centred on its height. The OTA pair stays at two
+       fingers a side in ABBA. ``alavex/sizes.tcl`` holds the count rules,
+       which the engine and the generator both apply.
+     - ``tests/arrays.test`` holds the committed sizes file to the rules and
+       fails a case just past each (an odd and a single CMFB tail, one and
+       three load fingers a side, an even one-row mirror). ``tests/layout.test``
+       runs Magic on such sizes files, which must write no GDS. The centroid
+       check of the GDS is not written yet and stays in the pending row
+       alavex:layout:common_centroid.

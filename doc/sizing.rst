@@ -377,8 +377,7 @@ zdiff_ohm       typical_3.6v_125c_line1_typ           +2.1%       20%
 isupply_ma      typical_3.6v_27c_line0_typ            +0.064%     none
 ==============  ====================================  ==========  ==========
 
-``make proof`` took 23.5 s on eight cores on the sizes of section 6, in
-the session that added the arrays.
+``make proof`` took 26.3 s under ``taskset -c 0,1`` on commit cb9b7a6.
 
 ``tests/predict.test`` compares the predicted tail current at tt, 3.3 V,
 27 C with the mirror ratio times the reference current, moved by the tail's

@@ -605,13 +605,12 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # Floorplan
     # --------------------------------------------------------------------------
-    # From the bottom: the vss rail, the tail array with the bias diode, the
-    # switch quad with half the predriver on either side, the top array with
-    # the CMFB amplifier and the vdd rail. The capacitor region with the sense
-    # resistors takes the right. Kept free: the space above the tail and below
-    # the top array for their common-centroid arrays and dummies, the band
-    # between the switch pairs for their guard rings, and the capacitor region
-    # up to 50 units, 50 pF.
+    # From the bottom: the vss rail, the tail mirror with the CMFB tail
+    # halves, the switch quad with half the predriver on either side, the top
+    # array with the CMFB amplifier and the vdd rail. The capacitor region
+    # with the sense resistors takes the right. Kept free: the band between
+    # the switch pairs for their guard rings, and the capacitor region up to
+    # 50 units, 50 pF.
     set w_tail      [dict get $::sizes tail finger_w]
     set w_tail_row  [max $w_tail [dict get $::sizes bias_diode finger_w] [dict get $::sizes ota_tail finger_w]]
     set w_switch_n  [dict get $::sizes switch_n finger_w]

@@ -53,7 +53,7 @@ The repository is laid out as in the following table.
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
 | benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners |
 | signoff/   | signoff configuration, locked limits, pending list                 |
-| doc/       | design review table, compensation record, tables, sizing, termination study, crossings |
+| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, termination study, crossings |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
 The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`) and says so in its first line. CI runs the engine again and fails when the committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
@@ -64,38 +64,38 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as a1d50a6, in which the engine computed every size, on an 8-core machine. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance.
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as cb9b7a6, with the matched arrays of section 9, run under `taskset -c 0,1` while a clean-clone `.ci/run` held cores 2 and 3. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last column gives the run of commit a1d50a6, before the arrays.
 
-| Figure                                   | Value                      | Limit          |
-|------------------------------------------|----------------------------|----------------|
-| Vod, 11 corners                          | 347.7 to 357.8 mV          | 300 to 400 mV  |
-| Vcm, 11 corners                          | 1.1978 to 1.2015 V         | 1.0 to 1.4 V   |
-| Supply current, 11 corners               | 3.596 to 3.704 mA          | at most 6 mA   |
-| CMFB loop gain at 1 Hz, 11 corners       | 61.8 to 65.5 dB            | at least 40 dB |
-| CMFB phase margin, 11 corners            | 74.2 to 85.4 deg           | at least 60 deg |
-| CMFB unity-gain frequency, 11 corners    | 7.60 to 20.8 MHz           |                |
-| zdiff at 1 kHz, 11 corners               | 4772 to 5885 ohm           | at least 1000 ohm |
-| Vod, 30 Monte Carlo samples              | 345.3 to 365.0 mV          | 300 to 400 mV  |
-| Vcm, 30 Monte Carlo samples              | 1.1904 to 1.2097 V         | 1.0 to 1.4 V   |
-| Phase margin, 30 samples, line 1         | 79.4 to 80.7 deg           | at least 60 deg |
-| zse at 1 kHz, 11 corners (stretch)       | 1.81 to 51.5 ohm           | 40 to 140 ohm  |
-| zcm at 1 kHz, 11 corners (stretch)       | 1.77 to 2.51 ohm           | at most 200 ohm |
-| zdiff at 100 MHz, 11 corners             | 585 to 918 ohm             |                |
-| zcm at 100 MHz, 11 corners               | 127 to 182 ohm             |                |
-| zse at 100 MHz, 11 corners               | 119 to 234 ohm             |                |
-| Block area                               | 56666 um2                  |                |
-| Wiring capacitance                       | 769 fF                     |                |
+| Figure                                   | Value                      | Limit             | Before the arrays   |
+|------------------------------------------|----------------------------|-------------------|---------------------|
+| Vod, 11 corners                          | 347.2 to 357.0 mV          | 300 to 400 mV     | 347.7 to 357.8 mV   |
+| Vcm, 11 corners                          | 1.1978 to 1.2015 V         | 1.0 to 1.4 V      | 1.1978 to 1.2015 V  |
+| Supply current, 11 corners               | 3.601 to 3.711 mA          | at most 6 mA      | 3.596 to 3.704 mA   |
+| CMFB loop gain at 1 Hz, 11 corners       | 61.6 to 65.3 dB            | at least 40 dB    | 61.8 to 65.5 dB     |
+| CMFB phase margin, 11 corners            | 73.5 to 84.9 deg           | at least 60 deg   | 74.2 to 85.4 deg    |
+| CMFB unity-gain frequency, 11 corners    | 8.97 to 23.2 MHz           |                   | 7.60 to 20.8 MHz    |
+| zdiff at 1 kHz, 11 corners               | 4783 to 5897 ohm           | at least 1000 ohm | 4772 to 5885 ohm    |
+| Vod, 30 Monte Carlo samples              | 340.7 to 363.4 mV          | 300 to 400 mV     | 345.3 to 365.0 mV   |
+| Vcm, 30 Monte Carlo samples              | 1.1903 to 1.2104 V         | 1.0 to 1.4 V      | 1.1904 to 1.2097 V  |
+| Phase margin, 30 samples, line 1         | 78.4 to 80.0 deg           | at least 60 deg   | 79.4 to 80.7 deg    |
+| zse at 1 kHz, 11 corners (stretch)       | 1.84 to 51.6 ohm           | 40 to 140 ohm     | 1.81 to 51.5 ohm    |
+| zcm at 1 kHz, 11 corners (stretch)       | 1.80 to 2.55 ohm           | at most 200 ohm   | 1.77 to 2.51 ohm    |
+| zdiff at 100 MHz, 11 corners             | 581 to 912 ohm             |                   | 585 to 918 ohm      |
+| zcm at 100 MHz, 11 corners               | 124 to 179 ohm             |                   | 127 to 182 ohm      |
+| zse at 100 MHz, 11 corners               | 115 to 231 ohm             |                   | 119 to 234 ohm      |
+| Block area                               | 56666 um2                  |                   | 56666 um2           |
+| Wiring capacitance                       | 786 fF                     |                   | 769 fF              |
 
-DRC found no violation, and LVS matched. The fault tail_w_half gave a Vod of 181.0 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.6 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.7 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 25.9 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
-Against the hand-written sizes of commit 9aa9688, zdiff at 1 kHz falls from 7052 to 4772 ohm at its worst, still above the 2000 ohm that the row and its margin ask, the loop gain at 1 Hz falls from 73.4 to 61.8 dB, above the 50 dB of the row and its margin, and the worst phase margin rises from 73.5 to 74.2 deg. The Monte Carlo spread of Vod widens from 10 to 20 mV. The bias diode, whose area sets most of the mirror's spread, is 7 um2 instead of 10 um2, and the spread lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
+The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). The unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.7 deg at its worst and the loop gain by 0.2 dB, all inside the rows and their margins. The Monte Carlo spread of Vod, 22.7 mV over 30 samples, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table. The 8-core run is the one above. The two-core run is the sign-off step of `.ci/run` under `taskset -c 2,3` on a clean clone of commit a1d50a6, whose times are those that signoff printed for each check, and whose whole `.ci/run` took 18 min 32 s.
+The run times are given in the following table, as signoff printed them for each check. The whole run took 16 min 48 s of wall time. Against the run of commit a1d50a6, whose two-core times came from the sign-off step of `.ci/run` under `taskset -c 2,3`, spec took 130 s more and faults 70 s more. The dummies add 12 devices to the extracted netlist, and this run shared the machine's memory with the clean-clone run beside it.
 
-| Run                            | Whole run           | spec  | faults |
-|--------------------------------|---------------------|-------|--------|
-| 8 cores                        | 365 s               | 220 s | 144 s  |
-| `taskset -c 2,3`               | 823 s, sum of checks | 563 s | 244 s  |
+| Run                                         | Sum of checks | spec  | faults |
+|---------------------------------------------|---------------|-------|--------|
+| cb9b7a6, `taskset -c 0,1`                   | 1033 s        | 693 s | 314 s  |
+| a1d50a6, `taskset -c 2,3`, in `.ci/run`     | 823 s         | 563 s | 244 s  |
 
 ## 6 Sizing Engine
 
@@ -129,3 +129,7 @@ The engine's commands and make targets are given in the following table.
 ## 8 More Monte Carlo Samples
 
 `make mc SAMPLES=N` runs the dc and loop benches at tt with N mismatch samples through `signoff sim`, outside CI. The seeds are those of signoff, one a sample, so a run repeats. With SAMPLES=40 on commit 9aa9688 it took 1 min 45 s on 8 cores and gave a Vod of 342.8 to 352.9 mV, a Vcm of 1.1888 to 1.2105 V and a phase margin at line 1 of 78.3 to 79.6 deg.
+
+## 9 Layout
+
+`layout/lvds_tx.tcl` draws the current sources and the CMFB amplifier as rows of equal fingers with a dummy at each end. The tail mirror is one row with the bias diode at its centre, the CMFB tail stands in two halves on either side of it, the top source lies between two dummies, and the OTA input pair and load are each one ABBA row. The engine gives every matched group a finger count that such a row can centre, and `tests/arrays.test` holds the committed sizes file to those rules. Before it draws anything the generator stops `make layout` on a size that no centred row takes or on a finger that it cannot contact, with a message that names the device, and `tests/layout.test` runs Magic on one such sizes file for each case. `make figures` draws the arrays from the GDS into `doc/figures` with KLayout, outside CI. `doc/layout.rst` gives the arrays, their wiring, the refusals and the block's area.
