@@ -7,9 +7,13 @@ PDK        := ihp-sg13g2
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-SIZES      := design/lvds_tx.sizes.tcl
-NETLIST    := design/lvds_tx.spice
-GDS        := build/gds/lvds_tx.gds
+# A variant sets all four, so that its views land beside each other and the
+# committed ones stay as they are
+TARGETS    ?= spec/lvds_tx.tcl
+SIZES      ?= design/lvds_tx.sizes.tcl
+NETLIST    ?= design/lvds_tx.spice
+GDS        ?= build/gds/lvds_tx.gds
+MAGIC_RUN  := $(dir $(GDS))magic
 SAMPLES    ?= 300
 
 export PDK_ROOT PDK
@@ -30,35 +34,36 @@ views: netlist layout
 
 netlist: $(NETLIST)
 
-$(NETLIST): $(SIZES) alavex/netlist.tcl alavex/sizes.tcl
+$(NETLIST): $(SIZES) alavex/netlist.tcl alavex/sizes.tcl alavex/files.tcl
 	tclsh alavex/netlist.tcl $(SIZES) $@
 
 layout: $(GDS)
 
 # Magic exits 0 after an error in the script, so the old GDS goes first and a
 # failed layout leaves none behind, with the script's message printed.
-$(GDS): $(SIZES) alavex/sizes.tcl $(wildcard layout/*)
-	mkdir -p build/gds build/magic
+$(GDS): $(SIZES) alavex/sizes.tcl alavex/files.tcl $(wildcard layout/*)
+	mkdir -p $(dir $(GDS)) $(MAGIC_RUN)
 	rm -f $@
-	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lvds_tx.tcl </dev/null >magic.out 2>&1 \
+	cd $(MAGIC_RUN) && ALAVEX_SIZES=$(abspath $(SIZES)) ALAVEX_GDS=$(abspath $(GDS)) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lvds_tx.tcl </dev/null >magic.out 2>&1 \
 		|| { tail -n 40 magic.out; exit 1; }
-	test -s $@ || { grep -E 'Error|lvds_tx:' build/magic/magic.out || tail -n 40 build/magic/magic.out; exit 1; }
+	test -s $@ || { grep -E 'Error|lvds_tx:' $(MAGIC_RUN)/magic.out || tail -n 40 $(MAGIC_RUN)/magic.out; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
 # Figures of the matched arrays for doc/layout.rst, outside CI
 figures: layout
-	$(PYTHON_EXE) doc/layout_figures.py $(GDS) build/gds/lvds_tx.arrays doc/figures \
+	$(PYTHON_EXE) doc/layout_figures.py $(GDS) $(basename $(GDS)).arrays doc/figures \
 		$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
 
 # ------------------------------------------------------------------------------
 # Specification targets and gm/ID tables
 # ------------------------------------------------------------------------------
 check:
-	tclsh alavex/alavex.tcl check spec/lvds_tx.tcl
+	tclsh alavex/alavex.tcl check $(TARGETS)
 
 tables: $(TABLES)/done
 
-$(TABLES)/done: tables/sweep.tcl alavex/kit.tcl
+$(TABLES)/done: tables/sweep.tcl alavex/kit.tcl alavex/files.tcl
 	rm -rf $(TABLES)
 	tclsh tables/sweep.tcl --out $(TABLES)
 	touch $@
@@ -66,7 +71,8 @@ $(TABLES)/done: tables/sweep.tcl alavex/kit.tcl
 # The engine rewrites the committed sizes file, and views stay as they are
 # until make views
 sizes: tables
-	tclsh alavex/alavex.tcl size spec/lvds_tx.tcl
+	mkdir -p $(dir $(SIZES))
+	tclsh alavex/alavex.tcl size $(TARGETS) $(SIZES)
 
 # Predictions of the committed sizes against their own simulation at the
 # proof points, one deck per corner triple

@@ -167,6 +167,16 @@ proc alavex::report_check {path} {
     return [expr {[llength [dict get $result failures]] > 0}]
 }
 
+# A path as the generated files name it, from the project root where it
+# lies inside it
+proc alavex::relative {path root} {
+    set full [file normalize $path]
+    if {[string first "$root/" $full] == 0} {
+        return [string range $full [string length "$root/"] end]
+    }
+    return $path
+}
+
 # The targets must pass their check before any size is computed
 proc alavex::report_size {path {output ""}} {
     variable tables_folder
@@ -181,8 +191,7 @@ proc alavex::report_size {path {output ""}} {
     set result [cmfb::size [engine::size [spec::design $path] [file join $root $tables_folder]]]
     puts [join [dict get $result notes] \n]
 
-    set relative [file join [file tail [file dirname $path]] [file tail $path]]
-    set text [engine::text [dict get $result sizes] "alavex/alavex.tcl size $relative"]
+    set text [engine::text [dict get $result sizes] "alavex/alavex.tcl size [relative $path $root]"]
     set channel [open $output w]
     puts -nonewline $channel $text
     close $channel
@@ -199,7 +208,7 @@ proc alavex::report_proof {path {folder ""}} {
     if {$folder eq ""} {
         set folder [file join $root $proof_folder]
     }
-    set relative [file join [file tail [file dirname $path]] [file tail $path]]
+    set relative [relative $path $root]
     set points [predict::write [spec::design $path] [file join $root $tables_folder] \
         [file join $root $sizes_file] $folder "alavex/alavex.tcl proof $relative"]
     puts "wrote [llength $points] predictions and [llength [predict::triples $points]] decks to $folder"

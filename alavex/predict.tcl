@@ -298,16 +298,16 @@ proc predict::write {design tables_directory sizes_path folder generator} {
 
     file mkdir $folder
     kit::spiceinit $folder
-    loop::spit [file join $folder lvds_tx_proof.sp] [bench $generator]
+    files::spit [file join $folder lvds_tx_proof.sp] [bench $generator]
     # The OTA input gate is cut off vcms for the loop probe, which carries no
     # DC, so the operating point is that of the whole netlist
     set netlist [file join [file dirname $sizes_path] lvds_tx.spice]
-    loop::spit [file join $folder lvds_tx_cut.spice] [loop::cut [loop::slurp $netlist] $sizes]\n
+    files::spit [file join $folder lvds_tx_cut.spice] [loop::cut [files::slurp $netlist predict] $sizes]\n
     foreach triple [triples $points] {
-        loop::spit [file join $folder [deck_name $triple]] [deck $triple lvds_tx_cut.spice $generator]
+        files::spit [file join $folder [deck_name $triple]] [deck $triple lvds_tx_cut.spice $generator]
     }
-    loop::spit [file join $folder proof.control] [control $points $generator]
-    loop::spit [file join $folder predicted.csv] [csv $points $predictions $generator]
+    files::spit [file join $folder proof.control] [control $points $generator]
+    files::spit [file join $folder predicted.csv] [csv $points $predictions $generator]
     return [lmap point $points prediction $predictions {dict merge $point $prediction}]
 }
 

@@ -41,14 +41,6 @@ namespace eval proof {
 # ------------------------------------------------------------------------------
 # Files and numbers
 # ------------------------------------------------------------------------------
-proc proof::slurp {path} {
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "proof: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # The value of a number, or nothing for a text that is none. Tcl takes nan
 # and inf for doubles and reads 010 as the octal 8, so all three are refused.
@@ -124,7 +116,7 @@ proc proof::predicted {path} {
     set points [dict create]
     set first [dict create]
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [files::slurp $path proof] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -192,7 +184,7 @@ proc proof::listed {path} {
     variable prefix
     set keys {}
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [files::slurp $path proof] \n] {
         incr number
         if {![regexp {^\s*([^\s#]\S*)} $line -> key] || ![string match $prefix* $key]} {
             continue
@@ -395,7 +387,7 @@ proc proof::compare {predicted simulated tolerances listed} {
 # ------------------------------------------------------------------------------
 proc proof::report {predicted_path simulation_path pending_path limits_path} {
     set predicted  [predicted $predicted_path]
-    set simulated  [simulated [slurp $simulation_path] $simulation_path]
+    set simulated  [simulated [files::slurp $simulation_path proof] $simulation_path]
     set listed     [listed $pending_path]
     set tolerances [dict get [spec::proof $limits_path] tolerances]
 

@@ -2,6 +2,8 @@
 # sizes.tcl    Reader and grid checks for lvds_tx sizes
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval sizes {
 
     # --------------------------------------------------------------------------
@@ -30,11 +32,7 @@ namespace eval sizes {
 # Reading
 # ------------------------------------------------------------------------------
 proc sizes::read {path} {
-    if {[catch {open $path r} channel]} {
-        error "sizes: cannot read $path"
-    }
-    set text [::read $channel]
-    close $channel
+    set text [files::slurp $path sizes]
 
     set body {}
     foreach line [split $text \n] {

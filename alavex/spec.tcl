@@ -46,15 +46,6 @@ namespace eval spec {
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
-proc spec::slurp {path} {
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "spec: cannot read $path"
-    }
-    fconfigure $channel -encoding utf-8
-    set text [::read $channel]
-    close $channel
-    return $text
-}
 
 # ------------------------------------------------------------------------------
 # TOML subset, line by line
@@ -271,7 +262,7 @@ proc spec::store {top mode name section} {
 }
 
 proc spec::parse {path} {
-    set text [slurp $path]
+    set text [files::slurp $path spec]
     set top {}
     set headers {}
     set mode root
@@ -580,15 +571,10 @@ proc spec::positive_group {path owner group keys} {
     }
 }
 
-proc spec::targets {path} {
-    variable root
-    variable target_paths
-    variable target_numbers
-    variable line_numbers
-    variable rule_numbers
-
+# The keys of a targets file as given, comments dropped
+proc spec::target_body {path keys} {
     set body {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [files::slurp $path spec] \n] {
         if {![regexp {^\s*#} $line]} {
             append body $line \n
         }
@@ -596,8 +582,6 @@ proc spec::targets {path} {
     if {![string is list $body] || [llength $body] % 2 != 0} {
         error "spec: $path is not a dict of design targets"
     }
-
-    set keys [list {*}$target_paths {*}$target_numbers line margin rules loop_load]
     set targets {}
     foreach {key value} $body {
         if {$key ni $keys} {
@@ -607,6 +591,36 @@ proc spec::targets {path} {
             error "spec: $path: key $key given twice"
         }
         dict set targets $key $value
+    }
+    return $targets
+}
+
+# A targets file may name a base, whose keys it takes where it gives none.
+# The members of its line, margin and rules replace those of the base one by
+# one, so a variant holds only what it changes.
+proc spec::targets {path} {
+    variable root
+    variable target_paths
+    variable target_numbers
+    variable line_numbers
+    variable rule_numbers
+
+    set keys [list {*}$target_paths {*}$target_numbers line margin rules loop_load]
+    set targets [target_body $path [list base {*}$keys]]
+    if {[dict exists $targets base]} {
+        set base [dict get $targets base]
+        if {[llength $base] != 1 || [file pathtype $base] ne "relative"} {
+            error "spec: $path: base = $base is not one path relative to the project root"
+        }
+        set base_path [file join $root $base]
+        set merged [target_body $base_path $keys]
+        dict for {key value} [dict remove $targets base] {
+            if {$key in {line margin rules} && [dict exists $merged $key]} {
+                set value [dict merge [pairs $base_path $key [dict get $merged $key]] [pairs $path $key $value]]
+            }
+            dict set merged $key $value
+        }
+        set targets $merged
     }
     foreach key $keys {
         if {![dict exists $targets $key]} {

@@ -265,7 +265,7 @@ proc crossings::values {text names} {
 # and the extracted netlist, as signoff gives them
 proc crossings::deck {bench header netlist} {
     variable replaced
-    set lines [split [string trimright [loop::slurp $bench]] \n]
+    set lines [split [string trimright [files::slurp $bench crossings]] \n]
     set kept {}
     set counts [dict create]
     foreach line [lrange $lines 1 end] {
@@ -302,7 +302,7 @@ proc crossings::bench {name corner folder names} {
     file delete -force $folder
     file mkdir $folder
     set header [header $corner $folder 0]
-    loop::spit [file join $folder run.sp] \
+    files::spit [file join $folder run.sp] \
         [deck [file join $root benches $name.sp] $header [file join $root $netlist]]
     kit::spiceinit $folder
 
@@ -313,7 +313,7 @@ proc crossings::bench {name corner folder names} {
     if {$failed} {
         error "crossings: ngspice failed on $name ($message), see [file join $folder run.log]"
     }
-    return [values [loop::slurp [file join $folder run.log]] $names]
+    return [values [files::slurp [file join $folder run.log] crossings] $names]
 }
 
 # Every value of the figures at one corner, by figure

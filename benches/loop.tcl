@@ -304,25 +304,14 @@ proc loop::compare {probe second hand_db} {
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-proc loop::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
-proc loop::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Header of a run outside signoff, in the form signoff writes: the MOS, resistor
 # and capacitor corners, temp, vdd and line
 proc loop::header {path corner} {
     set models [kit::models]
     dict with corner {
-        spit $path [join [list "* $mos line=$line" \
+        files::spit $path [join [list "* $mos line=$line" \
             ".lib [file join $models cornerMOShv.lib] mos_$mos" \
             ".lib [file join $models cornerRES.lib] res_$res" \
             ".lib [file join $models cornerCAP.lib] cap_$cap" \
@@ -334,8 +323,8 @@ proc loop::header {path corner} {
 # Runs the loop load and one control file on a netlist, and returns the output
 proc loop::simulate {header netlist_text folder {control loop.sp}} {
     variable root
-    spit [file join $folder loop_netlist.spice] $netlist_text
-    spit [file join $folder loop_run.sp] [join [list \
+    files::spit [file join $folder loop_netlist.spice] $netlist_text
+    files::spit [file join $folder loop_run.sp] [join [list \
         "* loop  lvds_tx CMFB loop, [file rootname $control]" \
         ".include [file normalize $header]" \
         ".include loop_netlist.spice" \
@@ -351,11 +340,11 @@ proc loop::simulate {header netlist_text folder {control loop.sp}} {
     if {$failed} {
         error "loop: ngspice failed ($message), see [file join $folder loop_run.log]"
     }
-    return [slurp [file join $folder loop_run.log]]
+    return [files::slurp [file join $folder loop_run.log] loop]
 }
 
 proc loop::run {header netlist sizes_path folder} {
-    set output [simulate $header [cut [slurp $netlist] [sizes::read $sizes_path]] $folder]
+    set output [simulate $header [cut [files::slurp $netlist loop] [sizes::read $sizes_path]] $folder]
     return [lmap result [parse $output] {figures $result}]
 }
 

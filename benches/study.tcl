@@ -25,7 +25,7 @@ namespace eval study {
 # and the netlist of the run, as signoff does
 proc study::deck {bench header netlist} {
     set lines [list "* study  [file rootname [file tail $bench]]" ".include $header" ".include $netlist"]
-    foreach line [lrange [split [loop::slurp $bench] \n] 1 end] {
+    foreach line [lrange [split [files::slurp $bench study] \n] 1 end] {
         if {[regexp {^\.(lib|include)\s} $line] || [regexp {^\.param\s+vdd\s*=} $line]} {
             continue
         }
@@ -129,12 +129,12 @@ proc study::simulate {name text} {
     file delete -force $run
     file mkdir $run
     kit::spiceinit $run
-    loop::spit [file join $run run.sp] "$text\n"
+    files::spit [file join $run run.sp] "$text\n"
     set here [pwd]
     cd $run
     set failed [catch {exec ngspice -b run.sp >& run.log} message]
     cd $here
-    set output [loop::slurp [file join $run run.log]]
+    set output [files::slurp [file join $run run.log] study]
     if {$failed || [regexp -line {^\s*(Error|error:)} $output]} {
         error "study: ngspice failed on $name, see [file join $run run.log]"
     }
@@ -187,7 +187,7 @@ proc study::operating {netlist name corner line} {
     set run [file join $folder run op_[file rootname [file tail $netlist]]_${name}_line$line]
     file delete -force $run
     file mkdir $run
-    set output [loop::simulate [header $name $corner $line] [loop::slurp $netlist] $run loop_op.sp]
+    set output [loop::simulate [header $name $corner $line] [files::slurp $netlist study] $run loop_op.sp]
     return [dict create vcm [lindex [values $output op_vcm] 0] \
         ptop [lindex [values $output op_ptop] 0] nbot [lindex [values $output op_nbot] 0]]
 }
@@ -207,12 +207,12 @@ proc study::run {} {
     file mkdir $folder
 
     set targets [file join $folder lvds_tx_open.tcl]
-    set text [loop::slurp [file join $root spec lvds_tx.tcl]]
+    set text [files::slurp [file join $root spec lvds_tx.tcl] study]
     set count [regsub -line {^loop_load\s+terminated\s*$} $text "loop_load       open" text]
     if {$count != 1} {
         error "study: spec/lvds_tx.tcl holds no single loop_load terminated line"
     }
-    loop::spit $targets $text
+    files::spit $targets $text
     set study_sizes [file join $folder lvds_tx_open.sizes.tcl]
     set study_netlist [file join $folder lvds_tx_open.spice]
     exec tclsh [file join $root alavex alavex.tcl] size $targets $study_sizes >@ stdout 2>@ stderr
@@ -259,7 +259,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     dict for {driver figures} $result {
         puts "$driver dc vod_mv [dict get $figures dc vod_mv] vcm_v [dict get $figures dc vcm_v] load_current_ma [dict get $figures load_current_ma]"
-        dict for {name lines} [dict get $figures loop] {
+        dict for {name lines} [dict get $figures study] {
             dict for {line values} $lines {
                 puts [format "%-7s loop %-13s line %s  gain %6.2f dB  pm %6.2f deg  vcm %.4f V  ptop %.3f V  nbot %.3f V" \
                     $driver $name $line [dict get $values gain_db] [dict get $values pm_deg] \

@@ -15,7 +15,7 @@ file mkdir $scratch
 # ------------------------------------------------------------------------------
 set netlists [dict create \
     first_cut [exec git -C $root show 3a40841:design/lvds_tx.spice] \
-    this_tree [loop::slurp [file join $root design lvds_tx.spice]]]
+    this_tree [files::slurp [file join $root design lvds_tx.spice] compensation]]
 
 # ------------------------------------------------------------------------------
 # ss, 3.6 V, -40 C, wcs passives, line 1

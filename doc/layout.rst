@@ -10,31 +10,96 @@ Layout of lvds_tx
 =======
 
 This document describes the layout that ``layout/lvds_tx.tcl`` draws in Magic
-from ``design/lvds_tx.sizes.tcl`` (``make layout``), with the matched arrays of
-the current sources and the CMFB amplifier, their dummies, and the sizes that
-the generator refuses. The floorplan keeps the fixed levels of the first cut.
+from ``design/lvds_tx.sizes.tcl`` (``make layout``): the floorplan that it
+computes from the sizes, the matched arrays of the current sources and the
+CMFB amplifier with their dummies, the sizes that the generator refuses, and
+the variants of the design targets that it was shown to draw.
 
-2 Block
-=======
+2 Floorplan
+===========
 
-The block holds, from the bottom, the vss rail, the tail mirror with the two
-CMFB tail halves, the switch quad with half the predriver on either side, the
-top source with the CMFB amplifier on its right, and the vdd rail. The sense
-resistors and the Miller capacitor lie right of the amplifier. The outline is
-still the fixed one of the first cut, which reserves a capacitor region for
-50 units, so the arrays of section 3 fit inside it and the block's area did
-not change. The figures of the block are given in the following table, from
-the whole ``signoff run signoff/lvds_tx.toml`` named in README section 5.
+2.1 Levels
+----------
 
-===============================  =================
+Every level of the block follows from the sizes and from spacings that the
+script names beside their rule. The levels from the bottom are given in the
+following table.
+
+=======================  ==========================================================================
+Level                    Set by
+=======================  ==========================================================================
+vss rail                 6 um of Metal3 for the loop current, at the bottom edge
+Tail mirror              1.6 um above the rail, with its tie row 0.4 um below the rail's top
+Tail tie row             2 um above the tallest finger of the mirror's row
+otail route              Metal4, 1.5 um above the tail tie row
+n band tie row           2 um above the tail tie row
+n band                   1.8 um above its tie row, the NMOS switches and the predriver's NMOS
+Output and input tracks  above the n band, from the switch straps and the 4 um output tracks
+p band                   2.5 um above the input tracks, or higher where the output tracks would
+                         reach the straps of the PMOS switches
+p band tie row           1.8 um above the p band
+ptop route               1 um above the p band tie row, 4 um of Metal3 to Metal5
+Top array                the highest of the ptop route with 1 um to spare, 1.8 um of NW.b1 above
+                         the switch well, and the height at which the CMFB pair below its right
+                         end keeps its tie row 0.62 um from the predriver wells (NW.f1) and its
+                         vcms line above the sense resistors
+CMFB pair                its top 4 um above the top array's lower edge, so that the vref line
+                         passes over the vcmfb line
+vdd rail                 1.4 um above the top array, 5.1 um of Metal3
+=======================  ==========================================================================
+
+2.2 Regions
+-----------
+
+The regions from the left are given in the following table. The outline is
+the vdd rail's top and the right edge of the last column of Miller units, so
+no region is reserved beyond what the block holds.
+
+=======================  ==========================================================================
+Region                   Set by
+=======================  ==========================================================================
+Pins and spines          2 um pins at the left edge, then the vss and vdd spines on Metal1
+Predriver, left          its four inverters, moved right where the tail mirror's row with the
+                         CMFB tail halves, or the top array, would reach the spines
+Switch quad              between the two predrivers, the centre line of the mirror and the top
+Predriver, right         its four inverters
+Corridor                 right of the right predriver, of the tail mirror's ibias rail and of the
+                         CMFB pair, with otail on Metal3 and the vss spine on Metal2
+Sense resistors          2.5 um right of the vss spine
+Miller capacitor         3 um right of the resistors, in as many rows of units as fit between the
+                         rails and as many columns as the units need
+=======================  ==========================================================================
+
+2.3 Block
+---------
+
+The figures of the committed block are given in the following table. The
+area, the device boxes and the count come from ``make figures`` on the GDS of
+the sizes of ``doc/sizing.rst`` section 6, and the wiring capacitance from
+``signoff run signoff/lvds_tx.toml --only pex`` on the same GDS. A device's box is the box of its Magic
+cell, with the contacts and, for a PMOS, its n-well. By hand, a Miller unit's
+box is its 25.6 um side with 0.6 um of Metal5 round it, 26.8 um squared or
+718.2 um2, and the three units give the 2154.7 um2 of the table.
+
+===============================  ===========================================
 Figure                           Value
-===============================  =================
-Outline                          376.52 x 150.5 um
-Area                             56666 um2
-MOS devices placed by Magic      44
-Dummies among them               12
-Wiring capacitance (pex)         786 fF
-===============================  =================
+===============================  ===========================================
+Outline                          157.72 x 85.77 um
+Area                             13545 um2, 23.9% of the first cut's 56666 um2
+Device boxes, MOS                1918.0 um2 (NMOS 789.6, PMOS 1128.4)
+Device boxes, sense resistors    40.9 um2
+Device boxes, Miller units       2154.7 um2
+Device boxes in all              4113.6 um2, 30.4% of the area
+MOS devices placed by Magic      44, of which 12 are dummies
+Wiring capacitance (pex)         735 fF
+===============================  ===========================================
+
+.. figure:: figures/block.png
+
+   The block with NWell, Activ, GatPoly, Metal3 and the MIM layer: the tail
+   mirror at the bottom, the switch quad between the predriver halves, the
+   top source with the CMFB amplifier, and right of the corridor the sense
+   resistors and the three Miller units.
 
 3 Matched Arrays
 ================
@@ -161,6 +226,8 @@ Finger narrower than 0.66 um                        ota_tail: a finger of 0.5 um
                                                     its strips and vias need, so it cannot be contacted
 ota_tail finger wider than the tail's               ota_tail: a finger of 10.5 um is wider than the tail's 10.0 um,
                                                     so its halves cannot be centred on the mirror's row
+CMFB pair too narrow for its gate lines             ota_pair: fingers of 4.0 um put the vcms line over the vcmfb
+                                                    line of the top array
 ==================================================  ============================================================
 
 The drain of a CMFB tail finger leaves on a Metal2 to Metal4 stack 0.4 um
@@ -168,13 +235,66 @@ wide that runs 0.15 um inside each end of the diffusion. Below 0.66 um its
 Metal2 and Metal3 fall under the least area of 0.144 um2 (M2.d, M3.d), and at
 0.61 um the sign-off's DRC found both and LVS found the drains open, so
 0.66 um is the least finger width for every device. A copy with ota_tail
-and ota_load at 0.66 um passed the sign-off's DRC and LVS, run by hand
-outside CI. The 0.5 um CMFB tail finger tried in the compensation study of
+and ota_load at 0.66 um passed the sign-off's DRC and LVS on the computed
+floorplan, run by hand outside CI. The 0.5 um CMFB tail finger tried in the compensation study of
 ``doc/compensation.rst`` is refused by that rule. A Metal3 strap that finds
 no room for Via2 over the strips of a device is an error of the generator
 that names the device, where the first cut skipped the vias.
 
-5 Checks
+5 Variants
+==========
+
+The generator was run on four variants of the design targets, each a small
+targets file in ``tests/cases/variants`` that names ``spec/lvds_tx.tcl`` as
+its base and holds only what it changes. Each was sized by the engine, drawn,
+and run through ``signoff run signoff/lvds_tx.toml --only drc,lvs,pex,spec``
+in a copy of the project with its sizes in place of the committed ones,
+outside CI. The variants are given in the following table.
+
+=========  ===============================  ==============================================  =========
+Variant    Targets changed                  Sizes that differ from the committed ones       Area
+=========  ===============================  ==============================================  =========
+vod_low    vod_mv 325, the least that the   tail 34, top 50 and switch_p 20 fingers         13411 um2
+           margin allows
+vod_high   vod_mv 375, the greatest         tail 38, top 55 and switch_p 22 fingers, two    11329 um2
+                                            Miller units
+pin_load   pin_pf 8, four times the load    five Miller units                               15895 um2
+shares     tail_share 0.4, top_share 0.35   diode 2 and tail 71 fingers by 0.85 um, top     21049 um2
+                                            24 fingers, ota_tail 8 fingers by 0.85 um,
+                                            ota_pair 4 fingers a side, seven Miller units
+=========  ===============================  ==============================================  =========
+
+Every variant passed DRC, LVS and extraction, and met every row that the
+committed design meets. spec was open only on the three PRBS7 rows, whose
+bench is not written. The worst figure of each row is given in the following
+table, over the 11 corners and both data states, or over the 30 Monte Carlo
+samples. The sign-off's benches load the pins with the 100 ohm and the line
+alone, so pin_load's larger pin capacitance changed only what the engine
+sized for.
+
+===================  ==========  ==========  ==========  ==========  ===============
+Row                  vod_low     vod_high    pin_load    shares      Limit
+===================  ==========  ==========  ==========  ==========  ===============
+vod (mV)             328.8       376.2       357.0       355.0       300 to 400
+vcm (V)              1.1980      1.1978      1.1978      1.1972      1.0 to 1.4
+loop_gain (dB)       61.95       61.39       61.66       59.67       at least 40
+phase_margin (deg)   73.29       67.97       79.33       66.59       at least 60
+zdiff (ohm)          5106        4492        4788        5182        at least 1000
+isupply (mA)         3.518       3.904       3.711       3.729       at most 6
+vod_mc (mV)          324.6       388.6       363.5       360.3       300 to 400
+vcm_mc (V)           1.1893      1.2135      1.1854      1.1881      1.0 to 1.4
+phase_margin_mc      78.36       74.10       82.73       73.04       at least 60
+(deg)
+===================  ==========  ==========  ==========  ==========  ===============
+
+The shares variant draws the most that the generator knows: an even diode
+count, so that one tail finger stands between the diode's halves, a CMFB
+tail of four fingers a half, ABBA pairs twice over in the input pair, and
+seven Miller units in two rows. CI sizes and draws it with
+``make sizes views`` into ``build/variants/shares`` and runs the sign-off's
+DRC and LVS on those views.
+
+6 Checks
 ========
 
 ``tests/layout.test`` runs Magic on the committed sizes, which are drawn, and
@@ -183,8 +303,11 @@ each the committed file with one entry replaced from
 ``tests/cases/layout``, including a finger of 0.655 um just under the least
 width. Each must write no GDS and print its message. A missing sizes file
 must fail too. ``tests/arrays.test`` holds the same rules on the sizes table
-in Tcl, including the length of ota_tail. The sign-off's DRC and LVS of the
-whole run in README section 5 pass on the layout, with the dummies dropped.
+in Tcl, including the length of ota_tail. ``tests/spec_check.test`` reads
+each variant on its base and fails a base that names a base, an absolute or
+missing base, an unknown rule and a Vod just past its row. The sign-off's
+DRC and LVS of the whole run in README section 5 pass on the layout, with
+the dummies dropped.
 
 Not checked yet. The distance between the centroids of each group is not
 measured on the GDS, and the gain of the arrays over the first placement

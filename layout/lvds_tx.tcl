@@ -22,14 +22,14 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # Loop-current wires
     # --------------------------------------------------------------------------
-    # SG13G2 Process Specification (the kit's SG13G2_os_process_spec.pdf),
-    # section 2.15 "Maximum Current Densities", for 11 years at 105 C
-    # (condition A.v): Metal1 1 mA/um (w > 0.36 um), Metal2 to
-    # Metal5 2 mA/um (w > 0.3 um) and 0.6 mA a wire below 0.3 um, a contact
-    # 0.3 mA, Via1 to Via4 0.4 mA each. The block runs to 125 C, so all are
-    # halved: the whole 3.5 mA needs 7 um of Metal1 or 3.5 um of Metal2 to
-    # Metal5, and 24 contacts or 18 vias where it changes layer. A contact
-    # column carries the share of the two fingers on either side of it.
+    # The kit's SG13G2 Process Specification, section 2.15 "Maximum Current
+    # Densities", for 11 years at 105 C (condition A.v): Metal1 1 mA/um
+    # (w > 0.36 um), Metal2 to Metal5 2 mA/um (w > 0.3 um) and 0.6 mA a wire
+    # below 0.3 um, a contact 0.3 mA, Via1 to Via4 0.4 mA each. The block runs
+    # to 125 C, so all are halved: the whole 3.5 mA needs 7 um of Metal1 or
+    # 3.5 um of Metal2 to Metal5, and 24 contacts or 18 vias where it changes
+    # layer. A contact column carries the share of the two fingers on either
+    # side of it.
     variable loop_width     3.5     ;# um of Metal2 to Metal5
     variable loop_vias      18
     variable bar_width      8.0     ;# nbot and ptop bars on Metal3
@@ -75,6 +75,7 @@ namespace eval layout {
     variable level
     array set level {}
     variable windows {}
+    variable legs {}
 }
 
 # ------------------------------------------------------------------------------
@@ -410,7 +411,34 @@ proc layout::dummy {name key x y side rail_y} {
         }
     }
     rect m1 $x1 [min [- $yg 0.105] $rail_y] $x2 [max [+ $yg 0.105] $rail_y]
+    leg $rail_y $x1 $x2
     return $device
+}
+
+# Metal1 legs that meet a tie row, by the row's height. A tie stack that
+# stood beside one would leave a notch of Metal1 narrower than M1.b.
+proc layout::leg {rail_y x1 x2} {
+    variable legs
+    dict lappend legs [um $rail_y] [list $x1 $x2]
+}
+
+# Tie stacks every 6 um along a tie row from x1 to x2, each 1 um wide, on
+# Metal1 to Metal3, kept 0.5 um clear of the legs that meet the row
+proc layout::tie_stacks {yc x1 x2} {
+    variable legs
+    set taken [expr {[dict exists $legs [um $yc]] ? [dict get $legs [um $yc]] : {}}]
+    for {set xs $x1} {$xs + 1.0 <= $x2} {set xs [+ $xs 6.0]} {
+        set clear 1
+        foreach span $taken {
+            lassign $span l1 l2
+            if {$xs - 0.5 < $l2 && $xs + 1.5 > $l1} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            stack $xs [- $yc 0.3] [+ $xs 1.0] [+ $yc 0.3] 1 3
+        }
+    }
 }
 
 # A row of islands from x at height y, one device a run, between two dummies
@@ -544,6 +572,11 @@ proc layout::inverter {name pkey nkey x side} {
                 end [expr {$side eq "left" ? $xo + 0.6 : $xg + 0.35}]]
 }
 
+# Length that an inverter takes along the predriver row
+proc layout::inverter_span {pkey nkey} {
+    return [expr {2.8 + max([width $pkey], [width $nkey])}]
+}
+
 # Output bar of one inverter to the gate wire of the next, on Metal3 at y
 proc layout::link {from to y} {
     set xo [dict get $from out]
@@ -607,10 +640,10 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # From the bottom: the vss rail, the tail mirror with the CMFB tail
     # halves, the switch quad with half the predriver on either side, the top
-    # array with the CMFB amplifier and the vdd rail. The capacitor region
-    # with the sense resistors takes the right. Kept free: the band between
-    # the switch pairs for their guard rings, and the capacitor region up to
-    # 50 units, 50 pF.
+    # array with the CMFB amplifier on its right and the vdd rail. Right of
+    # the column stand the corridor, the sense resistors and the Miller
+    # capacitor. Every level and every region follows from the sizes and the
+    # spacings below, and the outline from what the block holds.
     set w_tail      [dict get $::sizes tail finger_w]
     set w_tail_row  [max $w_tail [dict get $::sizes bias_diode finger_w] [dict get $::sizes ota_tail finger_w]]
     set w_switch_n  [dict get $::sizes switch_n finger_w]
@@ -618,13 +651,37 @@ namespace eval layout {
     set w_top       [dict get $::sizes top finger_w]
     set w_pair      [dict get $::sizes ota_pair finger_w]
     set w_load      [dict get $::sizes ota_load finger_w]
+    set sense_w     [dict get $::sizes sense w]
+    set sense_l     [dict get $::sizes sense l]
+    set sense_reach [+ $sense_l 0.86]
 
+    # Spacings
+    set pin_length      2.0     ;# pins on the left edge
+    set spine_width     1.0     ;# vss and vdd spines on Metal1 beside the pins
+    set gap_predriver   3.9
+    set gap_switch      3.0
+    set gap_corridor    0.6
+    set tie_pitch       2.0     ;# between neighbouring tie rows and their Metal1 lines
+    set tie_reach       1.8     ;# tie row below the n band, above the p band and the top
+    set well_space      1.8     ;# p-well between n-wells on different nets (NW.b1)
+    set well_to_active  0.62    ;# n-well to N+ Activ or a substrate tie in ThickGateOx (NW.d1, NW.f1)
+    set tie_gap         0.5     ;# switch diffusion to its well ties, ThickGateOx stays whole
+    set tie_width       1.0     ;# well ties at the outer ends of the switch pair
+    set inputs_to_pband 2.5     ;# predriver input tracks below the p band
+    set ptop_height     4.0     ;# ptop route from its bar to the capacitor
+    set vref_rise       4.0     ;# pair's top above the top array's lower edge, vref over vcmfb
+    set sense_gap       2.5     ;# vss spine to the first sense resistor
+    set cap_gap         3.0     ;# sense resistors to the capacitor
+    set cap_space       1.8     ;# between Miller units
+    set cap_margin      1.0     ;# capacitor to the rails
+
+    # Levels, from the bottom
     set level(ptie_bottom) [- $rail_vss 0.4]
     set level(tail)        [+ $rail_vss 1.6]
     set level(ptie_tail)   [+ $level(tail) $w_tail_row 2.0]
     set level(otail_route) [+ $level(ptie_tail) 1.5]
-    set level(nband)       50.0
-    set level(ptie_n)      [- $level(nband) 1.8]
+    set level(ptie_n)      [+ $level(ptie_tail) $tie_pitch]
+    set level(nband)       [+ $level(ptie_n) $tie_reach]
     set level(nband_top)   [+ $level(nband) $w_switch_n]
     set level(gate_n)      [+ $level(nband_top) 1.2]
     set level(link)        [+ $level(nband_top) 2.0]
@@ -632,29 +689,45 @@ namespace eval layout {
     set level(outn)        [+ $level(outp) $pin_height 0.6]
     set level(inn)         [+ $level(outn) $pin_height 0.9]
     set level(inp)         [+ $level(inn) 1.0]
-    set level(pband)       [+ $level(nband_top) 14.0]
+    set level(pband)       [max [+ $level(inp) $inputs_to_pband] \
+                                [+ $level(outn) $pin_height [reach $w_switch_p] 0.35]]
     set level(pband_top)   [+ $level(pband) $w_switch_p]
     set level(over_p)      [+ $level(pband_top) 1.0]
-    set level(ntie_p)      [+ $level(pband_top) 1.8]
-    set level(ptop_route)  105.0
-    set level(top)         134.0
+    set level(ntie_p)      [+ $level(pband_top) $tie_reach]
+    set level(ptop_route)  [+ $level(ntie_p) 1.0]
+    set y_sense            [+ $level(pband) 0.5]
+    set y_vcms             [+ $y_sense $sense_reach 0.3]
+
+    # The top array clears the ptop route and keeps NW.b1 from the switch
+    # well. The CMFB pair below its right end keeps its tie row clear of the
+    # predriver wells and its vcms line above the sense resistors.
+    set top_least [max [+ $level(ptop_route) $ptop_height 1.0] \
+                       [+ $level(pband_top) $well_margin $well_space 0.92]]
+    set ota_least [max [+ $level(ntie_p) 0.92 $well_to_active 0.2 $tie_reach] [+ $y_vcms 0.82]]
+    set level(top)         [max $top_least [+ $ota_least $w_pair [- $vref_rise]]]
     set level(top_high)    [+ $level(top) $w_top]
-    set level(ntie_top)    [+ $level(top_high) 1.8]
+    set level(ntie_top)    [+ $level(top_high) $tie_reach]
     set level(vdd_rail)    [+ $level(top_high) 1.4]
     set level(height)      [+ $level(vdd_rail) $rail_vdd]
-    set level(ota)         [- $level(top) 6.0]
-    set level(ptie_ota)    [- $level(ota) 1.8]
+    set level(ota)         [+ $level(top) $vref_rise [- $w_pair]]
+    set level(ptie_ota)    [- $level(ota) $tie_reach]
 
-    set x_spine         2.5
-    set x_predriver     5.0
-    set gap_predriver   3.9
-    set gap_switch      3.0
-    set gap_corridor    0.6
-    set well_space      1.8     ;# p-well between n-wells on different nets (NW.b1)
-    set tie_gap         0.5     ;# switch diffusion to its well ties, ThickGateOx stays whole
-    set tie_width       1.0     ;# well ties at the outer ends of the switch pair
-    set cap_rows        5
-    set cap_reserve     10      ;# columns of units, 50 units in all
+    # Left edge: the spines beside the pins, then the predriver, moved right
+    # where the tail mirror's row or the top array reaches past it
+    set x_spine        [+ $pin_length 0.5]
+    set left_predriver 0.0
+    foreach {pkey nkey} {pre_first_p pre_first_n pre_pgate_p pre_pgate_n pre_first_p pre_first_n pre_ngate_p pre_ngate_n} {
+        set left_predriver [+ $left_predriver [inverter_span $pkey $nkey]]
+    }
+    set quad_offset [+ $left_predriver $gap_predriver [width switch_p] [/ $gap_switch 2.0]]
+    set mirror_labels_row [mirror_labels [dict get $::sizes bias_diode fingers] [dict get $::sizes tail fingers]]
+    set mirror_half [+ [/ [row_span $mirror_labels_row [dict create \
+        tail [dict create key tail] bias [dict create key bias_diode]]] 2.0] $half_gap \
+        [span ota_tail 1] [span ota_tail 1] [span ota_tail [expr {[dict get $::sizes ota_tail fingers] / 2}]] \
+        [* 2 $island_gap] 0.75]
+    set top_half [+ [/ [width top] 2.0] $island_gap [span top 1] 0.92]
+    set x_predriver [max [+ $x_spine $spine_width 1.5] \
+                         [- [+ $x_spine $spine_width 1.5 [max $mirror_half $top_half]] $quad_offset]]
 
     foreach {name value} [list "the vss rail" $rail_vss "the vdd rail" $rail_vdd \
                               "the nbot and ptop bars" $bar_width "the output pin tracks" $pin_height] {
@@ -666,10 +739,13 @@ namespace eval layout {
     foreach key {pre_first_p pre_pgate_p pre_ngate_p} {
         require {[dict get $::sizes $key finger_w] <= $w_switch_p} "$key is wider than switch_p"
     }
-    require {$level(ptie_tail) + 2.0 <= $level(ptie_n)} "the tail row reaches the n band"
     require {$level(outn) + $pin_height <= $level(pband) - [reach $w_switch_p] - 0.35} \
         "the output tracks overrun the plates between the switch pairs"
     require {$gap_switch - 2 * $tie_gap >= $tie_width} "the gap between the pmos switches holds no well tie"
+    require {$level(ota) - 0.22 + 0.3 + 0.21 <= $level(top) - 0.22 - 0.4} \
+        "ota_pair: fingers of $w_pair um put the vcms line over the vcmfb line of the top array"
+    require {$level(ota) + $w_pair + 0.62 <= $level(top_high) - $w_load - 0.92} \
+        "ota_pair: fingers of $w_pair um reach the n-well of the CMFB load"
 
     # --------------------------------------------------------------------------
     # Predriver, left: chains pp and np from inn
@@ -751,8 +827,13 @@ namespace eval layout {
     drive $pn2 $level(over_p) [+ [right $swpn] 1.4] $swpn [last $swpn]
     drive $nn2 $level(gate_n) [+ [right $swnn] 1.4] $swnn [last $swnn]
 
-    # Corridor on the right of the column: otail on Metal3, vss spine on Metal2
-    set x_column    [+ [dict get $pn1 end] $gap_corridor]
+    # Corridor on the right of the column: otail on Metal3, vss spine on Metal2.
+    # It keeps clear of the tail mirror's ibias rail and of the CMFB pair's
+    # otail band, which runs out to it.
+    set pair_span   [row_span [abba_labels insense inref [dict get $::sizes ota_pair fingers]] \
+                        [dict create insense [dict create key ota_pair] inref [dict create key ota_pair]]]
+    set x_column    [max [+ [dict get $pn1 end] $gap_corridor] [+ $x_quad $mirror_half 1.0] \
+                         [+ $x_quad $top_half -0.92 3.0 $pair_span 1.5]]
     set x_otail     [+ $x_column 0.25]
     set x_vss       [+ $x_column 1.5]
     set x_vss_edge  [+ $x_vss 0.6]
@@ -815,6 +896,7 @@ namespace eval layout {
         foreach j [columns $half vss] {
             set xc [col $half $j]
             rect m1 [- $xc 0.13] $level(ptie_bottom) [+ $xc 0.13] [+ $y_half 0.4]
+            leg $level(ptie_bottom) [- $xc 0.13] [+ $xc 0.13]
         }
         foreach j [columns $half otail] {
             set xc [col $half $j]
@@ -946,12 +1028,8 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # The generator's vias 1 puts Via1 and Metal2 on both heads; a Metal2 to
     # Metal4 stack lands on each.
-    set sense_w     [dict get $::sizes sense w]
-    set sense_l     [dict get $::sizes sense l]
-    set sense_reach [+ $sense_l 0.86]
     set head        [- [/ $sense_w 2.0] 0.07]
-    set y_sense     [+ $level(pband) 0.5]
-    set x_sensen    [+ $x_vss 2.5]
+    set x_sensen    [+ $x_vss_edge $sense_gap]
     set x_sensep    [+ $x_sensen $sense_w 2.0]
 
     box values [um $x_sensen] [um $y_sense] [um $x_sensen] [um $y_sense]
@@ -977,12 +1055,14 @@ namespace eval layout {
     set unit_w     [dict get $::sizes miller w]
     set unit_l     [dict get $::sizes miller l]
     set units      [dict get $::sizes miller units]
-    set pitch_x    [+ $unit_w 1.8]
-    set pitch_y    [+ $unit_l 1.8]
-    set x_cap      [+ $x_sensep $sense_w 3.0]
-    set y_cap      [+ $rail_vss 1.0]
-    set x_right    [+ $x_cap [* $cap_reserve $pitch_x] -0.6]
-    set cap_top    [+ $y_cap [* [min $units $cap_rows] $pitch_y] -1.8]
+    set pitch_x    [+ $unit_w $cap_space]
+    set pitch_y    [+ $unit_l $cap_space]
+    set x_cap      [+ $x_sensep $sense_w $cap_gap]
+    set y_cap      [+ $rail_vss $cap_margin]
+    set cap_rows   [expr {max(1, int(floor(($level(vdd_rail) - $cap_margin - $y_cap + $cap_space) / $pitch_y + 1e-9)))}]
+    set cap_columns [expr {($units + $cap_rows - 1) / $cap_rows}]
+    set x_right    [+ $x_cap [* $cap_columns $pitch_x] [- $cap_space] $cap_margin]
+    set cap_top    [+ $y_cap [* [min $units $cap_rows] $pitch_y] [- $cap_space]]
 
     for {set unit 0} {$unit < $units} {incr unit} {
         set i [expr {$unit / $cap_rows}]
@@ -1016,9 +1096,7 @@ namespace eval layout {
     rect m3 0 0 $x_right $rail_vss
     rect m3 0 $level(vdd_rail) $x_right $level(height)
     tie_row p [+ $x_spine 0.5] [- $x_right 0.5] $level(ptie_bottom)
-    for {set xs [+ $x_spine 1.0]} {$xs < $x_right - 2.0} {set xs [+ $xs 6.0]} {
-        stack $xs [- $level(ptie_bottom) 0.3] [+ $xs 1.0] [+ $level(ptie_bottom) 0.3] 1 3
-    }
+    tie_stacks $level(ptie_bottom) [+ $x_spine 1.0] [- $x_right 1.0]
 
     tie_row p [lindex $x_halves 0] [- $x_vss_edge 1.2] $level(ptie_tail)
     tie_row p [+ $x_predriver 0.5] [- $x_vss_edge 1.2] $level(ptie_n)
@@ -1059,9 +1137,7 @@ namespace eval layout {
     rect nwell [lindex $x_well 0] [- $y_load 0.92] [lindex $x_well 2] $y_well
     tie_row n [+ [lindex $x_well 0] 0.75] [+ [dict get $load x2] 0.2] $level(ntie_top)
     rect m1 $x_spine [- $level(ntie_top) 0.13] [+ [lindex $x_well 0] 1.0] [+ $level(ntie_top) 0.13]
-    for {set xs [+ [lindex $x_well 0] 1.5]} {$xs < [dict get $load x1] - 1.5} {set xs [+ $xs 6.0]} {
-        stack $xs [- $level(ntie_top) 0.3] [+ $xs 1.0] [+ $level(ntie_top) 0.3] 1 3
-    }
+    tie_stacks $level(ntie_top) [+ [lindex $x_well 0] 1.5] [- [dict get $load x1] 0.5]
 
     # vdd spine on the left, from the p band ties up to the top ties
     rect m1 $x_spine [- $level(ntie_p) 0.13] [+ $x_spine 1.0] [+ $level(ntie_top) 0.13]
@@ -1142,15 +1218,19 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # Pins
     # --------------------------------------------------------------------------
-    pin vdd   m3 0 $level(vdd_rail) 2.0 $level(height) 1
-    pin vss   m3 0 0 2.0 $rail_vss 2
-    pin inp   m4 0 [- $level(inp) 0.25] 1.0 [+ $level(inp) 0.25] 3
-    pin inn   m4 0 [- $level(inn) 0.25] 1.0 [+ $level(inn) 0.25] 4
-    pin ibias m2 0 [- $y_ibias 0.145] 1.0 [+ $y_ibias 0.145] 5
-    pin vref  m4 0 [- $y_ref 0.25] 1.0 [+ $y_ref 0.25] 6
-    pin outp  m4 0 $level(outp) 2.0 [+ $level(outp) $pin_height] 7
-    pin outn  m4 0 $level(outn) 2.0 [+ $level(outn) $pin_height] 8
+    # Signal pins take half the length of the supply and output pins
+    set short [/ $pin_length 2.0]
+    pin vdd   m3 0 $level(vdd_rail) $pin_length $level(height) 1
+    pin vss   m3 0 0 $pin_length $rail_vss 2
+    pin inp   m4 0 [- $level(inp) 0.25] $short [+ $level(inp) 0.25] 3
+    pin inn   m4 0 [- $level(inn) 0.25] $short [+ $level(inn) 0.25] 4
+    pin ibias m2 0 [- $y_ibias 0.145] $short [+ $y_ibias 0.145] 5
+    pin vref  m4 0 [- $y_ref 0.25] $short [+ $y_ref 0.25] 6
+    pin outp  m4 0 $level(outp) $pin_length [+ $level(outp) $pin_height] 7
+    pin outn  m4 0 $level(outn) $pin_length [+ $level(outn) $pin_height] 8
 }
+
+layout::window block 0 0 $layout::x_right $layout::level(height)
 
 # ------------------------------------------------------------------------------
 # Output

@@ -24,7 +24,7 @@ proc outcome {script} {
 
 set limits_path [file join $root signoff lvds_tx.limits.toml]
 set rows        [crossings::rows $limits_path]
-set printed     [loop::slurp [file join $cases crossings_corner.out]]
+set printed     [files::slurp [file join $cases crossings_corner.out]]
 set names       [dict keys $crossings::figures]
 set corner      [crossings::values $printed $names]
 
@@ -150,7 +150,7 @@ test deck-dc {the dc deck takes the header and the netlist in place of its kit l
 
 test deck-unknown-form {a deck without its three kit lines fails} -body {
     set deck [file join $scratch two_libs.sp]
-    loop::spit $deck [regsub -line {^\.lib cornerCAP.*$} [loop::slurp [file join $root benches dc.sp]] {}]
+    files::spit $deck [regsub -line {^\.lib cornerCAP.*$} [files::slurp [file join $root benches dc.sp]] {}]
     outcome {crossings::deck $deck header.spice netlist.spice}
 } -match glob -result {error: crossings: * holds 2 lines matching *.lib*, not 3}
 

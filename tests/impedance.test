@@ -21,7 +21,7 @@ proc simulate {deck} {
     cd $run
     set failed [catch {exec ngspice -b $deck 2>@1} output]
     cd $here
-    loop::spit [file join $run [file rootname [file tail $deck]].out] $output
+    files::spit [file join $run [file rootname [file tail $deck]].out] $output
     if {$failed || [regexp -line {^\s*(Error|error:)|failed!?\s*$} $output]} {
         error "ngspice failed on $deck, see $run"
     }

@@ -9,37 +9,27 @@ set cases   [file join $root tests cases layout]
 set scratch [file join $root build tests layout]
 set pdk     [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set magicrc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+source [file join $root alavex files.tcl]
 file delete -force $scratch
 file mkdir $scratch
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # The committed sizes file with each entry of a case file put in place of
 # the committed one
 proc overlaid {name} {
     global root cases scratch
     set overlay [dict create]
-    foreach line [split [slurp [file join $cases $name.tcl]] \n] {
+    foreach line [split [files::slurp [file join $cases $name.tcl]] \n] {
         if {![regexp {^\s*(#|$)} $line]} {
             dict set overlay [lindex $line 0] $line
         }
     }
     set lines {}
-    foreach line [split [slurp [file join $root design lvds_tx.sizes.tcl]] \n] {
+    foreach line [split [files::slurp [file join $root design lvds_tx.sizes.tcl]] \n] {
         set device [lindex [split [string trim $line]] 0]
         if {[dict exists $overlay $device]} {
             set line [dict get $overlay $device]
@@ -51,7 +41,7 @@ proc overlaid {name} {
         error "layout.test: $name names devices that the sizes file lacks: [dict keys $overlay]"
     }
     set path [file join $scratch $name.sizes.tcl]
-    spit $path [join $lines \n]
+    files::spit $path [join $lines \n]
     return $path
 }
 
@@ -73,7 +63,7 @@ proc drawn {name sizes} {
         error "layout.test: magic failed on $name: $message"
     }
     set messages {}
-    foreach line [split [slurp [file join $folder magic.out]] \n] {
+    foreach line [split [files::slurp [file join $folder magic.out]] \n] {
         if {[regexp {lvds_tx: (.*)$} $line -> text] || [regexp {(sizes: .*)$} $line -> text]} {
             lappend messages $text
         }
@@ -125,6 +115,13 @@ test narrow-ota-tail {a finger just under the least width stops the generator} -
 test wide-ota-tail {a CMFB tail finger wider than the tail stops the generator} -body {
     refused wide_ota_tail
 } -result {0 {{ota_tail: a finger of 10.5 um is wider than the tail's 10.0 um, so its halves cannot be centred on the mirror's row}}}
+
+# ------------------------------------------------------------------------------
+# Regions that cannot fit
+# ------------------------------------------------------------------------------
+test narrow-pair {a CMFB pair too narrow for its gate lines stops the generator} -body {
+    refused narrow_pair
+} -result {0 {{ota_pair: fingers of 4.0 um put the vcms line over the vcmfb line of the top array}}}
 
 # ------------------------------------------------------------------------------
 # Inputs that fail

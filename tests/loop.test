@@ -36,9 +36,9 @@ proc outcome {script} {
     return ok
 }
 
-set first_cut [loop::slurp [file join $cases lvds_tx_first_cut.spice]]
+set first_cut [files::slurp [file join $cases lvds_tx_first_cut.spice]]
 set sizes     [sizes::read [file join $cases sizes_first_cut.tcl]]
-set good      [loop::slurp [file join $fixtures loop_run.log]]
+set good      [files::slurp [file join $fixtures loop_run.log]]
 
 proc sized {field value} {
     set table $::sizes
@@ -77,7 +77,7 @@ test cut-schematic {the schematic's OTA input gate moves to loop_gate and the pr
 } -result {1 1 1}
 
 test cut-extracted {each finger on a vcms piece moves, and wires on vcms stay} -body {
-    set text [loop::cut [loop::slurp [file join $cases loop_extracted_form.spice]] $sizes]
+    set text [loop::cut [files::slurp [file join $cases loop_extracted_form.spice]] $sizes]
     list [llength [regexp -all -line -inline {^X\d+ \S+ loop_gate } $text]] \
         [regexp -line {^Rw1 vcms vcms__label0xt2 } $text]
 } -result {2 1}
@@ -208,7 +208,7 @@ proc known_ugf {} {
 }
 
 test known-loop {Tian's probe recovers the return ratio where the cut gate draws current} -body {
-    set output [loop::simulate [header 0] [loop::slurp [file join $cases loop_known.spice]] [folder known]]
+    set output [loop::simulate [header 0] [files::slurp [file join $cases loop_known.spice]] [folder known]]
     set figures [loop::figures [lindex [loop::parse $output] 0]]
     set ugf [known_ugf]
     set margin [expr {180.0 - atan($ugf / 1e5) * 180.0 / acos(-1) - atan($ugf / 1e6) * 180.0 / acos(-1)}]

@@ -14,19 +14,13 @@ file mkdir $scratch
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # The first-cut case with the entry of one device changed by a command, which
 # takes the entry and returns the new line, or nothing to drop it
 proc edited {name device command args} {
     global cases scratch
     set lines {}
-    foreach line [split [slurp [file join $cases sizes_first_cut.tcl]] \n] {
+    foreach line [split [files::slurp [file join $cases sizes_first_cut.tcl]] \n] {
         if {[lindex [split [string trim $line]] 0] eq $device} {
             set line [$command $device [lindex $line 1] {*}$args]
             if {$line eq ""} {
@@ -72,7 +66,7 @@ test committed-sizes {the committed sizes file reads} -body {
 test golden {the first-cut case gives the expected netlist} -body {
     set written [file join $scratch lvds_tx.spice]
     netlist::write [file join $cases sizes_first_cut.tcl] $written
-    expr {[slurp $written] eq [slurp [file join $cases lvds_tx_first_cut.spice]]}
+    expr {[files::slurp $written] eq [files::slurp [file join $cases lvds_tx_first_cut.spice]]}
 } -result 1
 
 test no-file {a missing sizes file fails} -body {
@@ -164,16 +158,16 @@ test twice {a device named twice fails} -body {
 # Netlist form
 # ------------------------------------------------------------------------------
 test no-multiplier {no instance carries m=} -body {
-    regexp {\sm=} [slurp [file join $cases lvds_tx_first_cut.spice]]
+    regexp {\sm=} [files::slurp [file join $cases lvds_tx_first_cut.spice]]
 } -result 0
 
 test capacitor-units {the Miller capacitor is ten repeated instances} -body {
-    llength [regexp -all -inline -line {^XCmiller\d+ vcmfb ptop cap_cmim } [slurp [file join $cases lvds_tx_first_cut.spice]]]
+    llength [regexp -all -inline -line {^XCmiller\d+ vcmfb ptop cap_cmim } [files::slurp [file join $cases lvds_tx_first_cut.spice]]]
 } -result 10
 
 test kit-devices {every device line names a kit device} -body {
     set others {}
-    foreach line [split [slurp [file join $cases lvds_tx_first_cut.spice]] \n] {
+    foreach line [split [files::slurp [file join $cases lvds_tx_first_cut.spice]] \n] {
         set words [lsearch -all -inline -not [split $line] *=*]
         if {[string match X* $line] && [lindex $words end] ni {sg13_hv_nmos sg13_hv_pmos rhigh cap_cmim}} {
             lappend others $line

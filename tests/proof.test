@@ -25,12 +25,6 @@ proc case {name} {
     return [file join $cases $name]
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc written {name text} {
     global scratch
@@ -52,7 +46,7 @@ proc outcome {script} {
 # or dropped when the value is empty
 proc moved {point figure value} {
     set lines {}
-    foreach line [split [slurp [case simulated.out]] \n] {
+    foreach line [split [files::slurp [case simulated.out]] \n] {
         if {[regexp "^\\s*point [string map {. \\.} $point] $figure = " $line]} {
             if {$value eq ""} {
                 continue
@@ -118,16 +112,16 @@ proc worst_in_both_orders {csv text {given ""}} {
 # Passing case
 # ------------------------------------------------------------------------------
 test passing {every figure of the passing case passes} -body {
-    set result [compared [slurp [case simulated.out]]]
+    set result [compared [files::slurp [case simulated.out]]]
     list [dict get $result failures] [lindex [dict get $result lines] end]
 } -result {{} {summary  12 pass, 0 MISS, 0 listed miss, 0 stale, 0 failures}}
 
 test report-lines {the report has a header, a line per point and figure, the worst and the summary} -body {
-    llength [dict get [compared [slurp [case simulated.out]]] lines]
+    llength [dict get [compared [files::slurp [case simulated.out]]] lines]
 } -result 15
 
 test report-columns {every verdict and every figure of the report starts in one column} -body {
-    set table [lrange [dict get [compared [slurp [case simulated_listed.out]] \
+    set table [lrange [dict get [compared [files::slurp [case simulated_listed.out]] \
         [list alavex:miss:proof_${typical}_pm_deg]] lines] 1 end-2]
     set verdicts [lmap line $table {lindex [regexp -inline -indices {(pass|MISS|listed miss|stale)$} $line] 0 0}]
     set figures [lmap line $table {lindex [regexp -inline -indices {  (itail_ma|vcm_v|gain_db|ugf_mhz|pm_deg|zdiff_ohm) } $line] 1 0}]
@@ -135,7 +129,7 @@ test report-columns {every verdict and every figure of the report starts in one 
 } -result {1 1 12}
 
 test report-worst {the worst line names the point, the figure and its error} -body {
-    lindex [dict get [compared [slurp [case simulated.out]]] lines] end-1
+    lindex [dict get [compared [files::slurp [case simulated.out]]] lines] end-1
 } -result "worst  $slow_cold ugf_mhz  error +13.426 %  tolerance 20 %  ratio 0.671"
 
 test predicted-entry {a predicted point holds its conditions and its figures} -body {
@@ -143,7 +137,7 @@ test predicted-entry {a predicted point holds its conditions and its figures} -b
 } -result {figures {itail_ma 3.41 vcm_v 1.19 gain_db 65.3 ugf_mhz 9.8 pm_deg 63.5 zdiff_ohm 104.2} process ss vdd 3.0 temp -40 line 1 res wcs cap wcs}
 
 test simulated-indented {a point line after spaces is read} -body {
-    dict get [proof::simulated [slurp [case simulated.out]]] $slow_cold zdiff_ohm
+    dict get [proof::simulated [files::slurp [case simulated.out]]] $slow_cold zdiff_ohm
 } -result 101.9
 
 # ------------------------------------------------------------------------------
@@ -182,7 +176,7 @@ test on-tolerance {a vcm error of 20 mV, a few ulps over in floating point, pass
 test worst-order {two unequal misses give the same worst in both input orders} -body {
     set text [moved $typical pm_deg 52.0]
     set text [string map [list "$slow_cold itail_ma = 3.397500e+00" "$slow_cold itail_ma = 3.100000e+00"] $text]
-    lassign [worst_in_both_orders [slurp [case predicted.csv]] $text] first second
+    lassign [worst_in_both_orders [files::slurp [case predicted.csv]] $text] first second
     list [expr {$first eq $second}] [dict get $first point] [dict get $first figure] [format %.3f [dict get $first ratio]]
 } -result [list 1 $slow_cold itail_ma 2.000]
 
@@ -217,7 +211,7 @@ test worst-tie-figure {a tie at one point goes to the figure first by name} -bod
 # Simulation output that fails
 # ------------------------------------------------------------------------------
 test missing-point {a predicted point without simulation fails for each figure} -body {
-    set text [slurp [case simulated.out]]
+    set text [files::slurp [case simulated.out]]
     set text [join [lsearch -all -inline -not -glob [split $text \n] "*$slow_cold*"] \n]
     set result [compared $text]
     list [failures $result "proof: $slow_cold * is predicted but not simulated"] [verdict $result $slow_cold itail_ma]
@@ -229,7 +223,7 @@ test missing-figure {a predicted figure without simulation fails} -body {
 } -result [list [list "proof: $typical zdiff_ohm is predicted but not simulated"] MISS]
 
 test unpredicted-point {a simulated point without prediction fails} -body {
-    set text "[slurp [case simulated.out]]\npoint fast_hot_3.6v_125c_line0_bcs itail_ma = 3.612000e+00\n"
+    set text "[files::slurp [case simulated.out]]\npoint fast_hot_3.6v_125c_line0_bcs itail_ma = 3.612000e+00\n"
     dict get [compared $text] failures
 } -result {{proof: fast_hot_3.6v_125c_line0_bcs itail_ma is simulated but not predicted}}
 
@@ -262,7 +256,7 @@ test unknown-figure {a point line with an unknown figure fails} -body {
 } -result "proof: the simulation output line 1 names the unknown figure slew_vns"
 
 test repeated-figure {a figure given twice for one point fails} -body {
-    outcome {proof::simulated "[slurp [case simulated.out]]point $typical pm_deg = 5.9e+01\n"}
+    outcome {proof::simulated "[files::slurp [case simulated.out]]point $typical pm_deg = 5.9e+01\n"}
 } -result "proof: the simulation output line 23 gives pm_deg of $typical a second time"
 
 test zero-relative {a relative figure simulated as zero fails} -body {
@@ -294,12 +288,12 @@ test csv-repeated {a point predicted twice fails} -body {
 } -result "proof: [case predicted_repeated.csv] line 4 repeats the point $typical of line 3"
 
 test csv-not-number {a figure that is no number fails} -body {
-    set path [written not_number.csv [string map {,62.0, ,62dB,} [slurp [case predicted.csv]]]]
+    set path [written not_number.csv [string map {,62.0, ,62dB,} [files::slurp [case predicted.csv]]]]
     outcome {proof::predicted $path}
 } -result "proof: [file join $scratch not_number.csv] line 3 holds gain_db = 62dB, which is not a number"
 
 test csv-unknown-figure {an unknown figure column fails} -body {
-    set path [written unknown.csv [string map {zdiff_ohm zcm_ohm} [slurp [case predicted.csv]]]]
+    set path [written unknown.csv [string map {zdiff_ohm zcm_ohm} [files::slurp [case predicted.csv]]]]
     outcome {proof::predicted $path}
 } -result "proof: [file join $scratch unknown.csv] line 2 names the unknown figure zcm_ohm"
 
@@ -308,7 +302,7 @@ test csv-empty {an empty prediction file fails} -body {
 } -result "proof: [file join $scratch empty.csv] is empty, it has no header line"
 
 test csv-header-only {a prediction file without rows fails} -body {
-    set path [written header_only.csv [join [lrange [split [slurp [case predicted.csv]] \n] 0 1] \n]]
+    set path [written header_only.csv [join [lrange [split [files::slurp [case predicted.csv]] \n] 0 1] \n]]
     outcome {proof::predicted $path}
 } -result "proof: [file join $scratch header_only.csv] has a header and no point row"
 
@@ -320,29 +314,29 @@ test listed-read {the case pending file lists its one proof row and no other key
 } -result [list alavex:miss:proof_${typical}_pm_deg]
 
 test listed-miss {a listed miss passes and is printed as one} -body {
-    set result [compared [slurp [case simulated_listed.out]] [proof::listed [case pending]]]
+    set result [compared [files::slurp [case simulated_listed.out]] [proof::listed [case pending]]]
     list [dict get $result failures] [verdict $result $typical pm_deg] [lindex [dict get $result lines] end]
 } -result {{} {listed miss} {summary  11 pass, 0 MISS, 1 listed miss, 0 stale, 0 failures}}
 
 test unlisted-miss {the same miss unlisted fails} -body {
-    set result [compared [slurp [case simulated_listed.out]]]
+    set result [compared [files::slurp [case simulated_listed.out]]]
     list [dict get $result failures] [verdict $result $typical pm_deg]
 } -result [list [list "proof: $typical pm_deg misses, predicted 60 against simulated 52 is +8.000 deg, past the tolerance of 5 deg"] MISS]
 
 test stale-passes {a listed row whose figure passes fails} -body {
-    set result [compared [slurp [case simulated.out]] [proof::listed [case pending]]]
+    set result [compared [files::slurp [case simulated.out]] [proof::listed [case pending]]]
     list [dict get $result failures] [verdict $result $typical pm_deg]
 } -result [list [list "proof: alavex:miss:proof_${typical}_pm_deg is listed in pending but $typical pm_deg passes, drop the row"] stale]
 
 test stale-no-point {a listed row that names no point fails} -body {
     set key alavex:miss:proof_nowhere_3.3v_27c_line0_typ_pm_deg
-    set result [compared [slurp [case simulated.out]] [list $key]]
+    set result [compared [files::slurp [case simulated.out]] [list $key]]
     list [dict get $result failures] [verdict $result nowhere_3.3v_27c_line0_typ pm_deg]
 } -result {{{proof: alavex:miss:proof_nowhere_3.3v_27c_line0_typ_pm_deg is listed in pending but names no point and figure of the proof, drop the row}} stale}
 
 test stale-no-figure {a listed row that names a figure the point lacks fails} -body {
-    set csv [join [lmap line [split [slurp [case predicted.csv]] \n] {regsub {,[^,]*$} $line ""}] \n]
-    set text [join [lsearch -all -inline -not -glob [split [slurp [case simulated.out]] \n] *zdiff_ohm*] \n]
+    set csv [join [lmap line [split [files::slurp [case predicted.csv]] \n] {regsub {,[^,]*$} $line ""}] \n]
+    set text [join [lsearch -all -inline -not -glob [split [files::slurp [case simulated.out]] \n] *zdiff_ohm*] \n]
     set result [compared $text [list alavex:miss:proof_${typical}_zdiff_ohm] [written no_zdiff.csv $csv]]
     failures $result "proof: alavex:miss:proof_${typical}_zdiff_ohm is listed in pending but names no point *"
 } -result 1

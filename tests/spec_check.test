@@ -27,7 +27,7 @@ proc outcome {script} {
 proc variant {name args} {
     global root scratch
     set targets {}
-    foreach line [split [spec::slurp [file join $root spec lvds_tx.tcl]] \n] {
+    foreach line [split [files::slurp [file join $root spec lvds_tx.tcl]] \n] {
         if {![regexp {^\s*#} $line]} {
             append targets $line \n
         }
@@ -196,5 +196,56 @@ foreach {name keys value message} {
         outcome {alavex::check [variant $name $keys $value]}
     } -match glob -result $message
 }
+
+# ------------------------------------------------------------------------------
+# Variants on a base
+# ------------------------------------------------------------------------------
+# A small targets file on the committed base, written to the scratch folder
+proc on_base {name text} {
+    global scratch
+    set path [file join $scratch $name.tcl]
+    files::spit $path $text
+    return $path
+}
+
+test base-scalar {a variant replaces a number of its base and keeps the rest} -body {
+    set targets [spec::targets [file join $cases variants vod_low.tcl]]
+    list [dict get $targets vod_mv] [dict get $targets load_ohm] [dict get $targets rules fanout] \
+        [dict get $targets margin vod]
+} -result {325 100 4 25}
+
+test base-members {a variant replaces rules one by one} -body {
+    set targets [spec::targets [file join $cases variants shares.tcl]]
+    list [dict get $targets rules tail_share] [dict get $targets rules top_share] \
+        [dict get $targets rules pair_gm_id] [dict size [dict get $targets rules]]
+} -result {0.4 0.35 15 15}
+
+test base-passes {every variant passes the targets check} -body {
+    lmap name {vod_low vod_high pin_load shares} {
+        llength [failures [file join $cases variants $name.tcl]]
+    }
+} -result {0 0 0 0}
+
+test base-chain {a base that names a base itself fails} -body {
+    set first [on_base chain_first "base spec/lvds_tx.tcl\nvod_mv 340\n"]
+    set second [on_base chain_second "base [string range $first [string length $root/] end]\nvod_mv 330\n"]
+    outcome {spec::targets $second}
+} -match glob -result "spec: *chain_first.tcl: unknown key base"
+
+test base-absolute {a base given as an absolute path fails} -body {
+    outcome {spec::targets [on_base base_absolute "base /tmp/x\nvod_mv 340\n"]}
+} -match glob -result "spec: *base_absolute.tcl: base = /tmp/x is not one path relative to the project root"
+
+test base-missing {a base that does not exist fails} -body {
+    outcome {spec::targets [on_base base_missing "base tests/cases/no_such_base.tcl\nvod_mv 340\n"]}
+} -match glob -result "spec: cannot read *no_such_base.tcl"
+
+test base-unknown-rule {a variant with an unknown rule fails} -body {
+    outcome {spec::targets [on_base base_unknown_rule "base spec/lvds_tx.tcl\nrules {tail_shar 0.4}\n"]}
+} -match glob -result "spec: *base_unknown_rule.tcl: rules has unknown key tail_shar*"
+
+test base-past-row {a variant whose Vod passes the row with its margin fails the check} -body {
+    failures [on_base base_past_row "base spec/lvds_tx.tcl\nvod_mv 375.1\n"]
+} -match glob -result "*vod_mv 375.1 mV plus its margin of 25 mV is above the max 400 mV of row vod*"
 
 cleanupTests

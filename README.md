@@ -11,7 +11,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 | `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl`, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
 | `make test` | runs the tcltest suites, the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, which runs whatever the proof returns |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file differs from its output (`make sizes`), runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file differs from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -132,4 +132,15 @@ The engine's commands and make targets are given in the following table.
 
 ## 9 Layout
 
-`layout/lvds_tx.tcl` draws the current sources and the CMFB amplifier as rows of equal fingers with a dummy at each end. The tail mirror is one row with the bias diode at its centre, the CMFB tail stands in two halves on either side of it, the top source lies between two dummies, and the OTA input pair and load are each one ABBA row. The engine gives every matched group a finger count that such a row can centre, and `tests/arrays.test` holds the committed sizes file to those rules. Before it draws anything the generator stops `make layout` on a size that no centred row takes or on a finger that it cannot contact, with a message that names the device, and `tests/layout.test` runs Magic on one such sizes file for each case. `make figures` draws the arrays from the GDS into `doc/figures` with KLayout, outside CI. `doc/layout.rst` gives the arrays, their wiring, the refusals and the block's area.
+`layout/lvds_tx.tcl` draws the current sources and the CMFB amplifier as rows of equal fingers with a dummy at each end. The tail mirror is one row with the bias diode at its centre, the CMFB tail stands in two halves on either side of it, the top source lies between two dummies, and the OTA input pair and load are each one ABBA row. The engine gives every matched group a finger count that such a row can centre, and `tests/arrays.test` holds the committed sizes file to those rules. Before it draws anything the generator stops `make layout` on a size that no centred row takes or on a finger that it cannot contact, with a message that names the device, and `tests/layout.test` runs Magic on one such sizes file for each case. `make figures` draws the arrays and the block from the GDS into `doc/figures` with KLayout, outside CI, and prints the device boxes against the block's area.
+
+The floorplan follows from the sizes file alone. Every level, region and route is computed from the devices, their dummies and the named spacings, and the outline is what the block holds. A variant of the design targets is a small file that names `spec/lvds_tx.tcl` as its base and holds what it changes. The following commands size and draw one beside the committed views and judge its DRC and LVS, as CI does for `tests/cases/variants/shares.tcl`.
+
+```
+make sizes views TARGETS=tests/cases/variants/shares.tcl SIZES=build/variants/shares/lvds_tx.sizes.tcl \
+    NETLIST=build/variants/shares/lvds_tx.spice GDS=build/variants/shares/lvds_tx.gds
+signoff run signoff/lvds_tx.toml --only drc,lvs -D variant=-shares \
+    -D gds=build/variants/shares/lvds_tx.gds -D netlist=build/variants/shares/lvds_tx.spice
+```
+
+`doc/layout.rst` gives the floorplan, the arrays, their wiring, the refusals, the four variants with their verdicts and worst figures, and the block's area against its device boxes.
