@@ -712,6 +712,23 @@ namespace eval layout {
     set level(ota)         [+ $level(top) $vref_rise [- $w_pair]]
     set level(ptie_ota)    [- $level(ota) $tie_reach]
 
+    # Rows of the tail mirror, the CMFB tail halves and the CMFB amplifier
+    set mirror_kinds [dict create \
+        tail [dict create key tail       drain nbot  source vss topc 1 botc 1] \
+        bias [dict create key bias_diode drain ibias source vss topc 0 botc 1]]
+    set pair_kinds [dict create \
+        insense [dict create key ota_pair drain omirror source otail topc 0 botc 1] \
+        inref   [dict create key ota_pair drain vcmfb   source otail topc 1 botc 0]]
+    set load_kinds [dict create \
+        loadd [dict create key ota_load drain omirror source vdd topc 0 botc 1] \
+        loado [dict create key ota_load drain vcmfb   source vdd topc 0 botc 1]]
+    set tail_labels   [mirror_labels [dict get $::sizes bias_diode fingers] [dict get $::sizes tail fingers]]
+    set pair_labels   [abba_labels insense inref [dict get $::sizes ota_pair fingers]]
+    set load_labels   [abba_labels loadd loado [dict get $::sizes ota_load fingers]]
+    set half_count    [expr {[dict get $::sizes ota_tail fingers] / 2}]
+    set half_row      [+ [* 2 [span ota_tail 1]] [* 2 $island_gap] [span ota_tail $half_count]]
+    set riser_offset  0.6       ;# ibias riser beside each CMFB tail half
+
     # Left edge: the spines beside the pins, then the predriver, moved right
     # where the tail mirror's row or the top array reaches past it
     set x_spine        [+ $pin_length 0.5]
@@ -720,12 +737,8 @@ namespace eval layout {
         set left_predriver [+ $left_predriver [inverter_span $pkey $nkey]]
     }
     set quad_offset [+ $left_predriver $gap_predriver [width switch_p] [/ $gap_switch 2.0]]
-    set mirror_labels_row [mirror_labels [dict get $::sizes bias_diode fingers] [dict get $::sizes tail fingers]]
-    set mirror_half [+ [/ [row_span $mirror_labels_row [dict create \
-        tail [dict create key tail] bias [dict create key bias_diode]]] 2.0] $half_gap \
-        [span ota_tail 1] [span ota_tail 1] [span ota_tail [expr {[dict get $::sizes ota_tail fingers] / 2}]] \
-        [* 2 $island_gap] 0.75]
-    set top_half [+ [/ [width top] 2.0] $island_gap [span top 1] 0.92]
+    set mirror_half [+ [/ [row_span $tail_labels $mirror_kinds] 2.0] $half_gap $half_row $riser_offset 0.15]
+    set top_half    [+ [/ [width top] 2.0] $island_gap [span top 1] 0.92]
     set x_predriver [max [+ $x_spine $spine_width 1.5] \
                          [- [+ $x_spine $spine_width 1.5 [max $mirror_half $top_half]] $quad_offset]]
 
@@ -830,10 +843,8 @@ namespace eval layout {
     # Corridor on the right of the column: otail on Metal3, vss spine on Metal2.
     # It keeps clear of the tail mirror's ibias rail and of the CMFB pair's
     # otail band, which runs out to it.
-    set pair_span   [row_span [abba_labels insense inref [dict get $::sizes ota_pair fingers]] \
-                        [dict create insense [dict create key ota_pair] inref [dict create key ota_pair]]]
     set x_column    [max [+ [dict get $pn1 end] $gap_corridor] [+ $x_quad $mirror_half 1.0] \
-                         [+ $x_quad $top_half -0.92 3.0 $pair_span 1.5]]
+                         [+ $x_quad $top_half -0.92 3.0 [row_span $pair_labels $pair_kinds] 1.5]]
     set x_otail     [+ $x_column 0.25]
     set x_vss       [+ $x_column 1.5]
     set x_vss_edge  [+ $x_vss 0.6]
@@ -845,13 +856,9 @@ namespace eval layout {
     # dummy at each end. The CMFB tail stands in two halves, one beyond each
     # end of the row, each a row of its own between dummies and centred on the
     # mirror's height, so both share the diode's centroid.
-    set mirror_kinds [dict create \
-        tail [dict create key tail       drain nbot  source vss topc 1 botc 1] \
-        bias [dict create key bias_diode drain ibias source vss topc 0 botc 1]]
-    set labels [mirror_labels [dict get $::sizes bias_diode fingers] [dict get $::sizes tail fingers]]
     set y_tail $level(tail)
-    set x_row  [- $x_quad [/ [row_span $labels $mirror_kinds] 2.0]]
-    set mirror [islands mirror $labels $x_row $y_tail $mirror_kinds $strip_tail bottom $level(ptie_bottom)]
+    set x_row  [- $x_quad [/ [row_span $tail_labels $mirror_kinds] 2.0]]
+    set mirror [islands mirror $tail_labels $x_row $y_tail $mirror_kinds $strip_tail bottom $level(ptie_bottom)]
     set tail_devices [dict get $mirror devices]
     set tail [lindex $tail_devices 0]
 
@@ -872,10 +879,8 @@ namespace eval layout {
     # CMFB tail halves, the left one with its drain at its outer end and the
     # right one mirrored
     set w_otail     [dict get $::sizes ota_tail finger_w]
-    set half_count  [expr {[dict get $::sizes ota_tail fingers] / 2}]
     set y_half      [+ $y_tail [/ [- $w_tail $w_otail] 2.0]]
     set dummy_span  [span ota_tail 1]
-    set half_row    [+ $dummy_span $island_gap [span ota_tail $half_count] $island_gap $dummy_span]
     set x_halves    [list [- [dict get $mirror x1] $half_gap $half_row] [+ [dict get $mirror x2] $half_gap]]
     set otail_halves {}
     set x_risers {}
@@ -905,7 +910,7 @@ namespace eval layout {
         }
 
         # ibias rises beside the outer dummy to the upper gate contacts
-        set x_riser [expr {$side eq "left" ? $x0 - 0.6 : $x0 + $half_row + 0.6}]
+        set x_riser [expr {$side eq "left" ? $x0 - $riser_offset : $x0 + $half_row + $riser_offset}]
         set y_gate  [gate_y $half top]
         lassign [gate_span $half] g1 g2
         rect m2 [- $x_riser 0.15] [- $y_ibias 0.145] [+ $x_riser 0.15] [+ $y_gate 0.145]
@@ -955,14 +960,6 @@ namespace eval layout {
     # dummies, centred on one line. In the pair the sources share the otail
     # band in the lower half, and the upper half holds the omirror band over
     # the whole row with the vcmfb band above it over the reference drains.
-    set pair_kinds [dict create \
-        insense [dict create key ota_pair drain omirror source otail topc 0 botc 1] \
-        inref   [dict create key ota_pair drain vcmfb   source otail topc 1 botc 0]]
-    set load_kinds [dict create \
-        loadd [dict create key ota_load drain omirror source vdd topc 0 botc 1] \
-        loado [dict create key ota_load drain vcmfb   source vdd topc 0 botc 1]]
-    set pair_labels [abba_labels insense inref [dict get $::sizes ota_pair fingers]]
-    set load_labels [abba_labels loadd loado [dict get $::sizes ota_load fingers]]
 
     set x_ota  [+ $top_right 3.0]
     set pair   [islands pair $pair_labels $x_ota $level(ota) $pair_kinds $strip_small bottom $level(ptie_ota)]
