@@ -25,6 +25,9 @@ vinn    inn    0    {vdd*(1-state)}
 xdut vdd 0 inp inn ibias vref outp outn lvds_tx
 rload   outp   outn 100
 
+* Newton starts from the common mode at vref, as in loop_load.sp
+.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.vcms)=1.2
+
 .control
 * inp high, so outp is above outn
 op

@@ -23,6 +23,11 @@ xdut vdd 0 inp inn ibias vref outp outn lvds_tx
 * ------------------------------------------------------------------------------
 rnear   outp  outn  100
 
+* Newton starts from the common mode at vref. From zero, the state 0 point of
+* one extraction of the cc_tenth fault copy at ss_hot, line 1 settled with vcms
+* at -2e17 V, and ngspice took it as converged.
+.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.vcms)=1.2
+
 .if (line == 1)
 cnearp  outp  0     0.85p
 cnearn  outn  0     0.85p

@@ -27,6 +27,9 @@ rloadp  outp  tap   50
 rloadn  tap   outn  50
 itest   0     tap   dc 0 ac 1
 
+* Newton starts from the common mode at vref, as in loop_load.sp
+.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.vcms)=1.2
+
 .control
 * ------------------------------------------------------------------------------
 * Both data states

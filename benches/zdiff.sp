@@ -25,6 +25,9 @@ xdut vdd 0 inp inn ibias vref outp outn lvds_tx
 rload   outp  load  100
 vtest   load  outn  dc 0 ac 1
 
+* Newton starts from the common mode at vref, as in loop_load.sp
+.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.vcms)=1.2
+
 .control
 * ------------------------------------------------------------------------------
 * Both data states

@@ -28,6 +28,9 @@ rload   outp  outn  100
 itestp  0     outp  dc 0 ac {into_outp}
 itestn  0     outn  dc 0 ac {1-into_outp}
 
+* Newton starts from the common mode at vref, as in loop_load.sp
+.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.vcms)=1.2
+
 .control
 * ------------------------------------------------------------------------------
 * Each pin in both data states

@@ -65,7 +65,7 @@ The following table gives one row per finding.
        at every limits corner, and holds its switches to 0.3 of their vdsat.
        It came out at two units of 25.6 um (1.97 pF), and at three units
        (2.96 pF) once the OTA load took two fingers a side (F2).
-     - The rows phase_margin (73.5 deg or more over 11 corners at line 0 and
+     - The rows phase_margin (73.6 deg or more over 11 corners at line 0 and
        1) and phase_margin_mc (78.4 deg or more over 30 samples at line 1) in
        the whole run of README section 5, and the fault cc_tenth, which the
        phase_margin row catches. ``make proof`` holds the model's phase
@@ -74,7 +74,7 @@ The following table gives one row per finding.
      - The loop gain read at 1 kHz lies above the dominant pole.
      - high
      - The loop bench sweeps from 0.1 Hz and reads gain_db at 1 Hz.
-     - The row loop_gain in the whole run of README section 5 (61.6 dB or
+     - The row loop_gain in the whole run of README section 5 (61.7 dB or
        more). ``tests/loop_cross.test`` compares the gain at 1 Hz at tt with a
        two-stage hand estimate from the operating point within 3 dB, and the
        unity-gain frequency and phase margin with the closed-loop response to
@@ -90,13 +90,14 @@ The following table gives one row per finding.
        file, is no part of a fault's build. The bias diode has its own entry in
        ``design/lvds_tx.sizes.tcl``, apart from the tail.
      - The fault tail_w_half of ``signoff/lvds_tx.toml`` fails spec:vod in
-       the whole run of README section 5 (177.7 mV at ss_hot). The fault check
+       the whole run of README section 5 (177.8 mV at ss_hot). The fault check
        does not report LVS of its copy, so ``signoff extract`` was run on a
        copy with the patch applied and ``make views`` rebuilt, and LVS
        matched with the tail at 18 fingers. The same was done for cc_tenth,
-       which fails spec:phase_margin (25.9 deg at ss_cold, line 1), and LVS
+       which fails spec:phase_margin (26.9 deg at ss_cold, line 1), and LVS
        matched with the three 8.095 um units. Those LVS runs were made by
-       hand on the layout of commit cb9b7a6 and are not part of CI.
+       hand on the layouts of commits cb9b7a6 and 1ba1434 and are not part
+       of CI.
    * - R6
      - gm/ID tables without a width axis mispredict narrow devices.
      - high
@@ -228,7 +229,7 @@ The following table gives one row per finding.
        the diode. The layout generator refuses a tail of another finger width
        than the diode's with a message that names the mirror.
      - The faults check of the whole run of README section 5, where
-       tail_w_half fails spec:vod with 177.7 mV at ss_hot. ``signoff
+       tail_w_half fails spec:vod with 177.8 mV at ss_hot. ``signoff
        extract`` on a patched copy rebuilt with ``make views`` matched LVS,
        run by hand outside CI. ``tests/layout.test`` runs Magic on a sizes
        file with the tail at 5 um fingers, which must write no GDS and name

@@ -64,36 +64,37 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as cb9b7a6, with the matched arrays of section 9, run under `taskset -c 0,1` while a clean-clone `.ci/run` held cores 2 and 3. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last column gives the run of commit a1d50a6, before the arrays.
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 181555e, with the matched arrays and the computed floorplan of section 9, run under `taskset -c 0,1` while a clean-clone `.ci/run` held cores 2 and 3. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
 
-| Figure                                   | Value                      | Limit             | Before the arrays   |
-|------------------------------------------|----------------------------|-------------------|---------------------|
-| Vod, 11 corners                          | 347.2 to 357.0 mV          | 300 to 400 mV     | 347.7 to 357.8 mV   |
-| Vcm, 11 corners                          | 1.1978 to 1.2015 V         | 1.0 to 1.4 V      | 1.1978 to 1.2015 V  |
-| Supply current, 11 corners               | 3.601 to 3.711 mA          | at most 6 mA      | 3.596 to 3.704 mA   |
-| CMFB loop gain at 1 Hz, 11 corners       | 61.6 to 65.3 dB            | at least 40 dB    | 61.8 to 65.5 dB     |
-| CMFB phase margin, 11 corners            | 73.5 to 84.9 deg           | at least 60 deg   | 74.2 to 85.4 deg    |
-| CMFB unity-gain frequency, 11 corners    | 8.97 to 23.2 MHz           |                   | 7.60 to 20.8 MHz    |
-| zdiff at 1 kHz, 11 corners               | 4783 to 5897 ohm           | at least 1000 ohm | 4772 to 5885 ohm    |
-| Vod, 30 Monte Carlo samples              | 340.7 to 363.4 mV          | 300 to 400 mV     | 345.3 to 365.0 mV   |
-| Vcm, 30 Monte Carlo samples              | 1.1903 to 1.2104 V         | 1.0 to 1.4 V      | 1.1904 to 1.2097 V  |
-| Phase margin, 30 samples, line 1         | 78.4 to 80.0 deg           | at least 60 deg   | 79.4 to 80.7 deg    |
-| zse at 1 kHz, 11 corners (stretch)       | 1.84 to 51.6 ohm           | 40 to 140 ohm     | 1.81 to 51.5 ohm    |
-| zcm at 1 kHz, 11 corners (stretch)       | 1.80 to 2.55 ohm           | at most 200 ohm   | 1.77 to 2.51 ohm    |
-| zdiff at 100 MHz, 11 corners             | 581 to 912 ohm             |                   | 585 to 918 ohm      |
-| zcm at 100 MHz, 11 corners               | 124 to 179 ohm             |                   | 127 to 182 ohm      |
-| zse at 100 MHz, 11 corners               | 115 to 231 ohm             |                   | 119 to 234 ohm      |
-| Block area                               | 56666 um2                  |                   | 56666 um2           |
-| Wiring capacitance                       | 786 fF                     |                   | 769 fF              |
+| Figure                                   | Value                | Limit             | cb9b7a6              | a1d50a6              |
+|------------------------------------------|----------------------|-------------------|----------------------|----------------------|
+| Vod, 11 corners                          | 347.2 to 357.0 mV    | 300 to 400 mV     | 347.2 to 357.0 mV    | 347.7 to 357.8 mV    |
+| Vcm, 11 corners                          | 1.1978 to 1.2015 V   | 1.0 to 1.4 V      | 1.1978 to 1.2015 V   | 1.1978 to 1.2015 V   |
+| Supply current, 11 corners               | 3.601 to 3.711 mA    | at most 6 mA      | 3.601 to 3.711 mA    | 3.596 to 3.704 mA    |
+| CMFB loop gain at 1 Hz, 11 corners       | 61.7 to 65.3 dB      | at least 40 dB    | 61.6 to 65.3 dB      | 61.8 to 65.5 dB      |
+| CMFB phase margin, 11 corners            | 73.6 to 85.0 deg     | at least 60 deg   | 73.5 to 84.9 deg     | 74.2 to 85.4 deg     |
+| CMFB unity-gain frequency, 11 corners    | 8.97 to 23.2 MHz     |                   | 8.97 to 23.2 MHz     | 7.60 to 20.8 MHz     |
+| zdiff at 1 kHz, 11 corners               | 4788 to 5900 ohm     | at least 1000 ohm | 4783 to 5897 ohm     | 4772 to 5885 ohm     |
+| Vod, 30 Monte Carlo samples              | 342.0 to 363.4 mV    | 300 to 400 mV     | 340.7 to 363.4 mV    | 345.3 to 365.0 mV    |
+| Vcm, 30 Monte Carlo samples              | 1.1864 to 1.2104 V   | 1.0 to 1.4 V      | 1.1903 to 1.2104 V   | 1.1904 to 1.2097 V   |
+| Phase margin, 30 samples, line 1         | 78.4 to 79.6 deg     | at least 60 deg   | 78.4 to 80.0 deg     | 79.4 to 80.7 deg     |
+| zse at 1 kHz, 11 corners (stretch)       | 1.84 to 51.6 ohm     | 40 to 140 ohm     | 1.84 to 51.6 ohm     | 1.81 to 51.5 ohm     |
+| zcm at 1 kHz, 11 corners (stretch)       | 1.80 to 2.55 ohm     | at most 200 ohm   | 1.80 to 2.55 ohm     | 1.77 to 2.51 ohm     |
+| zdiff at 100 MHz, 11 corners             | 581 to 912 ohm       |                   | 581 to 912 ohm       | 585 to 918 ohm       |
+| zcm at 100 MHz, 11 corners               | 124 to 179 ohm       |                   | 124 to 179 ohm       | 127 to 182 ohm       |
+| zse at 100 MHz, 11 corners               | 115 to 231 ohm       |                   | 115 to 231 ohm       | 119 to 234 ohm       |
+| Block area                               | 13545 um2            |                   | 56666 um2            | 56666 um2            |
+| Wiring capacitance                       | 735 fF               |                   | 786 fF               | 769 fF               |
 
-DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.7 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 25.9 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
-The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). The unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.7 deg at its worst and the loop gain by 0.2 dB, all inside the rows and their margins. The Monte Carlo spread of Vod, 22.7 mV over 30 samples, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
+The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. Against cb9b7a6 the worst phase margin rose by 0.11 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.4 mV over 30 samples, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The whole run took 16 min 48 s of wall time. Against the run of commit a1d50a6, whose two-core times came from the sign-off step of `.ci/run` under `taskset -c 2,3`, spec took 130 s more and faults 70 s more. The dummies add 12 devices to the extracted netlist, and this run shared the machine's memory with the clean-clone run beside it.
+The run times are given in the following table, as signoff printed them for each check. The whole run of 181555e took 16 min 44 s of wall time and that of cb9b7a6 16 min 48 s, both beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
 | Run                                         | Sum of checks | spec  | faults |
 |---------------------------------------------|---------------|-------|--------|
+| 181555e, `taskset -c 0,1`                   | 1029 s        | 601 s | 402 s  |
 | cb9b7a6, `taskset -c 0,1`                   | 1033 s        | 693 s | 314 s  |
 | a1d50a6, `taskset -c 2,3`, in `.ci/run`     | 823 s         | 563 s | 244 s  |
 
