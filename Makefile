@@ -50,7 +50,7 @@ $(GDS): $(SIZES) alavex/sizes.tcl alavex/files.tcl $(wildcard layout/*)
 	test -s $@ || { grep -E 'Error|lvds_tx:' $(MAGIC_RUN)/magic.out || tail -n 40 $(MAGIC_RUN)/magic.out; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
-# Figures of the matched arrays for doc/layout.rst, outside CI
+# Figures of the block and its matched arrays for doc/layout.rst, outside CI
 figures: layout
 	$(PYTHON_EXE) doc/layout_figures.py $(GDS) $(basename $(GDS)).arrays doc/figures \
 		$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp

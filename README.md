@@ -64,7 +64,7 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 181555e, with the matched arrays and the computed floorplan of section 9, run under `taskset -c 0,1` while a clean-clone `.ci/run` held cores 2 and 3. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 67b0241, with the matched arrays and the computed floorplan of section 9, run under `taskset -c 0,1` while a clean-clone `.ci/run` held cores 2 and 3. A run of 181555e, before the benches started Newton at the common mode, gave the same figures to the digits shown. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
 
 | Figure                                   | Value                | Limit             | cb9b7a6              | a1d50a6              |
 |------------------------------------------|----------------------|-------------------|----------------------|----------------------|
@@ -90,11 +90,11 @@ DRC found no violation, and LVS matched with the 12 dummies dropped. The fault t
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. Against cb9b7a6 the worst phase margin rose by 0.11 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.4 mV over 30 samples, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The whole run of 181555e took 16 min 44 s of wall time and that of cb9b7a6 16 min 48 s, both beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The whole run of 67b0241 took 15 min 48 s of wall time and that of cb9b7a6 16 min 48 s, both beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
 | Run                                         | Sum of checks | spec  | faults |
 |---------------------------------------------|---------------|-------|--------|
-| 181555e, `taskset -c 0,1`                   | 1029 s        | 601 s | 402 s  |
+| 67b0241, `taskset -c 0,1`                   | 967 s         | 590 s | 357 s  |
 | cb9b7a6, `taskset -c 0,1`                   | 1033 s        | 693 s | 314 s  |
 | a1d50a6, `taskset -c 2,3`, in `.ci/run`     | 823 s         | 563 s | 244 s  |
 
