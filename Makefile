@@ -21,7 +21,7 @@ export PDK_ROOT PDK
 TABLES     := build/tables
 SLICE      := tests/cases/tables
 
-.PHONY: all views netlist layout figures tables slice check sizes proof study test tcltest signoff mc clean
+.PHONY: all views netlist layout figures checks gradient tables slice check sizes proof study test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views
 all: sizes
@@ -49,6 +49,15 @@ $(GDS): $(SIZES) alavex/sizes.tcl alavex/files.tcl $(wildcard layout/*)
 		|| { tail -n 40 magic.out; exit 1; }
 	test -s $@ || { grep -E 'Error|lvds_tx:' $(MAGIC_RUN)/magic.out || tail -n 40 $(MAGIC_RUN)/magic.out; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+# The project's own checks of the drawn block
+checks: layout
+	$(PYTHON_EXE) checks/centroid.py $(GDS)
+
+# The gradient study of the arrays and of the first placement, outside CI
+gradient: layout
+	$(PYTHON_EXE) checks/centroid.py $(GDS) --positions $(basename $(GDS)).positions
+	tclsh benches/gradient.tcl arrays $(basename $(GDS)).positions first tests/cases/first_placement.positions
 
 # Figures of the block and its matched arrays for doc/layout.rst, outside CI
 figures: layout
@@ -102,13 +111,13 @@ slice:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-# The proof and the sign-off both run whatever the proof returns, so that a
-# failed proof never hides the sign-off verdict
+# The own checks, the proof and the sign-off each run whatever the one
+# before returns, so that a failure never hides the sign-off verdict
 test: tcltest
-	status=0; $(MAKE) proof || status=1; $(MAKE) signoff || status=1; exit $$status
+	status=0; $(MAKE) checks || status=1; $(MAKE) proof || status=1; $(MAKE) signoff || status=1; exit $$status
 
-# The engine tests read the full tables
-tcltest: tables
+# The engine tests read the full tables, and the centroid test the layout
+tcltest: tables layout
 	tclsh tests/all.tcl
 
 signoff: views

@@ -2,6 +2,8 @@
 # kit.tcl    Kit paths and ngspice set-up for runs
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval kit {
     variable name ihp-sg13g2
 }
@@ -18,15 +20,7 @@ proc kit::models {} {
 # The kit's .spiceinit with one thread, in the run folder
 proc kit::spiceinit {folder} {
     variable name
-    set path [file join [pdk_root] $name libs.tech ngspice .spiceinit]
-    if {[catch {open $path r} channel]} {
-        error "kit: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-
+    set text [files::slurp [file join [pdk_root] $name libs.tech ngspice .spiceinit] kit]
     set text [string map [list {$PDK_ROOT} [pdk_root] {$PDK} $name] $text]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "$text\nset num_threads=1"
-    close $channel
+    files::spit [file join $folder .spiceinit] "$text\nset num_threads=1\n"
 }

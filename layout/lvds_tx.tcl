@@ -1175,7 +1175,7 @@ namespace eval layout {
     rect m4 [- $x_gate 0.3] [- $y_gate 0.3] [+ $x_vcms 0.3] [+ $y_gate 0.3]
     gate_bar [lindex $sense_devices 0] bottom [- $x_gate 0.3] $g2
     stack [- $x_gate 0.3] [- $y_gate 0.3] [+ $x_gate 0.3] [+ $y_gate 0.3] 2 4
-    net_label vcms m4 [- $x_vcms 0.3] [+ $y_vcms 2.0] [+ $x_vcms 0.3] [+ $y_vcms 3.0]
+    net_label vcms m4 [- $x_vcms 0.3] [- $y_vcms 0.3] [+ $x_vcms 0.3] [+ $y_vcms 0.3]
 
     # vref to the reference input
     set reference_devices [labelled $pair_devices inref]
