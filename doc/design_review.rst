@@ -12,7 +12,7 @@ Design Review Table
 This table follows each finding of the plan's design review (R1 to R7), each
 case of the second review of the plan (S1), each finding of the review of
 the sizing engine (E1 to E5) and each finding of the review of the layout
-that a part of the layout now answers (F1, F2) into the project. It states the
+that a part of the layout now answers (F1, F2, F4) into the project. It states the
 failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
@@ -251,5 +251,24 @@ The following table gives one row per finding.
        fails a case just past each (an odd and a single CMFB tail, one and
        three load fingers a side, an even one-row mirror). ``tests/layout.test``
        runs Magic on such sizes files, which must write no GDS. The centroid
-       check of the GDS is not written yet and stays in the pending row
-       alavex:layout:common_centroid.
+       check of ``make checks`` measures 0.0000 um for the OTA load and the
+       CMFB tail against the diode on the block (``doc/matching.rst``).
+   * - F4
+     - A mirror-error figure computed from the centroid offset that the check
+       caps at 0.05 um reads about 4 ppm by construction, the first placement
+       can't be drawn by the new generator, and nothing simulated the figure.
+       The landed generator put the diode beside the tail row, about 20 um
+       off its centre.
+     - medium
+     - ``benches/gradient.tcl`` simulates the tail mirror and the CMFB tail
+       with one instance a finger, each with a threshold shift from its
+       drawn position, for 1 mV per 100 um in x and then in y, at tt. The
+       positions of the arrays come from the centroid check on the GDS, and
+       those of the first placement from a list that
+       ``tests/cases/first_placement.sh`` wrote once from the generator of
+       commit 8b4ae68.
+     - ``doc/matching.rst``, where the first placement's tail errs by
+       +0.123% in x and the arrays' by +0.00003%. ``tests/gradient.test``
+       holds the simulated x error of the first placement within 20% of
+       the hand figure, offset times gradient times gm/ID (+0.1223%), and
+       its y error under 1% of its x error.

@@ -309,7 +309,6 @@ missing base, an unknown rule and a Vod just past its row. The sign-off's
 DRC and LVS of the whole run in README section 5 pass on the layout, with
 the dummies dropped.
 
-Not checked yet. The distance between the centroids of each group is not
-measured on the GDS, and the gain of the arrays over the first placement
-under a gradient is not simulated. Both stay open in the pending row
-alavex:layout:common_centroid.
+The distance between the centroids of each group is measured on the GDS by
+``make checks``, and the gain of the arrays over the first placement under a
+gradient is simulated by ``make gradient``. ``doc/matching.rst`` gives both.

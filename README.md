@@ -9,9 +9,9 @@ The following two commands are all that a fresh machine needs, run from the proj
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
 | `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl`, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
-| `make test` | runs the tcltest suites, the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, which runs whatever the proof returns |
+| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, each whatever the one before returns |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file differs from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file differs from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the centroid check and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -23,7 +23,7 @@ The project needs the following tools on PATH, with the kit in `$PDK_ROOT/ihp-sg
 | ngspice   | benches, with the kit's PSP models                         |
 | magic     | layout generator, extraction                               |
 | netgen    | LVS, called by signoff                                     |
-| klayout   | the kit's DRC deck, called by signoff                      |
+| klayout   | the kit's DRC deck, called by signoff, and through `$PYTHON_EXE` the own checks and the figures |
 | signoff   | the project's sign-off                                     |
 
 `signoff` is the sign-off of this project. It runs the kit's DRC deck, Magic and netgen LVS, extraction, every bench on the extracted netlist at the 11 corners of `signoff/lvds_tx.limits.toml`, the Monte Carlo rows and the planted faults. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
@@ -53,7 +53,8 @@ The repository is laid out as in the following table.
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
 | benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners |
 | signoff/   | signoff configuration, locked limits, pending list                 |
-| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, termination study, crossings |
+| checks/    | the project's own checks of the layout, in KLayout Python          |
+| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, termination study, crossings |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
 The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`) and says so in its first line. CI runs the engine again and fails when the committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
@@ -145,3 +146,5 @@ signoff run signoff/lvds_tx.toml --only drc,lvs -D variant=-shares \
 ```
 
 `doc/layout.rst` gives the floorplan, the arrays, their wiring, the refusals, the four variants with their verdicts and worst figures, and the block's area against its device boxes.
+
+`make checks` runs the project's own centroid check, `checks/centroid.py` (KLayout Python), on the GDS. It finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
