@@ -65,7 +65,7 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 67b0241, with the matched arrays and the computed floorplan of section 9, run under `taskset -c 0,1` while a clean-clone `.ci/run` held cores 2 and 3. A run of 181555e, before the benches started Newton at the common mode, gave the same figures to the digits shown. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 67e6b2e, with the matched arrays, the computed floorplan and the centroid check of section 9, run under `taskset -c 2,3`, for its first seven minutes beside a clean-clone `.ci/run` on cores 0 and 1. Runs of 181555e and 67b0241, before the centroid check and its fault, gave the same figures to the digits shown. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
 
 | Figure                                   | Value                | Limit             | cb9b7a6              | a1d50a6              |
 |------------------------------------------|----------------------|-------------------|----------------------|----------------------|
@@ -87,14 +87,15 @@ The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` 
 | Block area                               | 13545 um2            |                   | 56666 um2            | 56666 um2            |
 | Wiring capacitance                       | 735 fF               |                   | 786 fF               | 769 fF               |
 
-DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, and outp_outn_short fails LVS with outp and outn shorted. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, and tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
-The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. Against cb9b7a6 the worst phase margin rose by 0.11 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.4 mV over 30 samples, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
+The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.4 mV over 30 samples, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The whole run of 67b0241 took 15 min 48 s of wall time and that of cb9b7a6 16 min 48 s, both beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
 | Run                                         | Sum of checks | spec  | faults |
 |---------------------------------------------|---------------|-------|--------|
+| 67e6b2e, `taskset -c 2,3`, four faults      | 873 s         | 532 s | 325 s  |
 | 67b0241, `taskset -c 0,1`                   | 967 s         | 590 s | 357 s  |
 | cb9b7a6, `taskset -c 0,1`                   | 1033 s        | 693 s | 314 s  |
 | a1d50a6, `taskset -c 2,3`, in `.ci/run`     | 823 s         | 563 s | 244 s  |
