@@ -24,3 +24,13 @@ proc kit::spiceinit {folder} {
     set text [string map [list {$PDK_ROOT} [pdk_root] {$PDK} $name] $text]
     files::spit [file join $folder .spiceinit] "$text\nset num_threads=1\n"
 }
+
+# ngspice in batch mode on a deck in its run folder, with all it prints in
+# the log there. Returns what exec reported on a failure, or nothing.
+proc kit::ngspice {folder deck log} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    return [expr {$failed ? $message : ""}]
+}

@@ -306,12 +306,9 @@ proc crossings::bench {name corner folder names} {
         [deck [file join $root benches $name.sp] $header [file join $root $netlist]]
     kit::spiceinit $folder
 
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b run.sp >& run.log} message]
-    cd $here
-    if {$failed} {
-        error "crossings: ngspice failed on $name ($message), see [file join $folder run.log]"
+    set failure [kit::ngspice $folder run.sp run.log]
+    if {$failure ne ""} {
+        error "crossings: ngspice failed on $name ($failure), see [file join $folder run.log]"
     }
     return [values [files::slurp [file join $folder run.log] crossings] $names]
 }

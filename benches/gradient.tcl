@@ -101,12 +101,9 @@ proc gradient::run {positions folder} {
     file mkdir $folder
     files::spit [file join $folder gradient.sp] [deck [fingers $positions]]
     kit::spiceinit $folder
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b gradient.sp >& gradient.log} message]
-    cd $here
-    if {$failed} {
-        error "gradient: ngspice failed ($message), see [file join $folder gradient.log]"
+    set failure [kit::ngspice $folder gradient.sp gradient.log]
+    if {$failure ne ""} {
+        error "gradient: ngspice failed ($failure), see [file join $folder gradient.log]"
     }
     set currents {tail {} otail {}}
     foreach line [split [files::slurp [file join $folder gradient.log] gradient] \n] {

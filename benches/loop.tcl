@@ -333,12 +333,9 @@ proc loop::simulate {header netlist_text folder {control loop.sp}} {
         ".end"] \n]\n
     kit::spiceinit $folder
 
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b loop_run.sp >& loop_run.log} message]
-    cd $here
-    if {$failed} {
-        error "loop: ngspice failed ($message), see [file join $folder loop_run.log]"
+    set failure [kit::ngspice $folder loop_run.sp loop_run.log]
+    if {$failure ne ""} {
+        error "loop: ngspice failed ($failure), see [file join $folder loop_run.log]"
     }
     return [files::slurp [file join $folder loop_run.log] loop]
 }

@@ -130,12 +130,9 @@ proc study::simulate {name text} {
     file mkdir $run
     kit::spiceinit $run
     files::spit [file join $run run.sp] "$text\n"
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b run.sp >& run.log} message]
-    cd $here
+    set failure [kit::ngspice $run run.sp run.log]
     set output [files::slurp [file join $run run.log] study]
-    if {$failed || [regexp -line {^\s*(Error|error:)} $output]} {
+    if {$failure ne "" || [regexp -line {^\s*(Error|error:)} $output]} {
         error "study: ngspice failed on $name, see [file join $run run.log]"
     }
     return $output

@@ -473,12 +473,9 @@ proc sweep::one {options run arguments} {
         files::spit [file join $folder run.sp] [passive_deck $name $temp]
     }
 
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b run.sp >& run.out} message]
-    cd $here
+    set failure [kit::ngspice $folder run.sp run.out]
     set output [files::slurp [file join $folder run.out] sweep]
-    if {$failed || [regexp -line {^\s*(Error|error:|Fatal)} $output]} {
+    if {$failure ne "" || [regexp -line {^\s*(Error|error:|Fatal)} $output]} {
         error "sweep: ngspice failed at $kind $name, $temp C, see [file join $folder run.out]"
     }
 
