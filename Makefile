@@ -14,6 +14,7 @@ SIZES      ?= design/lvds_tx.sizes.tcl
 NETLIST    ?= design/lvds_tx.spice
 GDS        ?= build/gds/lvds_tx.gds
 MAGIC_RUN  := $(dir $(GDS))magic
+EXTRACTED  := build/extracted/lvds_tx.spice
 SAMPLES    ?= 300
 
 export PDK_ROOT PDK
@@ -21,7 +22,7 @@ export PDK_ROOT PDK
 TABLES     := build/tables
 SLICE      := tests/cases/tables
 
-.PHONY: all views netlist layout figures checks gradient tables slice check sizes proof study test tcltest signoff mc clean
+.PHONY: all views netlist layout figures checks extracted gradient tables slice check sizes proof study test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views
 all: sizes
@@ -50,9 +51,19 @@ $(GDS): $(SIZES) alavex/sizes.tcl alavex/files.tcl $(wildcard layout/*)
 	test -s $@ || { grep -E 'Error|lvds_tx:' $(MAGIC_RUN)/magic.out || tail -n 40 $(MAGIC_RUN)/magic.out; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
-# The project's own checks of the drawn block
+# The project's own checks of the drawn block, each whatever the one before
+# returns
 checks: layout
-	$(PYTHON_EXE) checks/centroid.py $(GDS)
+	status=0; \
+	$(PYTHON_EXE) checks/centroid.py $(GDS) || status=1; \
+	$(PYTHON_EXE) checks/nw_b1.py $(GDS) || status=1; \
+	exit $$status
+
+# The committed block as signoff extracts it, for the solver comparison
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/lvds_tx.gds design/lvds_tx.spice signoff/lvds_tx.toml
+	signoff extract signoff/lvds_tx.toml
 
 # The gradient study of the arrays and of the first placement, outside CI
 gradient: layout
@@ -77,8 +88,8 @@ $(TABLES)/done: tables/sweep.tcl alavex/kit.tcl alavex/files.tcl
 	tclsh tables/sweep.tcl --out $(TABLES)
 	touch $@
 
-# The engine rewrites the committed sizes file, and views stay as they are
-# until make views
+# The engine rewrites the committed sizes file and the bench parameters beside
+# it, and views stay as they are until make views
 sizes: tables
 	mkdir -p $(dir $(SIZES))
 	tclsh alavex/alavex.tcl size $(TARGETS) $(SIZES)
@@ -116,8 +127,9 @@ slice:
 test: tcltest
 	status=0; $(MAKE) checks || status=1; $(MAKE) proof || status=1; $(MAKE) signoff || status=1; exit $$status
 
-# The engine tests read the full tables, and the centroid test the layout
-tcltest: tables layout
+# The engine tests read the full tables, the layout checks' tests the layout,
+# and the solver comparison the extracted block
+tcltest: tables layout extracted
 	tclsh tests/all.tcl
 
 signoff: views

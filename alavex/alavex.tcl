@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] cmfb.tcl]
+source [file join [file dirname [file normalize [info script]]] parameters.tcl]
 
 namespace eval alavex {
 
@@ -188,14 +189,14 @@ proc alavex::report_size {path {output ""}} {
     if {$output eq ""} {
         set output [file join $root $sizes_file]
     }
-    set result [cmfb::size [engine::size [spec::design $path] [file join $root $tables_folder]]]
+    set design [spec::design $path]
+    set result [cmfb::size [engine::size $design [file join $root $tables_folder]]]
     puts [join [dict get $result notes] \n]
 
-    set text [engine::text [dict get $result sizes] "alavex/alavex.tcl size [relative $path $root]"]
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
+    set generator "alavex/alavex.tcl size [relative $path $root]"
+    files::spit $output [engine::text [dict get $result sizes] $generator]
     puts "wrote $output"
+    puts "wrote [parameters::write [dict get $design targets] $output $generator]"
     return 0
 }
 

@@ -55,10 +55,11 @@ namespace eval crossings {
         pm_deg      {loop   4  phase_margin}
     }
 
-    # Lines of the bench decks that the header and the netlist replace
+    # Lines of the bench decks that the header, the netlist and the bench
+    # parameters replace
     variable replaced {
         {^\s*\.lib\s}             3
-        {^\s*\.include\s}         1
+        {^\s*\.include\s}         2
         {^\s*\.param\s+vdd\s*=}   1
     }
     variable failure {(?i)^\s*error\M|^\s*meas\M.*\mfailed|\mop failed|\maborted|no convergence}
@@ -261,9 +262,10 @@ proc crossings::values {text names} {
 # ------------------------------------------------------------------------------
 # Runs of one corner
 # ------------------------------------------------------------------------------
-# The bench deck with its kit lines, netlist and vdd replaced by the header
-# and the extracted netlist, as signoff gives them
-proc crossings::deck {bench header netlist} {
+# The bench deck with its kit lines, netlist, parameters and vdd replaced by
+# the header and the extracted netlist, as signoff gives them, and the
+# parameters beside the sizes
+proc crossings::deck {bench header netlist sizes_path} {
     variable replaced
     set lines [split [string trimright [files::slurp $bench crossings]] \n]
     set kept {}
@@ -287,7 +289,8 @@ proc crossings::deck {bench header netlist} {
         }
     }
     return [join [list [lindex $lines 0] ".include [file normalize $header]" \
-                      ".include [file normalize $netlist]" {*}$kept] \n]\n
+                      ".include [file normalize $netlist]" \
+                      ".include [file normalize [parameters::path $sizes_path]]" {*}$kept] \n]\n
 }
 
 proc crossings::header {corner folder line} {
@@ -299,11 +302,12 @@ proc crossings::header {corner folder line} {
 proc crossings::bench {name corner folder names} {
     variable root
     variable netlist
+    variable sizes
     file delete -force $folder
     file mkdir $folder
     set header [header $corner $folder 0]
     files::spit [file join $folder run.sp] \
-        [deck [file join $root benches $name.sp] $header [file join $root $netlist]]
+        [deck [file join $root benches $name.sp] $header [file join $root $netlist] [file join $root $sizes]]
     kit::spiceinit $folder
 
     set failure [kit::ngspice $folder run.sp run.log]

@@ -3,13 +3,18 @@
 * dc.sp    Operating point of lvds_tx in both data states
 * ==============================================================================
 * The kit models, the netlist and vdd are given here for a run outside signoff,
-* which replaces all three.
+* which replaces all three. The reference current and vref come from the
+* parameters file that make sizes writes from the design targets.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../design/lvds_tx.spice
+.include ../design/lvds_tx.bench.sp
 .param vdd=3.3
 .param state=1
+
+* KLU solver, as under signoff
+.options klu
 
 * ------------------------------------------------------------------------------
 * Sources and load
@@ -18,15 +23,15 @@
 * pin, which is the top source current plus the CMFB amplifier's 10 uA.
 vsupply supply 0    {vdd}
 vpin    supply vdd  0
-iref    supply ibias 100u
-vref    vref   0    1.2
+iref    supply ibias {ibias_ua*1e-6}
+vref    vref   0    {vref_v}
 vinp    inp    0    {vdd*state}
 vinn    inn    0    {vdd*(1-state)}
 xdut vdd 0 inp inn ibias vref outp outn lvds_tx
 rload   outp   outn 100
 
 * Newton starts from the common mode at vref, as in loop_load.sp
-.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.vcms)=1.2
+.nodeset v(outp)={vref_v} v(outn)={vref_v} v(xdut.vcms)={vref_v}
 
 .control
 * inp high, so outp is above outn

@@ -5,10 +5,11 @@
 set gradient_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $gradient_root alavex files.tcl]
 source [file join $gradient_root alavex kit.tcl]
+source [file join $gradient_root alavex parameters.tcl]
 
 namespace eval gradient {
+    variable parameters [file join $gradient_root design lvds_tx.bench.sp]
     variable slope      1e-5    ;# V/um, 1 mV per 100 um
-    variable ibias      100e-6
     variable nbot_v     0.8     ;# tail drains, near the low pin less the switch drop at tt
     variable otail_v    0.47    ;# CMFB tail drains, the otail node at tt
     variable roles      {diode tail ota_tail}
@@ -53,6 +54,12 @@ proc gradient::centroid {fingers role axis} {
     return [expr {$sum / $count}]
 }
 
+# The reference current of the bench parameters, in A
+proc gradient::ibias {} {
+    variable parameters
+    return [expr {[dict get [parameters::read $parameters] ibias_ua] * 1e-6}]
+}
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -61,7 +68,7 @@ proc gradient::centroid {fingers role axis} {
 # threshold. The shift is taken from the diode's centroid, so the diode's
 # fingers shift by as much up as down.
 proc gradient::deck {fingers} {
-    variable ibias
+    variable parameters
     variable nbot_v
     variable otail_v
     set x0 [centroid $fingers diode x]
@@ -70,8 +77,9 @@ proc gradient::deck {fingers} {
     set lines [list "* gradient  tail mirror and CMFB tail, one instance a finger" \
         ".lib [file join $models cornerMOShv.lib] mos_tt" \
         ".temp 27" \
+        ".include $parameters" \
         ".param gx=0 gy=0" \
-        "iref    0      gate   [format %g $ibias]" \
+        "iref    0      gate   {ibias_ua*1e-6}" \
         "vnbot   nbot   0      [format %g $nbot_v]" \
         "votail  otail  0      [format %g $otail_v]"]
     set k 0

@@ -7,6 +7,11 @@
 * loop_gate, with the probe sources vloop (loop_gate to vcms) and iloop
 * (ground into vcms) in lvds_tx. The header gives vdd, line and the models.
 
+* In the schematic the cut leaves vcms on the rhigh resistors and the probe
+* alone, which give KLU no diagonal element there for a nodeset, so the cut
+* gate takes it. vloop holds both at one voltage.
+.nodeset v(xdut.loop_gate)={vref_v}
+
 .control
 * ------------------------------------------------------------------------------
 * Both injections in each data state

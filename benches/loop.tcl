@@ -5,6 +5,7 @@
 set loop_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $loop_root alavex sizes.tcl]
 source [file join $loop_root alavex kit.tcl]
+source [file join $loop_root alavex parameters.tcl]
 
 namespace eval loop {
     variable root $loop_root
@@ -320,13 +321,19 @@ proc loop::header {path corner} {
     return $path
 }
 
-# Runs the loop load and one control file on a netlist, and returns the output
-proc loop::simulate {header netlist_text folder {control loop.sp}} {
+# Runs the loop load and one control file on a netlist, with the bench
+# parameters beside a sizes file, and returns the output. Every run takes the
+# KLU solver, and only the solver comparison names another.
+proc loop::simulate {header sizes_path netlist_text folder {control loop.sp} {solver klu}} {
     variable root
+    set parameters [parameters::path $sizes_path]
+    parameters::read $parameters
     files::spit [file join $folder loop_netlist.spice] $netlist_text
     files::spit [file join $folder loop_run.sp] [join [list \
         "* loop  lvds_tx CMFB loop, [file rootname $control]" \
         ".include [file normalize $header]" \
+        ".include [file normalize $parameters]" \
+        ".options $solver" \
         ".include loop_netlist.spice" \
         ".include [file join $root benches loop_load.sp]" \
         ".include [file join $root benches $control]" \
@@ -340,8 +347,9 @@ proc loop::simulate {header netlist_text folder {control loop.sp}} {
     return [files::slurp [file join $folder loop_run.log] loop]
 }
 
-proc loop::run {header netlist sizes_path folder} {
-    set output [simulate $header [cut [files::slurp $netlist loop] [sizes::read $sizes_path]] $folder]
+proc loop::run {header netlist sizes_path folder {solver klu}} {
+    set cut [cut [files::slurp $netlist loop] [sizes::read $sizes_path]]
+    set output [simulate $header $sizes_path $cut $folder loop.sp $solver]
     return [lmap result [parse $output] {figures $result}]
 }
 

@@ -4,6 +4,8 @@
 * ==============================================================================
 * benches/study.tcl writes the deck around this file and benches/loop_load.sp.
 
+.nodeset v(xdut.vcms)={vref_v}
+
 .control
 op
 let op_vcm  = (v(outp) + v(outn)) / 2

@@ -8,6 +8,8 @@
 * the unity-gain frequency and the margin are compared. The operating point
 * of state 1 is printed for the hand estimate of the gain.
 
+.nodeset v(xdut.vcms)={vref_v}
+
 .control
 * ------------------------------------------------------------------------------
 * Operating point, inp high

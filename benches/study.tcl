@@ -21,10 +21,11 @@ namespace eval study {
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-# A bench with its own kit lines, netlist and vdd taken out for the header
-# and the netlist of the run, as signoff does
-proc study::deck {bench header netlist} {
-    set lines [list "* study  [file rootname [file tail $bench]]" ".include $header" ".include $netlist"]
+# A bench with its own kit lines, netlist, parameters and vdd taken out for
+# the header, the netlist and the parameters beside the sizes of the run
+proc study::deck {bench header netlist sizes_path} {
+    set lines [list "* study  [file rootname [file tail $bench]]" ".include $header" ".include $netlist" \
+                   ".include [parameters::path $sizes_path]"]
     foreach line [lrange [split [files::slurp $bench study] \n] 1 end] {
         if {[regexp {^\.(lib|include)\s} $line] || [regexp {^\.param\s+vdd\s*=} $line]} {
             continue
@@ -145,10 +146,10 @@ proc study::header {name corner line} {
 }
 
 # Vod and Vcm of the dc bench in both data states
-proc study::dc {driver netlist} {
+proc study::dc {driver netlist sizes_path} {
     variable root
     variable typical
-    set output [simulate dc_$driver [deck [file join $root benches dc.sp] [header tt $typical 0] $netlist]]
+    set output [simulate dc_$driver [deck [file join $root benches dc.sp] [header tt $typical 0] $netlist $sizes_path]]
     return [dict create vod_mv [values $output vod_mv] vcm_v [values $output vcm_v]]
 }
 
@@ -165,10 +166,11 @@ proc study::loop {driver netlist sizes_path name corner line} {
         pm_deg  [lindex [least [lmap f $figures {list state [dict get $f pm_deg]}]] 1]]
 }
 
-proc study::impedance {driver netlist bench load load_current} {
+proc study::impedance {driver netlist sizes_path bench load load_current} {
     variable root
     variable typical
-    set text [loaded [deck [file join $root benches $bench.sp] [header tt $typical 0] $netlist] $bench $load $load_current]
+    set deck [deck [file join $root benches $bench.sp] [header tt $typical 0] $netlist $sizes_path]
+    set text [loaded $deck $bench $load $load_current]
     set output [simulate ${bench}_${load}_$driver $text]
     set readings [values $output ${bench}_ohm]
     return [dict create \
@@ -179,12 +181,12 @@ proc study::impedance {driver netlist bench load load_current} {
         vcm  [lindex [values $output op_vcm] 0]]
 }
 
-proc study::operating {netlist name corner line} {
+proc study::operating {netlist sizes_path name corner line} {
     variable folder
     set run [file join $folder run op_[file rootname [file tail $netlist]]_${name}_line$line]
     file delete -force $run
     file mkdir $run
-    set output [loop::simulate [header $name $corner $line] [files::slurp $netlist study] $run loop_op.sp]
+    set output [loop::simulate [header $name $corner $line] $sizes_path [files::slurp $netlist study] $run loop_op.sp]
     return [dict create vcm [lindex [values $output op_vcm] 0] \
         ptop [lindex [values $output op_ptop] 0] nbot [lindex [values $output op_nbot] 0]]
 }
@@ -223,7 +225,7 @@ proc study::run {} {
 
     dict for {driver paths} $drivers {
         lassign $paths netlist sizes_path
-        set dc [dc $driver $netlist]
+        set dc [dc $driver $netlist $sizes_path]
         dict set result $driver dc $dc
         if {$driver eq "study"} {
             vod_gate [dict get $dc vod_mv] $limits
@@ -232,14 +234,14 @@ proc study::run {} {
             foreach line {0 1} {
                 dict set result $driver loop $name $line [dict merge \
                     [loop $driver $netlist $sizes_path $name $corner $line] \
-                    [operating $netlist $name $corner $line]]
+                    [operating $netlist $sizes_path $name $corner $line]]
             }
         }
         set load_current [expr {[lindex [dict get $dc vod_mv] 0] / 1000.0 / 100.0}]
         dict set result $driver load_current_ma [expr {$load_current * 1e3}]
         foreach bench {zse zcm} {
             foreach load $loads {
-                dict set result $driver $bench $load [impedance $driver $netlist $bench $load $load_current]
+                dict set result $driver $bench $load [impedance $driver $netlist $sizes_path $bench $load $load_current]
             }
         }
     }

@@ -3,13 +3,18 @@
 * zcm.sp    Common-mode output impedance of lvds_tx
 * ==============================================================================
 * The kit models, the netlist and vdd are given here for a run outside signoff,
-* which replaces all three.
+* which replaces all three. The reference current and vref come from the
+* parameters file that make sizes writes from the design targets.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../design/lvds_tx.spice
+.include ../design/lvds_tx.bench.sp
 .param vdd=3.3
 .param state=1
+
+* KLU solver, as under signoff
+.options klu
 
 * ------------------------------------------------------------------------------
 * Sources and load
@@ -18,8 +23,8 @@
 * ground into the centre tap. The figure is the mean pin voltage over it, so
 * the 25 ohm of the split load is not counted.
 vsupply vdd   0     {vdd}
-iref    vdd   ibias 100u
-vref    vref  0     1.2
+iref    vdd   ibias {ibias_ua*1e-6}
+vref    vref  0     {vref_v}
 vinp    inp   0     {vdd*state}
 vinn    inn   0     {vdd*(1-state)}
 xdut vdd 0 inp inn ibias vref outp outn lvds_tx
@@ -28,7 +33,7 @@ rloadn  tap   outn  50
 itest   0     tap   dc 0 ac 1
 
 * Newton starts from the common mode at vref, as in loop_load.sp
-.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.vcms)=1.2
+.nodeset v(outp)={vref_v} v(outn)={vref_v} v(xdut.vcms)={vref_v}
 
 .control
 * ------------------------------------------------------------------------------

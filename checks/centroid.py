@@ -6,88 +6,24 @@ import math
 import os
 import sys
 
-import klayout.db as db
+from extraction import Failure, extract
 
 # ------------------------------------------------------------------------------
-# Kit layers and checks
+# Limits
 # ------------------------------------------------------------------------------
-# IHP SG13G2 GDS numbers, drawing datatype 0 and labels on datatype 25
-ACTIV, GATPOLY, CONT, PSD = 1, 5, 6, 14
-METALS = [(8, "Metal1"), (10, "Metal2"), (30, "Metal3"), (50, "Metal4"), (67, "Metal5"), (126, "TopMetal1")]
-VIAS = [19, 29, 49, 66, 125]
-LABEL_DATATYPE = 25
-LABEL_LAYER = (1000, 0)     # private layer for the top cell's labels
-
 LIMIT_UM = 0.05     # most distance between the centroids of a group
 ROW_GAP_UM = 10.0   # gate edges further apart end a row: islands stand under 4 um apart
 SAME_UM = 0.005     # one row shares its gate centre height to this
 GROUPS = ["mirror", "ota_tail", "pair", "load", "top"]
 
 
-class Failure(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Fingers from the GDS
 # ------------------------------------------------------------------------------
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise Failure(f"cannot read {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Failure(f"{path} is not a GDS file: {str(error).splitlines()[0]}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Failure(f"{path} holds {len(tops)} top cells, not one")
-    return layout, tops[0]
-
-
 # Every gate is a finger, with its class, centre, size and the nets of its
-# gate and its two diffusions. Only the top cell's labels name nets, because
-# the kit's device cells carry labels of their own.
+# gate and its two diffusions
 def fingers(path):
-    layout, top = read_layout(path)
-    labels = layout.layer(*LABEL_LAYER)
-    for index in list(layout.layer_indexes()):
-        if layout.get_info(index).datatype == LABEL_DATATYPE:
-            for shape in top.shapes(index).each():
-                if shape.is_text():
-                    top.shapes(labels).insert(shape.text)
-    top.flatten(-1, True)
-
-    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    def drawn(number):
-        return extraction.make_layer(layout.layer(number, 0), f"layer{number}")
-    activ, poly, cont, psd = drawn(ACTIV), drawn(GATPOLY), drawn(CONT), drawn(PSD)
-    metals = [drawn(number) for number, _ in METALS]
-    vias = [drawn(number) for number in VIAS]
-    texts = extraction.make_text_layer(labels, "labels")
-
-    gate = activ & poly
-    diffusion = activ - poly
-    n_gate, p_gate = gate - psd, gate & psd
-    n_diffusion, p_diffusion = diffusion - psd, diffusion & psd
-    for region, name in ((n_gate, "n_gate"), (p_gate, "p_gate"), (n_diffusion, "n_sd"), (p_diffusion, "p_sd")):
-        extraction.register(region, name)
-    extraction.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": n_diffusion, "G": n_gate, "P": poly})
-    extraction.extract_devices(db.DeviceExtractorMOS3Transistor("PMOS"), {"SD": p_diffusion, "G": p_gate, "P": poly})
-
-    stack = [poly, cont, metals[0], vias[0], metals[1], vias[1], metals[2], vias[2], metals[3],
-             vias[3], metals[4], vias[4], metals[5]]
-    for lower, upper in zip(stack, stack[1:]):
-        extraction.connect(lower)
-        extraction.connect(upper)
-        extraction.connect(lower, upper)
-    for region in (n_diffusion, p_diffusion):
-        extraction.connect(region)
-        extraction.connect(region, cont)
-    for metal in metals:
-        extraction.connect(metal, texts)
-    extraction.extract_netlist()
-
+    layout, top, extraction = extract(path)
     circuit = extraction.netlist().circuit_by_name(top.name)
     found = []
     for device in circuit.each_device():

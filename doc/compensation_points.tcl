@@ -27,7 +27,8 @@ puts [format "%-10s %8s %8s %12s %12s" netlist ptop_v outp_v gm_sw_p_ms gds_sw_p
 dict for {name text} $netlists {
     set folder [file join $scratch $name]
     file mkdir $folder
-    set point [loop::operating_point [loop::simulate $header $text $folder loop_vref.sp]]
+    set point [loop::operating_point [loop::simulate $header [file join $root design lvds_tx.sizes.tcl] \
+                                          $text $folder loop_vref.sp]]
     puts [format "%-10s %8.3f %8.3f %12.2f %12.2f" $name \
               [dict get $point op_ptop_v] [dict get $point op_outp_v] \
               [expr {1e3 * [dict get $point op_gm_switch_p]}] [expr {1e3 * [dict get $point op_gds_switch_p]}]]

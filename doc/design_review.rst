@@ -11,8 +11,9 @@ Design Review Table
 
 This table follows each finding of the plan's design review (R1 to R7), each
 case of the second review of the plan (S1), each finding of the review of
-the sizing engine (E1 to E5) and each finding of the review of the layout
-that a part of the layout now answers (F1, F2, F4) into the project. It states the
+the sizing engine (E1 to E5), each finding of the review of the layout
+that a part of the layout now answers (F1, F2, F4) and each finding of the
+review of the views that a part now answers (G2) into the project. It states the
 failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
@@ -231,7 +232,7 @@ The following table gives one row per finding.
      - The faults check of the whole run of README section 5, where
        tail_w_half fails spec:vod with 177.8 mV at ss_hot. ``signoff
        extract`` on a patched copy rebuilt with ``make views`` matched LVS,
-       run by hand outside CI. ``tests/layout.test`` runs Magic on a sizes
+       run once outside CI. ``tests/layout.test`` runs Magic on a sizes
        file with the tail at 5 um fingers, which must write no GDS and name
        the mirror.
    * - F2
@@ -272,3 +273,27 @@ The following table gives one row per finding.
        holds the simulated x error of the first placement within 20% of
        the hand figure, offset times gradient times gm/ID (+0.1223%), and
        its y error under 1% of its x error.
+   * - G2
+     - Nothing measured NW.b1 between the PMOS switches' well on ptop and the
+       predriver's wells on vdd. The kit's deck joins a PMOS's source and
+       drain through its channel, puts both wells on one net and never
+       applies the rule there, so a resized predriver could leave 1.0 um
+       where 1.8 um is needed and nothing would fail.
+     - high
+     - ``checks/nw_b1.py`` (KLayout Python) takes the nets of the n-wells
+       from their N+ ties, the top cell's labels and KLayout's device
+       extraction with each PMOS channel kept apart, and measures the least
+       space between every pair of wells on different nets. It prints each
+       violation with its place and space and fails on any. ``make checks``
+       runs it on the block in CI. The pending row alavex:check:nw_b1 stays
+       open and names it as the stand-in for the kit's rule.
+     - ``tests/nw_b1.test`` draws its cases at test time: wells on different
+       nets at 1.79 um (fails), 1.80 and 1.81 um (pass), one net at 1.0 um
+       (passes), a PMOS whose channel joins a vdd well to a ptop well 1.0 um
+       away (fails), unequal spaces in both orders, and a missing, garbled
+       or empty GDS, a GDS without n-wells and one with all wells on one net
+       (each fails). The fault nw_b1_near widens a predriver well to 1.0 um
+       from the switch well and must fail ``make checks`` with the script's
+       violation. On the block the least space between wells on different
+       nets is 2.130 um, between the left predriver's well and the switch
+       well.

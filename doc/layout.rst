@@ -236,8 +236,8 @@ Metal2 and Metal3 fall under the least area of 0.144 um2 (M2.d, M3.d), and at
 0.61 um the sign-off's DRC found both and LVS found the drains open, so
 0.66 um is the least finger width for every device. A copy with ota_tail
 and ota_load at 0.66 um passed the sign-off's DRC and LVS on the computed
-floorplan, run by hand outside CI. The 0.5 um CMFB tail finger tried in the compensation study of
-``doc/compensation.rst`` is refused by that rule. A Metal3 strap that finds
+floorplan, run once outside CI. The 0.5 um CMFB tail finger tried in the
+compensation study of ``doc/compensation.rst`` is refused by that rule. A Metal3 strap that finds
 no room for Via2 over the strips of a device is an error of the generator
 that names the device, where the first cut skipped the vias.
 
@@ -312,3 +312,16 @@ the dummies dropped.
 The distance between the centroids of each group is measured on the GDS by
 ``make checks``, and the gain of the arrays over the first placement under a
 gradient is simulated by ``make gradient``. ``doc/matching.rst`` gives both.
+
+The space between n-wells on different nets, 1.8 um by NW.b1, is measured on
+the GDS by ``checks/nw_b1.py``, which ``make checks`` runs after the centroid
+check. The kit's deck joins a PMOS's source and drain through its channel, so
+it sees the switch well on ptop and the predriver wells on vdd as one net and
+never applies the rule between them. The script takes each well's net from
+its N+ ties with every channel kept apart, prints each pair of wells on
+different nets that stands closer than 1.8 um with its place, and fails on
+any. The block holds four n-wells on two nets. The least space between wells
+on different nets is 2.130 um, between the switch well and the left
+predriver's well, and the right predriver's well stands as far on the other
+side. The generator also requires the 1.8 um where it draws the predriver
+wells, so a resized predriver stops ``make layout`` before the script sees it.

@@ -81,10 +81,11 @@ with one instance of sg13_hv_nmos for each finger, at the finger's drawn
 size, from a position list of the centroid check. Each finger's gate is moved
 down from the common gate by the threshold shift at its place, which for an
 NMOS is the same as a raised threshold, for a linear gradient of 1 mV per
-100 um taken from the diode's centroid. The deck runs at tt, 27 C, with
-100 uA into the diode, the tail's drains at 0.8 V and the CMFB tail's at
-0.47 V, once without the gradient, once with it in x and once in y, and
-prints each current's error against the run without it.
+100 um taken from the diode's centroid. The deck runs at tt, 27 C, with the
+reference current of ``design/lvds_tx.bench.sp`` (100 uA) into the diode, the
+tail's drains at 0.8 V and the CMFB tail's at 0.47 V, once without the
+gradient, once with it in x and once in y, and prints each current's error
+against the run without it.
 
 The first placement's positions were written once from the generator of
 commit 8b4ae68 by ``tests/cases/first_placement.sh`` into

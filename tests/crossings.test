@@ -141,17 +141,18 @@ test ngspice-error {an error that ngspice prints fails} -body {
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-test deck-dc {the dc deck takes the header and the netlist in place of its kit lines and vdd} -body {
+test deck-dc {the dc deck takes the header, the netlist and the parameters in place of its kit lines and vdd} -body {
     set header [crossings::header [dict create process ss vdd 3.6 temp -40 res bcs cap bcs] $scratch 0]
-    set text [crossings::deck [file join $root benches dc.sp] $header /extracted/lvds_tx.spice]
+    set text [crossings::deck [file join $root benches dc.sp] $header /extracted/lvds_tx.spice /variant/lvds_tx.sizes.tcl]
     list [regexp -all -line {^\.lib} $text] [regexp -all -line {^\.param vdd} $text] \
         [regexp -all -line -inline {^\.include .*$} $text]
-} -result [list 0 0 [list ".include [file join $scratch header.spice]" {.include /extracted/lvds_tx.spice}]]
+} -result [list 0 0 [list ".include [file join $scratch header.spice]" {.include /extracted/lvds_tx.spice} \
+                        {.include /variant/lvds_tx.bench.sp}]]
 
 test deck-unknown-form {a deck without its three kit lines fails} -body {
     set deck [file join $scratch two_libs.sp]
     files::spit $deck [regsub -line {^\.lib cornerCAP.*$} [files::slurp [file join $root benches dc.sp]] {}]
-    outcome {crossings::deck $deck header.spice netlist.spice}
+    outcome {crossings::deck $deck header.spice netlist.spice lvds_tx.sizes.tcl}
 } -match glob -result {error: crossings: * holds 2 lines matching *.lib*, not 3}
 
 # ------------------------------------------------------------------------------

@@ -15,11 +15,12 @@ file mkdir $run
 # ------------------------------------------------------------------------------
 # Hand calculation
 # ------------------------------------------------------------------------------
-# Tail current is the mirror ratio times ibias. The sense resistor follows the
-# kit's rhigh subcircuit at res_typ (resistors_mod.lib): 1360 ohm/sq over a
-# width narrowed by 0.04 um twice, plus 80 ohm um of head resistance per end.
+# Tail current is the mirror ratio times ibias, the reference current of the
+# bench parameters. The sense resistor follows the kit's rhigh subcircuit at
+# res_typ (resistors_mod.lib): 1360 ohm/sq over a width narrowed by 0.04 um
+# twice, plus 80 ohm um of head resistance per end.
 set table   [sizes::read [file join $root design lvds_tx.sizes.tcl]]
-set ibias   100e-6
+set ibias   [expr {[dict get [parameters::read [file join $root design lvds_tx.bench.sp]] ibias_ua] * 1e-6}]
 set ratio   [expr {([sizes::total_w $table tail] / [dict get $table tail l]) \
                  / ([sizes::total_w $table bias_diode] / [dict get $table bias_diode l])}]
 set itail   [expr {$ratio * $ibias}]
@@ -90,10 +91,10 @@ test itail-hand {itail_ma is the mirror current plus the CMFB amplifier's 10 uA,
     set far
 } -result {}
 
-test isupply-sum {isupply_ma exceeds itail_ma by the 100 uA reference} -body {
+test isupply-sum {isupply_ma exceeds itail_ma by the reference current} -body {
     set far {}
     foreach supply [figures $output isupply_ma] tail [figures $output itail_ma] {
-        if {abs($supply - $tail - 0.1) > 1e-6} {
+        if {abs($supply - $tail - 1000 * $ibias) > 1e-6} {
             lappend far "$supply $tail"
         }
     }

@@ -27,7 +27,7 @@ proc hand_error_pct {fingers axis} {
     set offset [expr {[gradient::centroid $fingers diode $axis] - [gradient::centroid $fingers tail $axis]}]
     lassign [lsearch -inline -index 0 $fingers diode] role x y w l
     set count [llength [lsearch -all -index 0 $fingers diode]]
-    set density [expr {$gradient::ibias / ($count * $w)}]
+    set density [expr {[gradient::ibias] / ($count * $w)}]
     set point [tables::mos $tables [dict create device sg13_hv_nmos process tt temp 27 \
         finger_w $w l $l vsb 0 vds $gradient::nbot_v id_w $density]]
     return [expr {100.0 * [dict get $point gm_id] * $gradient::slope * $offset}]

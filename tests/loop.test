@@ -208,7 +208,8 @@ proc known_ugf {} {
 }
 
 test known-loop {Tian's probe recovers the return ratio where the cut gate draws current} -body {
-    set output [loop::simulate [header 0] [files::slurp [file join $cases loop_known.spice]] [folder known]]
+    set output [loop::simulate [header 0] [file join $root design lvds_tx.sizes.tcl] \
+                    [files::slurp [file join $cases loop_known.spice]] [folder known]]
     set figures [loop::figures [lindex [loop::parse $output] 0]]
     set ugf [known_ugf]
     set margin [expr {180.0 - atan($ugf / 1e5) * 180.0 / acos(-1) - atan($ugf / 1e6) * 180.0 / acos(-1)}]

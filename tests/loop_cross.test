@@ -106,8 +106,8 @@ foreach line {0 1} {
     test cross-line-$line "probe, closed-loop method and hand estimate agree at tt, line $line" -body {
         set probe [lindex [loop::run [header $line] [file join $root design lvds_tx.spice] \
                                [file join $root design lvds_tx.sizes.tcl] [folder probe_$line]] 0]
-        set output [loop::simulate [header $line] [files::slurp [file join $root design lvds_tx.spice]] \
-                        [folder vref_$line] loop_vref.sp]
+        set output [loop::simulate [header $line] [file join $root design lvds_tx.sizes.tcl] \
+                        [files::slurp [file join $root design lvds_tx.spice]] [folder vref_$line] loop_vref.sp]
         set second [loop::figures [lindex [loop::parse $output] 0] 0]
         set hand [loop::hand_gain_db [loop::operating_point $output]]
         set misses [loop::compare $probe $second $hand]

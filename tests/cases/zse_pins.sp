@@ -7,11 +7,12 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../design/lvds_tx.spice
+.include ../../design/lvds_tx.bench.sp
 .param vdd=3.3 state=1 into_outp=1
 
 vsupply vdd    0     {vdd}
-iref    vdd    ibias 100u
-vref    vref   0     1.2
+iref    vdd    ibias {ibias_ua*1e-6}
+vref    vref   0     {vref_v}
 vinp    inp    0     {vdd*state}
 vinn    inn    0     {vdd*(1-state)}
 xdut vdd 0 inp inn ibias vref outp outn lvds_tx
