@@ -19,11 +19,13 @@
 * ------------------------------------------------------------------------------
 * Sources and load
 * ------------------------------------------------------------------------------
-* ibias and vref are ideal here only. vpin reads the current of the block's vdd
-* pin, which is the top source current plus the CMFB amplifier's 10 uA.
-vsupply supply 0    {vdd}
-vpin    supply vdd  0
-iref    supply ibias {ibias_ua*1e-6}
+* ibias and vref are ideal here only. itail_ma is the current of the block's
+* vdd pin, the top source current plus the CMFB amplifier's, taken as the
+* supply current less iref. A 0 V source between vsupply and the pin would
+* read it directly, but it leaves a node that only sources meet, and KLU's
+* gmin stepping then failed at the -40 C corners of the extracted block.
+vsupply vdd    0    {vdd}
+iref    vdd    ibias {ibias_ua*1e-6}
 vref    vref   0    {vref_v}
 vinp    inp    0    {vdd*state}
 vinn    inn    0    {vdd*(1-state)}
@@ -39,7 +41,7 @@ op
 let vod_mv     = 1000*(v(outp)-v(outn))
 let vcm_v      = (v(outp)+v(outn))/2
 let isupply_ma = -1000*i(vsupply)
-let itail_ma   = 1000*i(vpin)
+let itail_ma   = isupply_ma-1000*@iref[dc]
 print vod_mv vcm_v isupply_ma itail_ma
 
 * inp low, so outn is above outp
@@ -49,7 +51,7 @@ op
 let vod_mv     = 1000*(v(outn)-v(outp))
 let vcm_v      = (v(outp)+v(outn))/2
 let isupply_ma = -1000*i(vsupply)
-let itail_ma   = 1000*i(vpin)
+let itail_ma   = isupply_ma-1000*@iref[dc]
 print vod_mv vcm_v isupply_ma itail_ma
 .endc
 .end
