@@ -77,11 +77,14 @@ loop_line1     ``loop::run``           both data states, line 1     gain_db, ugf
 =============  ======================  ===========================  ===============================
 
 The dc and zdiff decks are the bench files with their three ``.lib`` lines,
-their ``.include`` of the schematic netlist and their ``.param vdd`` taken
-out and the header and the extracted netlist included in their place, as
+their two ``.include`` lines (the schematic netlist and the bench parameters)
+and their ``.param vdd`` taken out and the header, the extracted netlist and
+the bench parameters beside the committed sizes included in their place, as
 signoff does. A bench file that holds a different count of such lines stops
 the run. The loop runs go through ``loop::run`` of ``benches/loop.tcl``,
-which cuts the CMFB loop at the OTA input of the extracted netlist.
+which cuts the CMFB loop at the OTA input of the extracted netlist. Since
+commit 790848d every deck names the KLU solver, and the figures of section 4
+were made before, with ngspice's default solver.
 
 The runner's procedures were also run at the limits corners tt (zdiff and
 loop) and ss_cold (dc). They gave the same figures, to the digits printed,

@@ -244,12 +244,17 @@ that names the device, where the first cut skipped the vias.
 5 Variants
 ==========
 
-The generator was run on four variants of the design targets, each a small
+The generator was run on five variants of the design targets, each a small
 targets file in ``tests/cases/variants`` that names ``spec/lvds_tx.tcl`` as
 its base and holds only what it changes. Each was sized by the engine, drawn,
 and run through ``signoff run signoff/lvds_tx.toml --only drc,lvs,pex,spec``
 in a copy of the project with its sizes in place of the committed ones,
-outside CI. The variants are given in the following table.
+outside CI. bias50 was run on the tree of commit 8a03372, where the benches
+take the reference current and vref from the bench parameters that the
+engine writes beside the sizes, so its copy fed the block 50 uA. The other
+four were run before the benches read those parameters, with the committed
+100 uA that their targets keep. The variants are given in the following
+table.
 
 =========  ===============================  ==============================================  =========
 Variant    Targets changed                  Sizes that differ from the committed ones       Area
@@ -262,6 +267,9 @@ pin_load   pin_pf 8, four times the load    five Miller units                   
 shares     tail_share 0.4, top_share 0.35   diode 2 and tail 71 fingers by 0.85 um, top     21049 um2
                                             24 fingers, ota_tail 8 fingers by 0.85 um,
                                             ota_pair 4 fingers a side, seven Miller units
+bias50     ibias_ua 50, half the reference  diode 1 and tail 72 fingers by 0.85 um, top     13256 um2
+                                            53 fingers, ota_tail 2 fingers of 2 um by
+                                            0.85 um, two Miller units
 =========  ===============================  ==============================================  =========
 
 Every variant passed DRC, LVS and extraction, and met every row that the
@@ -272,20 +280,32 @@ samples. The sign-off's benches load the pins with the 100 ohm and the line
 alone, so pin_load's larger pin capacitance changed only what the engine
 sized for.
 
-===================  ==========  ==========  ==========  ==========  ===============
-Row                  vod_low     vod_high    pin_load    shares      Limit
-===================  ==========  ==========  ==========  ==========  ===============
-vod (mV)             328.8       376.2       357.0       355.0       300 to 400
-vcm (V)              1.1980      1.1978      1.1978      1.1972      1.0 to 1.4
-loop_gain (dB)       61.95       61.39       61.66       59.67       at least 40
-phase_margin (deg)   73.29       67.97       79.33       66.59       at least 60
-zdiff (ohm)          5106        4492        4788        5182        at least 1000
-isupply (mA)         3.518       3.904       3.711       3.729       at most 6
-vod_mc (mV)          324.6       388.6       363.5       360.3       300 to 400
-vcm_mc (V)           1.1893      1.2135      1.1854      1.1881      1.0 to 1.4
-phase_margin_mc      78.36       74.10       82.73       73.04       at least 60
+===================  ==========  ==========  ==========  ==========  ==========  ===============
+Row                  vod_low     vod_high    pin_load    shares      bias50      Limit
+===================  ==========  ==========  ==========  ==========  ==========  ===============
+vod (mV)             328.8       376.2       357.0       355.0       359.6       300 to 400
+vcm (V)              1.1980      1.1978      1.1978      1.1972      1.1979      1.0 to 1.4
+loop_gain (dB)       61.95       61.39       61.66       59.67       62.94       at least 40
+phase_margin (deg)   73.29       67.97       79.33       66.59       68.54       at least 60
+zdiff (ohm)          5106        4492        4788        5182        5114        at least 1000
+isupply (mA)         3.518       3.904       3.711       3.729       3.683       at most 6
+vod_mc (mV)          324.6       388.6       363.5       360.3       364.8       300 to 400
+vcm_mc (V)           1.1893      1.2135      1.1854      1.1881      1.1854      1.0 to 1.4
+phase_margin_mc      78.36       74.10       82.73       73.04       72.30       at least 60
 (deg)
-===================  ==========  ==========  ==========  ==========  ===============
+===================  ==========  ==========  ==========  ==========  ==========  ===============
+
+The bias50 variant halves the reference current, so the engine doubles the
+mirror ratio to 72 tail fingers over one diode finger and lengthens both to
+0.85 um, and its model's least phase margin with two Miller units, 65.8 deg,
+already meets the 60 deg row and its 5 deg margin. A copy of commit 68a35fb,
+whose benches fed every block 100 uA, sized and drew the same variant clean
+(DRC, LVS and extraction pass) and then read a Vod of 630.4 to 694.8 mV, a
+supply current of 6.46 to 7.12 mA and a zdiff down to 892 ohm in the same
+sign-off run, with the tail at twice its current.
+With the bench parameters its worst Vod is 359.6 mV against 357.0 mV for the
+committed block, and its worst phase margin 68.5 deg against 73.6 deg, since
+it has two Miller units where the committed block has three.
 
 The shares variant draws the most that the generator knows: an even diode
 count, so that one tail finger stands between the diode's halves, a CMFB

@@ -19,17 +19,14 @@ set typical [dict create process tt vdd 3.3 temp 27 res typ cap typ]
 # ------------------------------------------------------------------------------
 # The sign-off runs every bench with KLU, so each bench kind must give the
 # default solver's figures, far closer than a factor of two or a swapped sign.
-# Voltages and impedances came out equal to the printed digits on the
-# extracted block, and the loop figures within 3e-6. The supply current of
-# data state 1 moved by 2.7e-4, and by 3.1e-4 with reltol at 1e-6, so the
-# operating point is not settled closer than that, and its currents are held
-# to ngspice's default reltol of 1e-3.
+# Voltages, currents and impedances came out equal to the printed digits on
+# the extracted block, and the loop figures within 3.4e-6.
 # figure            bound     kind
 set bounds {
     vod_mv          {0.008    absolute}
     vcm_v           {8e-6     absolute}
-    isupply_ma      {1e-3     relative}
-    itail_ma        {1e-3     relative}
+    isupply_ma      {1e-5     relative}
+    itail_ma        {1e-5     relative}
     zdiff_ohm       {1e-5     relative}
     zdiff_total_ohm {1e-5     relative}
     zdiff_100m_ohm  {1e-5     relative}
@@ -151,8 +148,8 @@ test bound-relative {a phase margin 1.1e-5 apart misses in either order, 0.9e-5 
     list [apart pm_deg 80.00088 80.0] [apart pm_deg 80.0 80.00088] [apart pm_deg 80.00072 80.0]
 } -result {1 1 0}
 
-test bound-current {a supply current 1.1e-3 apart misses, 0.9e-3 holds} -body {
-    list [apart isupply_ma 3.6040 3.6] [apart isupply_ma 3.6032 3.6]
+test bound-current {a supply current 1.1e-5 apart misses, 0.9e-5 holds} -body {
+    list [apart isupply_ma 3.6000396 3.6] [apart isupply_ma 3.6000324 3.6]
 } -result {1 0}
 
 test bound-factor-two {a loop twice as fast misses} -body {

@@ -8,10 +8,10 @@ The following two commands are all that a fresh machine needs, run from the proj
 
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
-| `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl`, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
+| `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
 | `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, each whatever the one before returns |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file differs from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the centroid check and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`) and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -40,6 +40,18 @@ The benches that signoff runs are given in the following table. Each terminates 
 
 The loop bench is a command, because the CMFB loop lies wholly inside the extracted block. It moves the gates of the OTA input off vcms in the netlist that signoff gives it, writes a deck from `benches/loop_load.sp` (sources, load and lumped line) and `benches/loop.sp` (the two injections and the measures), and exits non-zero when it does not find exactly the OTA input on vcms, when ngspice fails or when a figure cannot be read. `tests/loop_cross.test` compares it at tt with the closed-loop response to vref (`benches/loop_vref.sp`) and with a two-stage hand estimate.
 
+Every bench takes the reference current and vref from `design/lvds_tx.bench.sp`, which the engine writes from the design targets `ibias_ua` and `vref_v` beside the sizes file, and the loop command reads the file beside the sizes file that it is given. The crossing runs, the termination study and the gradient study read the same file, and no deck holds either value as a number. `tests/parameters.test` reads the written file back, fails a missing, garbled, unknown or repeated parameter, and fails any deck of `benches/` or `tests/cases/` that gives the reference current, vref or a nodeset of the common mode as a number.
+
+Every ngspice run on the extracted netlist takes the KLU solver, through the `[spice]` options of `signoff/lvds_tx.toml`, an `.options klu` line in each bench deck and one in the loop command's own deck. KLU can't place a nodeset or a gmin step on a node that only sources or rhigh terminals meet. The loop bench therefore sets its nodeset on the cut gate instead of vcms, and the dc bench takes itail_ma as the supply current less iref instead of reading a 0 V source in series with vsupply, which left such a node and failed at the -40 C corners. `tests/solver.test` runs one point of each bench kind at tt on the extracted block (`make extracted`, which calls `signoff extract`) with KLU and with ngspice's default solver, and fails where a figure moves by more than its bound. The following table gives the figures, their largest difference and the time of each run, from the clean-clone `.ci/run` of commit 8a03372 under `taskset -c 0,1`.
+
+| Bench          | Figures                                       | Largest difference            | Bound          | KLU    | Default |
+|----------------|-----------------------------------------------|-------------------------------|----------------|--------|---------|
+| dc             | vod_mv, vcm_v, isupply_ma, itail_ma           | none in the printed 7 digits  | 8 uV, 1e-5     | 2.4 s  | 5.1 s   |
+| zdiff          | zdiff_ohm, zdiff_total_ohm, zdiff_100m_ohm    | none in the printed 7 digits  | 1e-5           | 2.9 s  | 6.6 s   |
+| loop, line 1   | gain_db, ugf_mhz, pm_deg                      | 3.4e-6 (ugf_mhz)              | 1e-5           | 7.1 s  | 16.6 s  |
+
+The loop figures differ in their sixth digit, and by a little more or less from one run of the test to the next (2.7e-6 for ugf_mhz and none for pm_deg in a run under `taskset -c 4,5`).
+
 ## 3 Repository
 
 The repository is laid out as in the following table.
@@ -49,7 +61,7 @@ The repository is laid out as in the following table.
 | alavex/    | sizing engine (Tcl): specification reader, targets check, table lookup, sizing steps, loop model, proof, sizes reader, netlist writer |
 | spec/      | design targets that the specification table does not give         |
 | tables/    | generator of the gm/ID and passive tables                          |
-| design/    | sizes file and netlist of lvds_tx                                  |
+| design/    | sizes file, bench parameters and netlist of lvds_tx                |
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
 | benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners |
 | signoff/   | signoff configuration, locked limits, pending list                 |
@@ -57,7 +69,7 @@ The repository is laid out as in the following table.
 | doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, termination study, crossings |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
-The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`) and says so in its first line. CI runs the engine again and fails when the committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
+The sizes file `design/lvds_tx.sizes.tcl` and the bench parameters `design/lvds_tx.bench.sp` beside it are written by the engine (`make sizes`) and say so in their first lines. CI runs the engine again and fails when either committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
 
 ## 4 Files under Lock
 
@@ -65,7 +77,7 @@ The sizes file `design/lvds_tx.sizes.tcl` is written by the engine (`make sizes`
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 67e6b2e, with the matched arrays, the computed floorplan and the centroid check of section 9, run under `taskset -c 2,3`, for its first seven minutes beside a clean-clone `.ci/run` on cores 0 and 1. Runs of 181555e and 67b0241, before the centroid check and its fault, gave the same figures to the digits shown. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
+The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 8a03372, with the KLU solver, the bench parameters of section 2 and the NW.b1 check of section 9, run under `taskset -c 2,3` beside three other two-core runs on the remaining cores of the machine. The whole runs of 67e6b2e and of 68a35fb, with ngspice's default solver, gave the same figures to the digits shown, as did runs of 181555e and 67b0241, before the centroid check and its fault. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
 
 | Figure                                   | Value                | Limit             | cb9b7a6              | a1d50a6              |
 |------------------------------------------|----------------------|-------------------|----------------------|----------------------|
@@ -87,18 +99,21 @@ The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` 
 | Block area                               | 13545 um2            |                   | 56666 um2            | 56666 um2            |
 | Wiring capacitance                       | 735 fF               |                   | 786 fF               | 769 fF               |
 
-DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, and tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, and nw_b1_near, which widens a predriver well to 1.0 um from the switch well, fails `make checks` with the NW.b1 check's violation of 1.000 um. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.4 mV over 30 samples, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
-| Run                                         | Sum of checks | spec  | faults |
-|---------------------------------------------|---------------|-------|--------|
-| 67e6b2e, `taskset -c 2,3`, four faults      | 873 s         | 532 s | 325 s  |
-| 67b0241, `taskset -c 0,1`                   | 967 s         | 590 s | 357 s  |
-| cb9b7a6, `taskset -c 0,1`                   | 1033 s        | 693 s | 314 s  |
-| a1d50a6, `taskset -c 2,3`, in `.ci/run`     | 823 s         | 563 s | 244 s  |
+| Run                                                    | Sum of checks | spec  | faults |
+|--------------------------------------------------------|---------------|-------|--------|
+| 8a03372, KLU, `taskset -c 2,3`, five faults            | 530 s         | 347 s | 158 s  |
+| 8a03372, KLU, in `.ci/run` under `taskset -c 0,1`      | 548 s         | 330 s | 194 s  |
+| 68a35fb, default solver, `taskset -c 6,7`, four faults | 1110 s        | 640 s | 442 s  |
+| 67e6b2e, `taskset -c 2,3`, four faults                 | 873 s         | 532 s | 325 s  |
+| 67b0241, `taskset -c 0,1`                              | 967 s         | 590 s | 357 s  |
+| cb9b7a6, `taskset -c 0,1`                              | 1033 s        | 693 s | 314 s  |
+| a1d50a6, `taskset -c 2,3`, in `.ci/run`                | 823 s         | 563 s | 244 s  |
 
 ## 6 Sizing Engine
 
@@ -146,6 +161,6 @@ signoff run signoff/lvds_tx.toml --only drc,lvs -D variant=-shares \
     -D gds=build/variants/shares/lvds_tx.gds -D netlist=build/variants/shares/lvds_tx.spice
 ```
 
-`doc/layout.rst` gives the floorplan, the arrays, their wiring, the refusals, the four variants with their verdicts and worst figures, and the block's area against its device boxes.
+The benches read the reference current and vref from `design/lvds_tx.bench.sp`, so a variant's spec rows are judged in a copy of the project with the variant's sizes and bench parameters in place of the committed ones. `doc/layout.rst` gives the floorplan, the arrays, their wiring, the refusals, the variants with their verdicts and worst figures, and the block's area against its device boxes.
 
-`make checks` runs the project's own centroid check, `checks/centroid.py` (KLayout Python), on the GDS. It finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
+`make checks` runs the project's own checks of the layout on the GDS, each in KLayout Python and each whatever the one before returns. The centroid check, `checks/centroid.py`, finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. The NW.b1 check, `checks/nw_b1.py`, takes the net of each n-well from its N+ ties with every PMOS channel kept apart and fails a pair of wells on different nets that stands closer than 1.8 um. It stands in for the kit's deck, which joins the switch well on ptop to the predriver wells on vdd through the PMOS channels and never applies the rule between them (pending row alavex:check:nw_b1). On the block the least space between wells on different nets is 2.130 um, and the fault nw_b1_near, which widens a predriver well to 1.0 um from the switch well, must fail `make checks`. Both scripts read the GDS through `checks/extraction.py`. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
