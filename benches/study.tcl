@@ -258,7 +258,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     dict for {driver figures} $result {
         puts "$driver dc vod_mv [dict get $figures dc vod_mv] vcm_v [dict get $figures dc vcm_v] load_current_ma [dict get $figures load_current_ma]"
-        dict for {name lines} [dict get $figures study] {
+        dict for {name lines} [dict get $figures loop] {
             dict for {line values} $lines {
                 puts [format "%-7s loop %-13s line %s  gain %6.2f dB  pm %6.2f deg  vcm %.4f V  ptop %.3f V  nbot %.3f V" \
                     $driver $name $line [dict get $values gain_db] [dict get $values pm_deg] \

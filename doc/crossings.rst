@@ -84,7 +84,10 @@ signoff does. A bench file that holds a different count of such lines stops
 the run. The loop runs go through ``loop::run`` of ``benches/loop.tcl``,
 which cuts the CMFB loop at the OTA input of the extracted netlist. Since
 commit 790848d every deck names the KLU solver, and the figures of section 4
-were made before, with ngspice's default solver.
+were made before, with ngspice's default solver. A run on the tree of commit
+7e48360 with KLU, on an extraction of that tree's layout, took 54 s on four
+cores and judged all 72 figures met, with the least phase margin 73.14 deg at
+ss_cold_high_passive_fast.
 
 The runner's procedures were also run at the limits corners tt (zdiff and
 loop) and ss_cold (dc). They gave the same figures, to the digits printed,

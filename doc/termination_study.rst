@@ -128,3 +128,37 @@ while the terminated driver reads 1.56 ohm at its high pin and misses the
 row. An open-pin bench would report the row met. The DC current load keeps
 the terminated operating point, but with no load the low pin reads the
 driver's own 2722 ohm instead of half the 100 ohm, and the high pin 2.9 ohm.
+
+6 Run With the Matched Arrays
+=============================
+
+The study was run again with ``make study`` on the tree of commit 7e48360,
+where the OTA load has two fingers a side, the OTA's current has doubled and
+the engine's driver has three Miller units, with the KLU solver and the bench
+parameters. Its printing had failed since commit 181555e on a wrong key of
+the result, and it now prints every figure. The study driver's Vod at tt is
+354.4 mV in both data states, and the engine again gives it one Miller unit,
+with a least phase margin of 76.8 deg in its open-pin model. The following
+table gives both drivers in the terminated loop bench, the least over both
+data states.
+
+===========  ==================  ====  =========  ===========  ========
+Driver       Corner              Line  Vcm (V)    Gain (dB)    PM (deg)
+===========  ==================  ====  =========  ===========  ========
+engine       tt, 3.3 V, 27 C     0     1.1996     63.65        83.09
+engine       tt, 3.3 V, 27 C     1     1.1995     64.34        79.47
+engine       ss, 3.6 V, -40 C    0     1.2007     64.26        80.25
+engine       ss, 3.6 V, -40 C    1     1.2007     64.85        74.55
+study        tt, 3.3 V, 27 C     0     1.1996     63.65        73.58
+study        tt, 3.3 V, 27 C     1     1.1995     64.34        64.49
+study        ss, 3.6 V, -40 C    0     1.2007     64.26        67.75
+study        ss, 3.6 V, -40 C    1     1.2007     64.85        55.53
+===========  ==================  ====  =========  ===========  ========
+
+With the doubled OTA current the open-pin sizing no longer holds the
+phase-margin row. The study driver falls to 55.5 deg at ss, 3.6 V, -40 C,
+line 1, 4.5 deg under the row and 19.0 deg under the engine's driver, and the
+line costs it 12.2 deg there. The engine's driver, sized with the line and
+both terminations inside its loop, keeps 74.6 deg. The impedance benches read
+as in section 5 to within 0.07 ohm with the terminated and the current loads
+and 1.7 ohm with open pins.
