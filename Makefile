@@ -57,6 +57,7 @@ checks: layout
 	status=0; \
 	$(PYTHON_EXE) checks/centroid.py $(GDS) || status=1; \
 	$(PYTHON_EXE) checks/nw_b1.py $(GDS) || status=1; \
+	$(PYTHON_EXE) checks/guard_rings.py $(GDS) || status=1; \
 	exit $$status
 
 # The committed block as signoff extracts it, for the solver comparison

@@ -12,8 +12,9 @@ Layout of lvds_tx
 This document describes the layout that ``layout/lvds_tx.tcl`` draws in Magic
 from ``design/lvds_tx.sizes.tcl`` (``make layout``): the floorplan that it
 computes from the sizes, the matched arrays of the current sources and the
-CMFB amplifier with their dummies, the sizes that the generator refuses, and
-the variants of the design targets that it was shown to draw.
+CMFB amplifier with their dummies, the guard rings of the switch quad, the
+sizes that the generator refuses, and the variants of the design targets
+that it was shown to draw.
 
 2 Floorplan
 ===========
@@ -33,11 +34,13 @@ Tail mirror              1.6 um above the rail, with its tie row 0.4 um below th
 Tail tie row             2 um above the tallest finger of the mirror's row
 otail route              Metal4, 1.5 um above the tail tie row
 n band tie row           2 um above the tail tie row
-n band                   1.8 um above its tie row, the NMOS switches and the predriver's NMOS
+n band                   1.8 um above its tie row, the NMOS switches and the predriver's NMOS,
+                         with the NMOS switches' guard ring between the tie row and the band
 Output and input tracks  above the n band, from the switch straps and the 4 um output tracks
 p band                   2.5 um above the input tracks, or higher where the output tracks would
                          reach the straps of the PMOS switches
-p band tie row           1.8 um above the p band
+p band tie row           1.8 um above the p band, or 0.4 um above the guard ring of the switch
+                         well where that is higher
 ptop route               1 um above the p band tie row, 4 um of Metal3 to Metal5
 Top array                the highest of the ptop route with 1 um to spare, 1.8 um of NW.b1 above
                          the switch well, and the height at which the CMFB pair below its right
@@ -201,7 +204,67 @@ generator in a text chunk.
 
    OTA input pair (lower row) and OTA load (upper row), both ABBA.
 
-4 Sizes That Are Refused
+4 Guard Rings
+=============
+
+4.1 Rings
+---------
+
+The switch quad stands in three closed tie rings, each contacted along its
+whole length and covered by Metal1. The two NMOS switches lie inside one P+
+ring on vss. The two PMOS switches lie in their own n-well on ptop, whose N+
+ties form a ring inside the well with a column between the switches, so that
+each PMOS stands in an N+ ring of its own. That well lies inside a second P+
+ring on vss. The rings are given in the following table.
+
+=====================  =========  ==================================  ===============================================
+Ring                   Net        Width                               Place
+=====================  =========  ==================================  ===============================================
+N+ in the switch well  ptop       0.4 um rows, 1.0 um end columns,    rows 0.6 um above and below the PMOS
+                                  2.0 um column between the switches  diffusion, columns 0.5 um beside it, the well
+                                                                      0.62 um beyond the ring (NW.e1)
+P+ round the well      vss        0.4 um                              0.62 um outside the switch well
+P+ round the NMOS      vss        0.4 um                              0.6 um above and below the NMOS diffusion,
+                                                                      0.5 um beside it
+=====================  =========  ==================================  ===============================================
+
+Each side of a ring holds one row of 0.16 um cuts at the 0.34 um pitch that
+Magic's contact rule of the kit (``squares-grid 0 160 180``) gives the kit's
+tie generators. The column between the PMOS switches is wide enough to be a
+large array, where the rule sets its cuts 0.36 um apart. The contact areas of
+a ring's columns stop 0.2 um short of its rows, because Magic centres the cuts
+of each area on its own and two areas that met could set cuts closer than
+Cnt.b. The longest stretch without a cut is therefore at a corner, under
+1 um. The rows clear the switches' gate rails on Metal1 by 0.345 um, and the
+pSD of a P+ row stands 0.57 um from the NMOS gates (pSD.j1 asks 0.40 um).
+
+The N+ ring's columns are the switch well's former tie columns, stacked to
+Metal3 and joined to the upper strap of the PMOS switches, so the ring is on
+ptop. The two P+ rings are joined on Metal1 straps 0.6 um wide, at the
+columns of the NMOS ring and at the centre line of the quad, to each other and
+to the vss tie row under the n band.
+
+4.2 Floorplan
+-------------
+
+The rings add 1.0 um of well above and below the PMOS switches and place the
+outer P+ ring between the switch well and the predriver wells. The space of
+NW.b1 between the switch well and the predriver wells, 2.130 um, is unchanged,
+and the outer ring stands 0.62 um from the switch well and 1.11 um from each
+predriver well. The p band tie row rises to 0.4 um above the outer ring, so
+that its vdd line on Metal1 passes above the ring, and the top array keeps
+1.8 um from the switch well and 0.62 um from the outer ring. The generator
+requires that the outer ring keeps 0.6 um from the NMOS ring. The block
+grows from 85.77 um to 86.48 um in height, and its width is unchanged.
+
+.. figure:: figures/switch_quad.png
+
+   The switch quad with NWell, Activ, pSD, GatPoly, Cont and Metal1: the
+   PMOS switches in the switch well with its N+ ring and the outer P+ ring
+   (top), the NMOS switches in their P+ ring (bottom), and the Metal1 straps
+   between the rings and the vss tie row.
+
+5 Sizes That Are Refused
 ========================
 
 Before it draws anything the generator checks the sizes file against the
@@ -241,7 +304,7 @@ compensation study of ``doc/compensation.rst`` is refused by that rule. A Metal3
 no room for Via2 over the strips of a device is an error of the generator
 that names the device, where the first cut skipped the vias.
 
-5 Variants
+6 Variants
 ==========
 
 The generator was run on five variants of the design targets, each a small
@@ -314,11 +377,11 @@ seven Miller units in two rows. CI sizes and draws it with
 ``make sizes views`` into ``build/variants/shares`` and runs the sign-off's
 DRC and LVS on those views.
 
-6 Checks
+7 Checks
 ========
 
 ``tests/layout.test`` runs Magic on the committed sizes, which are drawn, and
-on one sizes file for each case of section 4 except the length of ota_tail,
+on one sizes file for each case of section 5 except the length of ota_tail,
 each the committed file with one entry replaced from
 ``tests/cases/layout``, including a finger of 0.655 um just under the least
 width. Each must write no GDS and print its message. A missing sizes file
@@ -345,3 +408,34 @@ on different nets is 2.130 um, between the switch well and the left
 predriver's well, and the right predriver's well stands as far on the other
 side. The generator also requires the 1.8 um where it draws the predriver
 wells, so a resized predriver stops ``make layout`` before the script sees it.
+
+The guard rings of section 4 are confirmed on the GDS by
+``checks/guard_rings.py``, which ``make checks`` runs after the NW.b1 check.
+It finds every transistor with a drain on outp or outn by KLayout's device
+extraction and groups its fingers into switches by their nets. Round an NMOS
+it needs a closed P+ ring on vss, and round a PMOS an N+ ring on the net of
+its own well inside that well and a closed P+ ring on vss round the well. A
+ring's contacts, each grown to a square 2 um wide, must still close the loop,
+so no gap between contacts is longer than 2 um, and its Metal1 must close the
+loop too. Of several closed rings of one kind round a switch the innermost is
+judged. The script prints each switch with its rings and each defect with its
+place, and fails on any defect. On the block it prints the following lines.
+
+::
+
+    switch  NMOS outn  4 fingers at (58.100, 28.400): P+ ring on vss from (35.710, 22.400) to (60.810, 34.400)
+    switch  NMOS outp  4 fingers at (38.420, 28.400): P+ ring on vss from (35.710, 22.400) to (60.810, 34.400)
+    switch  PMOS outn  21 fingers at (58.100, 52.400): N+ ring on ptop from (28.580, 46.400) to (67.940, 58.400),
+        P+ ring on vss from (26.940, 44.760) to (69.580, 60.040)
+    switch  PMOS outp  21 fingers at (38.420, 52.400): N+ ring on ptop from (28.580, 46.400) to (67.940, 58.400),
+        P+ ring on vss from (26.940, 44.760) to (69.580, 60.040)
+    summary  4 switches, 4 ringed, 0 defects
+
+The ptop bar carries a label on Metal3 so that the checks name the switch
+well's net. ``tests/guard_rings.test`` draws small cases at test time and
+runs the script on each, among them a ring cut open, contact gaps of 1.95,
+2.00 and 2.05 um on a side and round a corner, a side without Metal1, a ring
+on the wrong net, a PMOS with only a P+ ring, and two switches of which only
+one is ringed in both orders. The fault guard_ring_gap of
+``signoff/lvds_tx.toml`` cuts a 1.0 um gap into the top row of the NMOS ring,
+and ``make checks`` must fail on it with the ring open at (44.760, 34.200).

@@ -14,6 +14,7 @@ import klayout.lay as lay
 # ------------------------------------------------------------------------------
 ARRAY_LAYERS = {(31, 0), (1, 0), (5, 0), (6, 0), (8, 0)}     # NWell, Activ, GatPoly, Cont, Metal1
 BLOCK_LAYERS = {(31, 0), (1, 0), (5, 0), (30, 0), (36, 0)}   # NWell, Activ, GatPoly, Metal3, MIM
+RING_LAYERS  = ARRAY_LAYERS | {(14, 0)}                     # and pSD, which tells P+ from N+
 SCALE = 20                                                  # pixels per um
 WIDEST = 1200
 
@@ -88,7 +89,7 @@ def main(gds, arrays, folder, properties):
     for name, (x1, y1, x2, y2) in windows(arrays):
         width = min(WIDEST, int(SCALE * (x2 - x1)))
         height = int(width * (y2 - y1) / (x2 - x1))
-        show(view, BLOCK_LAYERS if name == "block" else ARRAY_LAYERS)
+        show(view, {"block": BLOCK_LAYERS, "switch_quad": RING_LAYERS}.get(name, ARRAY_LAYERS))
         view.zoom_box(db.DBox(x1, y1, x2, y2))
         out = os.path.join(folder, f"{name}.png")
         view.save_image(out, width, height)

@@ -65,7 +65,7 @@ load        77.030, 78.840 um                0.0000 um      pass
 top         48.260, 74.270 um                0.0000 um      pass
 ==========  ===============================  =============  ========
 
-The four variants of ``doc/layout.rst`` section 5 pass the check in every
+The four variants of ``doc/layout.rst`` section 6 pass the check in every
 group as well. The fault tail_no_dummies of ``signoff/lvds_tx.toml`` draws
 the mirror's row without its end dummies, and ``make checks`` fails on it
 with both ends of that row named.

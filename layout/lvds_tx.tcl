@@ -43,6 +43,15 @@ namespace eval layout {
     variable strip_small    0.30    ;# Metal2 area (M2.d) on short fingers
 
     # --------------------------------------------------------------------------
+    # Guard rings
+    # --------------------------------------------------------------------------
+    # A ring is as wide as a tie row and holds one row of cuts at the 0.34 um
+    # pitch of the kit's tie generators. Its rows clear the switches' gate
+    # rails on Metal1 by 0.345 um and their gates by 0.57 um of pSD (pSD.j1).
+    variable ring_width     0.40
+    variable ring_gap       0.60    ;# switch diffusion to a ring row
+
+    # --------------------------------------------------------------------------
     # Generator geometry
     # --------------------------------------------------------------------------
     # Read from the MOS generator in ihp-sg13g2-fet.tcl (guard 0) and checked
@@ -157,6 +166,27 @@ proc layout::tie {kind x1 y1 x2 y2} {
 # Tie row centred on yc
 proc layout::tie_row {kind x1 x2 yc} {
     tie $kind $x1 [- $yc 0.20] $x2 [+ $yc 0.20]
+}
+
+# Closed tie ring inside the box x1 y1 x2 y2, a row along the bottom and
+# the top and a column at each span of columns, by default one at each end.
+# Magic centres the cuts of each contact area on its own, so the column
+# areas stop 0.2 um short of the rows, where two areas that met could set
+# cuts closer than Cnt.b.
+proc layout::ring {kind x1 y1 x2 y2 {columns {}}} {
+    variable ring_width
+    set diffusion [expr {$kind eq "p" ? "hvpsd" : "hvnsd"}]
+    set contact   [expr {$kind eq "p" ? "hvpsc" : "hvnsc"}]
+    if {$columns eq {}} {
+        set columns [list $x1 [+ $x1 $ring_width] [- $x2 $ring_width] $x2]
+    }
+    tie $kind $x1 $y1 $x2 [+ $y1 $ring_width]
+    tie $kind $x1 [- $y2 $ring_width] $x2 $y2
+    foreach {xa xb} $columns {
+        rect $diffusion $xa [+ $y1 $ring_width] $xb [- $y2 $ring_width]
+        rect $contact [+ $xa 0.12] [+ $y1 $ring_width 0.2] [- $xb 0.12] [- $y2 $ring_width 0.2]
+        rect m1 [+ $xa 0.07] [+ $y1 0.07] [- $xb 0.07] [- $y2 0.07]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -665,7 +695,7 @@ namespace eval layout {
     set tie_reach       1.8     ;# tie row below the n band, above the p band and the top
     set well_space      1.8     ;# p-well between n-wells on different nets (NW.b1)
     set well_to_active  0.62    ;# n-well to N+ Activ or a substrate tie in ThickGateOx (NW.d1, NW.f1)
-    set tie_gap         0.5     ;# switch diffusion to its well ties, ThickGateOx stays whole
+    set tie_gap         0.5     ;# switch diffusion to the columns of its ring, ThickGateOx stays whole
     set tie_width       1.0     ;# well ties at the outer ends of the switch pair
     set inputs_to_pband 2.5     ;# predriver input tracks below the p band
     set ptop_height     4.0     ;# ptop route from its bar to the capacitor
@@ -693,16 +723,24 @@ namespace eval layout {
                                 [+ $level(outn) $pin_height [reach $w_switch_p] 0.35]]
     set level(pband_top)   [+ $level(pband) $w_switch_p]
     set level(over_p)      [+ $level(pband_top) 1.0]
-    set level(ntie_p)      [+ $level(pband_top) $tie_reach]
+    set level(nring_low)   [- $level(nband) $ring_gap $ring_width]
+    set level(nring_high)  [+ $level(nband_top) $ring_gap $ring_width]
+    set level(well_low)    [- $level(pband) $ring_gap $ring_width $well_margin]
+    set level(well_high)   [+ $level(pband_top) $ring_gap $ring_width $well_margin]
+    set level(guard_low)   [- $level(well_low) $well_to_active $ring_width]
+    set level(guard_high)  [+ $level(well_high) $well_to_active $ring_width]
+    set level(ntie_p)      [max [+ $level(pband_top) $tie_reach] [+ $level(guard_high) 0.4]]
     set level(ptop_route)  [+ $level(ntie_p) 1.0]
     set y_sense            [+ $level(pband) 0.5]
     set y_vcms             [+ $y_sense $sense_reach 0.3]
 
     # The top array clears the ptop route and keeps NW.b1 from the switch
-    # well. The CMFB pair below its right end keeps its tie row clear of the
-    # predriver wells and its vcms line above the sense resistors.
+    # well and its guard ring. The CMFB pair below its right end keeps its tie
+    # row clear of the predriver wells and its vcms line above the sense
+    # resistors.
     set top_least [max [+ $level(ptop_route) $ptop_height 1.0] \
-                       [+ $level(pband_top) $well_margin $well_space 0.92]]
+                       [+ $level(well_high) $well_space 0.92] \
+                       [+ $level(guard_high) $well_to_active 0.92]]
     set ota_least [max [+ $level(ntie_p) 0.92 $well_to_active 0.2 $tie_reach] [+ $y_vcms 0.82]]
     set level(top)         [max $top_least [+ $ota_least $w_pair [- $vref_rise]]]
     set level(top_high)    [+ $level(top) $w_top]
@@ -755,6 +793,8 @@ namespace eval layout {
     require {$level(outn) + $pin_height <= $level(pband) - [reach $w_switch_p] - 0.35} \
         "the output tracks overrun the plates between the switch pairs"
     require {$gap_switch - 2 * $tie_gap >= $tie_width} "the gap between the pmos switches holds no well tie"
+    require {$level(guard_low) - $level(nring_high) >= $ring_gap} \
+        "the guard ring of the switch well meets the ring of the nmos switches"
     require {$level(ota) - 0.22 + 0.3 + 0.21 <= $level(top) - 0.22 - 0.4} \
         "ota_pair: fingers of $w_pair um put the vcms line over the vcmfb line of the top array"
     require {$level(ota) + $w_pair + 0.62 <= $level(top_high) - $w_load - 0.92} \
@@ -798,22 +838,39 @@ namespace eval layout {
     strap $swpp drain {*}$swp_low
     strap $swpn drain {*}$swp_low
 
-    # Switch well on ptop: N+ tie columns at both ends of the pair and between
-    # them, stacked up to the upper strap. The strap reaches out over the end
-    # ties only below the gate tracks.
+    # Switch well on ptop, ringed by its N+ ties: a row below and above the
+    # pair and a column at both ends and between the switches, so that each
+    # switch stands in a ring of its own. The columns are stacked up to the
+    # upper strap, which reaches out over the end columns only below the gate
+    # tracks.
     set y_ties [list [lindex $swp_high 0] [- $level(pband_top) 0.3]]
     require {[lindex $y_ties 1] - [lindex $y_ties 0] >= 0.6} "switch_p is too narrow for the ptop tie vias"
     set x_ties [list [- $x_swpp $tie_gap $tie_width] [- $x_swpp $tie_gap] \
                     [+ [right $swpp] $tie_gap] [- $x_swpn $tie_gap] \
                     [+ [right $swpn] $tie_gap] [+ [right $swpn] $tie_gap $tie_width]]
     set x_switch_well [list [- [lindex $x_ties 0] $well_margin] [+ [lindex $x_ties end] $well_margin]]
-    rect nwell [lindex $x_switch_well 0] [- $level(pband) $well_margin] \
-        [lindex $x_switch_well 1] [+ $level(pband_top) $well_margin]
+    rect nwell [lindex $x_switch_well 0] $level(well_low) [lindex $x_switch_well 1] $level(well_high)
+    ring n [lindex $x_ties 0] [+ $level(well_low) $well_margin] \
+        [lindex $x_ties end] [- $level(well_high) $well_margin] $x_ties
     foreach {x1 x2} $x_ties {
-        tie n $x1 $level(pband) $x2 $level(pband_top)
         stack [+ $x1 0.1] [lindex $y_ties 0] [- $x2 0.1] [lindex $y_ties 1] 1 3
     }
     rect m3 [+ [lindex $x_ties 0] 0.1] [lindex $y_ties 0] [- [lindex $x_ties end] 0.1] [lindex $y_ties 1]
+
+    # Guard rings on vss: one round the switch well and one round both nmos
+    # switches, joined on Metal1 to each other and to the tie row below at
+    # the columns of the inner ring and at the centre
+    set x_guard [list [- [lindex $x_switch_well 0] $well_to_active $ring_width] \
+                      [+ [lindex $x_switch_well 1] $well_to_active $ring_width]]
+    set x_nring [list [- $x_swnp $tie_gap $ring_width] [+ [right $swnn] $tie_gap $ring_width]]
+    ring p [lindex $x_guard 0] $level(guard_low) [lindex $x_guard 1] $level(guard_high)
+    ring p [lindex $x_nring 0] $level(nring_low) [lindex $x_nring 1] $level(nring_high)
+    foreach x [list [+ [lindex $x_nring 0] 0.2] $x_quad [- [lindex $x_nring 1] 0.2]] {
+        rect m1 [- $x 0.3] $level(ptie_n) [+ $x 0.3] [+ $level(nring_low) 0.2]
+        rect m1 [- $x 0.3] [- $level(nring_high) 0.2] [+ $x 0.3] [+ $level(guard_low) 0.2]
+    }
+    window switch_quad [- [lindex $x_guard 0] 1.0] [- $level(nring_low) 1.0] \
+        [+ [lindex $x_guard 1] 1.0] [+ $level(guard_high) 1.0]
 
     # Output plates from the pmos drains down to the nmos drains
     set outp_plate [list [- [col $swnp 0] 0.3] [+ [last $swnp] 0.3]]
@@ -950,8 +1007,11 @@ namespace eval layout {
     strap $top drain {*}$top_low
     strap $top source [lindex $top_high 0] $level(vdd_rail)
 
-    # ptop bar from the pmos switch sources up to the top drains
+    # ptop bar from the pmos switch sources up to the top drains, labelled so
+    # that the own checks name the switch well's net
     rect m3 [lindex $x_bar 0] [lindex $swp_high 1] [lindex $x_bar 1] [lindex $top_low 0]
+    set y_label [/ [+ [lindex $swp_high 1] [lindex $top_low 0]] 2.0]
+    net_label ptop m3 [- $x_quad 0.3] [- $y_label 0.3] [+ $x_quad 0.3] [+ $y_label 0.3]
 
     # --------------------------------------------------------------------------
     # CMFB amplifier

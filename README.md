@@ -161,6 +161,6 @@ signoff run signoff/lvds_tx.toml --only drc,lvs -D variant=-shares \
     -D gds=build/variants/shares/lvds_tx.gds -D netlist=build/variants/shares/lvds_tx.spice
 ```
 
-The benches read the reference current and vref from `design/lvds_tx.bench.sp`, so a variant's spec rows are judged in a copy of the project with the variant's sizes and bench parameters in place of the committed ones. `doc/layout.rst` gives the floorplan, the arrays, their wiring, the refusals, the variants with their verdicts and worst figures, and the block's area against its device boxes.
+The benches read the reference current and vref from `design/lvds_tx.bench.sp`, so a variant's spec rows are judged in a copy of the project with the variant's sizes and bench parameters in place of the committed ones. `doc/layout.rst` gives the floorplan, the arrays, their wiring, the guard rings, the refusals, the variants with their verdicts and worst figures, and the block's area against its device boxes.
 
-`make checks` runs the project's own checks of the layout on the GDS, each in KLayout Python and each whatever the one before returns. The centroid check, `checks/centroid.py`, finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. The NW.b1 check, `checks/nw_b1.py`, takes the net of each n-well from its N+ ties with every PMOS channel kept apart and fails a pair of wells on different nets that stands closer than 1.8 um. It stands in for the kit's deck, which joins the switch well on ptop to the predriver wells on vdd through the PMOS channels and never applies the rule between them (pending row alavex:check:nw_b1). On the block the least space between wells on different nets is 2.130 um, and the fault nw_b1_near, which widens a predriver well to 1.0 um from the switch well, must fail `make checks`. Both scripts read the GDS through `checks/extraction.py`. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
+`make checks` runs the project's own checks of the layout on the GDS, each in KLayout Python and each whatever the one before returns. The centroid check, `checks/centroid.py`, finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. The NW.b1 check, `checks/nw_b1.py`, takes the net of each n-well from its N+ ties with every PMOS channel kept apart and fails a pair of wells on different nets that stands closer than 1.8 um. It stands in for the kit's deck, which joins the switch well on ptop to the predriver wells on vdd through the PMOS channels and never applies the rule between them (pending row alavex:check:nw_b1). On the block the least space between wells on different nets is 2.130 um, and the fault nw_b1_near, which widens a predriver well to 1.0 um from the switch well, must fail `make checks`. The guard-ring check, `checks/guard_rings.py`, finds every transistor with a drain on outp or outn by KLayout's device extraction and fails a switch that does not lie in a closed ring of its kind: P+ on vss round an NMOS, and round a PMOS an N+ ring on its own well net inside the well with a P+ ring on vss round the well. A ring must hold no gap over 2 um between its contacts and carry Metal1 over its whole length. The fault guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, must fail `make checks`. The three scripts read the GDS through `checks/extraction.py`. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
