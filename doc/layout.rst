@@ -77,9 +77,10 @@ Miller capacitor         3 um right of the resistors, in as many rows of units a
 ---------
 
 The figures of the committed block are given in the following table. The
-area, the device boxes and the count come from ``make figures`` on the GDS of
-the sizes of ``doc/sizing.rst`` section 6, and the wiring capacitance from
-``signoff run signoff/lvds_tx.toml --only pex`` on the same GDS. A device's box is the box of its Magic
+outline, the device boxes and the count come from ``make figures`` on the GDS
+of the sizes of ``doc/sizing.rst`` section 6 at commit ad9ea2a, and the area
+and the wiring capacitance from the whole ``signoff run signoff/lvds_tx.toml``
+in that commit's clean-clone ``.ci/run``. A device's box is the box of its Magic
 cell, with the contacts and, for a PMOS, its n-well. By hand, a Miller unit's
 box is its 25.6 um side with 0.6 um of Metal5 round it, 26.8 um squared or
 718.2 um2, and the three units give the 2154.7 um2 of the table.
@@ -87,14 +88,14 @@ box is its 25.6 um side with 0.6 um of Metal5 round it, 26.8 um squared or
 ===============================  ===========================================
 Figure                           Value
 ===============================  ===========================================
-Outline                          157.72 x 85.77 um
-Area                             13545 um2, 23.9% of the first cut's 56666 um2
+Outline                          157.72 x 86.48 um
+Area                             13657 um2, 24.1% of the first cut's 56666 um2
 Device boxes, MOS                1918.0 um2 (NMOS 789.6, PMOS 1128.4)
 Device boxes, sense resistors    40.9 um2
 Device boxes, Miller units       2154.7 um2
-Device boxes in all              4113.6 um2, 30.4% of the area
+Device boxes in all              4113.6 um2, 30.1% of the area
 MOS devices placed by Magic      44, of which 12 are dummies
-Wiring capacitance (pex)         735 fF
+Wiring capacitance (pex)         751 fF
 ===============================  ===========================================
 
 .. figure:: figures/block.png

@@ -77,7 +77,7 @@ The sizes file `design/lvds_tx.sizes.tcl` and the bench parameters `design/lvds_
 
 ## 5 Figures
 
-The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) of the tree committed as 8a03372, with the KLU solver, the bench parameters of section 2 and the NW.b1 check of section 9, run under `taskset -c 2,3` beside three other two-core runs on the remaining cores of the machine. The whole runs of 67e6b2e and of 68a35fb, with ngspice's default solver, gave the same figures to the digits shown, as did runs of 181555e and 67b0241, before the centroid check and its fault. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
+The figures below come from the whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) in the clean-clone `.ci/run` of commit ad9ea2a, with the KLU solver, the bench parameters of section 2 and the guard rings of section 9, run under `taskset -c 0,1` with nothing else on the machine. The run of 8a03372, before the guard rings, gave the same figures at the corners to the digits shown, as did the whole runs of 67e6b2e and of 68a35fb with ngspice's default solver, and runs of 181555e and 67b0241, before the centroid check and its fault. The Monte Carlo figures of ad9ea2a differ from those of 8a03372 (Vod 342.0 to 363.4 mV, Vcm 1.1864 to 1.2104 V, phase margin 78.4 to 79.6 deg). Its extracted netlist lists the devices in another order than that of 0888793 (its X14 is a Miller unit, where it was a PMOS of the top array), so the 30 fixed-seed samples are not the same draws. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
 
 | Figure                                   | Value                | Limit             | cb9b7a6              | a1d50a6              |
 |------------------------------------------|----------------------|-------------------|----------------------|----------------------|
@@ -88,32 +88,33 @@ The figures below come from one whole run of `signoff run signoff/lvds_tx.toml` 
 | CMFB phase margin, 11 corners            | 73.6 to 85.0 deg     | at least 60 deg   | 73.5 to 84.9 deg     | 74.2 to 85.4 deg     |
 | CMFB unity-gain frequency, 11 corners    | 8.97 to 23.2 MHz     |                   | 8.97 to 23.2 MHz     | 7.60 to 20.8 MHz     |
 | zdiff at 1 kHz, 11 corners               | 4788 to 5900 ohm     | at least 1000 ohm | 4783 to 5897 ohm     | 4772 to 5885 ohm     |
-| Vod, 30 Monte Carlo samples              | 342.0 to 363.4 mV    | 300 to 400 mV     | 340.7 to 363.4 mV    | 345.3 to 365.0 mV    |
-| Vcm, 30 Monte Carlo samples              | 1.1864 to 1.2104 V   | 1.0 to 1.4 V      | 1.1903 to 1.2104 V   | 1.1904 to 1.2097 V   |
-| Phase margin, 30 samples, line 1         | 78.4 to 79.6 deg     | at least 60 deg   | 78.4 to 80.0 deg     | 79.4 to 80.7 deg     |
+| Vod, 30 Monte Carlo samples              | 347.3 to 369.2 mV    | 300 to 400 mV     | 340.7 to 363.4 mV    | 345.3 to 365.0 mV    |
+| Vcm, 30 Monte Carlo samples              | 1.1853 to 1.2147 V   | 1.0 to 1.4 V      | 1.1903 to 1.2104 V   | 1.1904 to 1.2097 V   |
+| Phase margin, 30 samples, line 1         | 78.4 to 79.9 deg     | at least 60 deg   | 78.4 to 80.0 deg     | 79.4 to 80.7 deg     |
 | zse at 1 kHz, 11 corners (stretch)       | 1.84 to 51.6 ohm     | 40 to 140 ohm     | 1.84 to 51.6 ohm     | 1.81 to 51.5 ohm     |
 | zcm at 1 kHz, 11 corners (stretch)       | 1.80 to 2.55 ohm     | at most 200 ohm   | 1.80 to 2.55 ohm     | 1.77 to 2.51 ohm     |
 | zdiff at 100 MHz, 11 corners             | 581 to 912 ohm       |                   | 581 to 912 ohm       | 585 to 918 ohm       |
 | zcm at 100 MHz, 11 corners               | 124 to 179 ohm       |                   | 124 to 179 ohm       | 127 to 182 ohm       |
 | zse at 100 MHz, 11 corners               | 115 to 231 ohm       |                   | 115 to 231 ohm       | 119 to 234 ohm       |
-| Block area                               | 13545 um2            |                   | 56666 um2            | 56666 um2            |
-| Wiring capacitance                       | 735 fF               |                   | 786 fF               | 769 fF               |
+| Block area                               | 13657 um2            |                   | 56666 um2            | 56666 um2            |
+| Wiring capacitance                       | 751 fF               |                   | 786 fF               | 769 fF               |
 
-DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, and nw_b1_near, which widens a predriver well to 1.0 um from the switch well, fails `make checks` with the NW.b1 check's violation of 1.000 um. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, nw_b1_near, which widens a predriver well to 1.0 um from the switch well, fails `make checks` with the NW.b1 check's violation of 1.000 um, and guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, fails `make checks` with "NMOS outp: P+ ring round it is open at (44.760, 34.200)". The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
-The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.4 mV over 30 samples, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
+The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of ad9ea2a, with six faults, took 427 s in all. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
-| Run                                                    | Sum of checks | spec  | faults |
-|--------------------------------------------------------|---------------|-------|--------|
-| 8a03372, KLU, `taskset -c 2,3`, five faults            | 530 s         | 347 s | 158 s  |
-| 8a03372, KLU, in `.ci/run` under `taskset -c 0,1`      | 548 s         | 330 s | 194 s  |
-| 68a35fb, default solver, `taskset -c 6,7`, four faults | 1110 s        | 640 s | 442 s  |
-| 67e6b2e, `taskset -c 2,3`, four faults                 | 873 s         | 532 s | 325 s  |
-| 67b0241, `taskset -c 0,1`                              | 967 s         | 590 s | 357 s  |
-| cb9b7a6, `taskset -c 0,1`                              | 1033 s        | 693 s | 314 s  |
-| a1d50a6, `taskset -c 2,3`, in `.ci/run`                | 823 s         | 563 s | 244 s  |
+| Run                                                           | Sum of checks | spec  | faults |
+|---------------------------------------------------------------|---------------|-------|--------|
+| ad9ea2a, KLU, in `.ci/run` under `taskset -c 0,1`, six faults | 427 s         | 272 s | 138 s  |
+| 8a03372, KLU, `taskset -c 2,3`, five faults                   | 530 s         | 347 s | 158 s  |
+| 8a03372, KLU, in `.ci/run` under `taskset -c 0,1`             | 548 s         | 330 s | 194 s  |
+| 68a35fb, default solver, `taskset -c 6,7`, four faults        | 1110 s        | 640 s | 442 s  |
+| 67e6b2e, `taskset -c 2,3`, four faults                        | 873 s         | 532 s | 325 s  |
+| 67b0241, `taskset -c 0,1`                                     | 967 s         | 590 s | 357 s  |
+| cb9b7a6, `taskset -c 0,1`                                     | 1033 s        | 693 s | 314 s  |
+| a1d50a6, `taskset -c 2,3`, in `.ci/run`                       | 823 s         | 563 s | 244 s  |
 
 ## 6 Sizing Engine
 
