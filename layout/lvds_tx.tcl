@@ -884,6 +884,8 @@ namespace eval layout {
     # Predriver, right: chains nn and pn from inp, mirrored
     # --------------------------------------------------------------------------
     set x_predriver_right [+ [right $swpn] $gap_predriver]
+    require {[lindex $x_nring 0] >= [dict get $np2 end] && [lindex $x_nring 1] <= $x_predriver_right} \
+        "the ring of the nmos switches reaches into a predriver"
     set nn2 [inverter nn2 pre_ngate_p pre_ngate_n $x_predriver_right right]
     set nn1 [inverter nn1 pre_first_p pre_first_n [dict get $nn2 end] right]
     set pn2 [inverter pn2 pre_pgate_p pre_pgate_n [dict get $nn1 end] right]
