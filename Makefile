@@ -14,6 +14,7 @@ SIZES      ?= design/lvds_tx.sizes.tcl
 NETLIST    ?= design/lvds_tx.spice
 GDS        ?= build/gds/lvds_tx.gds
 MAGIC_RUN  := $(dir $(GDS))magic
+LVS_RUN    := $(dir $(GDS))klayout_lvs
 EXTRACTED  := build/extracted/lvds_tx.spice
 SAMPLES    ?= 300
 
@@ -21,8 +22,9 @@ export PDK_ROOT PDK
 
 TABLES     := build/tables
 SLICE      := tests/cases/tables
+LVS_DECK   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/lvs
 
-.PHONY: all views netlist layout figures checks extracted gradient tables slice check sizes proof study test tcltest signoff mc clean
+.PHONY: all views netlist layout figures checks lvs-klayout extracted gradient tables slice check sizes proof study test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views
 all: sizes
@@ -58,7 +60,19 @@ checks: layout
 	$(PYTHON_EXE) checks/centroid.py $(GDS) || status=1; \
 	$(PYTHON_EXE) checks/nw_b1.py $(GDS) || status=1; \
 	$(PYTHON_EXE) checks/guard_rings.py $(GDS) || status=1; \
+	$(PYTHON_EXE) checks/lu_b.py $(GDS) || status=1; \
+	$(PYTHON_EXE) checks/wide_metal.py $(GDS) || status=1; \
 	exit $$status
+
+# The kit's KLayout LVS deck beside the sign-off's LVS. The deck exits 0 on a
+# mismatch, so its log and database give the verdict.
+lvs-klayout: layout netlist
+	rm -rf $(LVS_RUN)
+	$(PYTHON_EXE) checks/klayout_lvs.py inputs $(GDS) $(NETLIST) $(LVS_RUN)
+	$(PYTHON_EXE) $(LVS_DECK)/run_lvs.py --layout=$(LVS_RUN)/lvds_tx.gds --netlist=$(LVS_RUN)/lvds_tx.cdl \
+		--topcell=lvds_tx --run_dir=$(abspath $(LVS_RUN))/run >$(LVS_RUN)/run_lvs.out 2>&1 \
+		|| { tail -n 20 $(LVS_RUN)/run_lvs.out; exit 1; }
+	$(PYTHON_EXE) checks/klayout_lvs.py verdict $(LVS_RUN)/run lvds_tx
 
 # The committed block as signoff extracts it, for the solver comparison
 extracted: $(EXTRACTED)
@@ -123,10 +137,12 @@ slice:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-# The own checks, the proof and the sign-off each run whatever the one
-# before returns, so that a failure never hides the sign-off verdict
+# The own checks, the KLayout LVS, the proof and the sign-off each run
+# whatever the one before returns, so that a failure never hides the sign-off
+# verdict
 test: tcltest
-	status=0; $(MAKE) checks || status=1; $(MAKE) proof || status=1; $(MAKE) signoff || status=1; exit $$status
+	status=0; $(MAKE) checks || status=1; $(MAKE) lvs-klayout || status=1; \
+	$(MAKE) proof || status=1; $(MAKE) signoff || status=1; exit $$status
 
 # The engine tests read the full tables, the layout checks' tests the layout,
 # and the solver comparison the extracted block
