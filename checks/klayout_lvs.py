@@ -26,9 +26,9 @@ DEVICES = {
 # ------------------------------------------------------------------------------
 # Schematic
 # ------------------------------------------------------------------------------
-# The deck's reader builds devices from element lines only. A subcircuit call
-# of a kit device becomes an undefined subcircuit, and the schematic side
-# stays empty, so each call is written as the element it stands for.
+# The deck's reader makes devices of element lines only, and with subcircuit
+# calls of the kit's devices its schematic side stays empty, so each call is
+# written as the element it stands for.
 def logical_lines(path):
     if not os.path.isfile(path):
         raise Failure(f"cannot read {path}")
@@ -192,6 +192,7 @@ def verdict(folder, top):
     misses = 0
     paired = 0
     counts = Counter()
+    unpinned = []
     for pair in cross.each_circuit_pair():
         paired += 1
         if pair.status() != status:
@@ -201,14 +202,20 @@ def verdict(folder, top):
         for kind, each in (("device", cross.each_device_pair), ("net", cross.each_net_pair),
                            ("pin", cross.each_pin_pair)):
             for item in each(pair):
-                counts[kind] += 1
+                if item.first() is not None and item.second() is not None:
+                    counts[kind] += 1
                 if item.status() != status:
                     misses += 1
                     print(f"klayout_lvs  mismatch  {kind} {named(item.first(), kind)} against "
                           f"{named(item.second(), kind)}")
+                elif kind == "pin" and item.second() is None:
+                    unpinned.append(named(item.first(), kind))
     if paired == 0:
         raise Failure(f"{database} pairs no circuit")
 
+    # Internal nets labelled in the layout, such as vcms, are pins there alone
+    if unpinned:
+        print(f"klayout_lvs  labels  {', '.join(sorted(unpinned))} on matched nets, no pins of the schematic")
     for line in found:
         print(f"klayout_lvs  deck  {line.split(' : ', 1)[-1]}")
     matched = misses == 0 and all(MATCH in line for line in found)

@@ -12,8 +12,9 @@ Design Review Table
 This table follows each finding of the plan's design review (R1 to R7), each
 case of the second review of the plan (S1), each finding of the review of
 the sizing engine (E1 to E5), each finding of the review of the layout
-that a part of the layout now answers (F1, F2, F4) and each finding of the
-review of the views that a part now answers (G2) into the project. It states the
+that a part of the layout now answers (F1 to F4) with that review's note on
+the KLayout LVS, and each finding of the review of the views that a part now
+answers (G2) into the project. It states the
 failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
@@ -254,6 +255,30 @@ The following table gives one row per finding.
        runs Magic on such sizes files, which must write no GDS. The centroid
        check of ``make checks`` measures 0.0000 um for the OTA load and the
        CMFB tail against the diode on the block (``doc/matching.rst``).
+   * - F3
+     - The rule scripts' cross-check named TM2.c, which in this kit is
+       TopMetal2 density, for the wide TopMetal2 space, the recommended
+       TM2.bR, and never named the 0.6 um rules M1.f and M2.f to M5.f. The
+       kit's LU.b passes an N+ area of which any part touches the tie grown
+       by 20 um, so an N+ strip from 15 to 25 um off a tie passes it.
+     - high
+     - ``checks/wide_metal.py`` holds the 11 rules M1.e, M1.f, M2.e to M5.e,
+       M2.f to M5.f and TM2.bR in one table. ``checks/lu_b.py`` grows the
+       contacted substrate ties with a circle and flags any part of an N+
+       area beyond 20 um. ``doc/rules.rst`` gives the difference from the
+       kit's deck as read from its source, where the tie also grows as an
+       octagon whose corners reach 21.66 um. The project runs no DRC deck
+       of the kit outside the sign-off. ``make checks`` runs both scripts on
+       the block in CI.
+     - ``tests/wide_metal.test`` draws for each rule a base case 0.01 um
+       under the space and 0.01 um past the width and run thresholds, which
+       fails, and the space at the limit, the width under and the run under,
+       each moved alone, which pass. ``tests/lu_b.test`` draws N+ at 19.9,
+       20.0 and 20.1 um from a tie, corners at 19.940 and 20.082 um, the
+       strip from 15 to 25 um, which must fail at 25.000 um, and a square
+       inside the deck's octagon, which must fail at 20.893 um. On the block
+       the farthest N+ lies 11.600 um from a tie, and the least spaces of
+       M3.f and M5.f stand exactly at their 0.6 um, which passes.
    * - F4
      - A mirror-error figure computed from the centroid offset that the check
        caps at 0.05 um reads about 4 ppm by construction, the first placement
@@ -297,3 +322,19 @@ The following table gives one row per finding.
        violation. On the block the least space between wells on different
        nets is 2.130 um, between the left predriver's well and the switch
        well.
+
+3 Note on the KLayout LVS
+=========================
+
+The review of the layout also noted that the KLayout LVS run could excuse
+every mismatch through one pending row. ``make lvs-klayout`` excludes no
+device class. It runs the kit's deck as shipped on inputs that
+``checks/klayout_lvs.py`` writes from the GDS and ``design/lvds_tx.spice``,
+and passes only where the deck's log says that the netlists match and its
+LVS database pairs every circuit, device, net and pin. On the block it pairs
+all 31 devices of the four classes, 22 nets and 8 pins, and the pending row
+alavex:check:klayout_lvs is dropped. The fault outp_outn_short_klayout
+shorts outp to outn in the layout, and ``make lvs-klayout`` must fail on it.
+``tests/klayout_lvs.test`` also fails a schematic with one switch drain
+moved from outn to outp, and a log that says match beside a database that
+does not.

@@ -13,8 +13,8 @@ This document describes the layout that ``layout/lvds_tx.tcl`` draws in Magic
 from ``design/lvds_tx.sizes.tcl`` (``make layout``): the floorplan that it
 computes from the sizes, the matched arrays of the current sources and the
 CMFB amplifier with their dummies, the guard rings of the switch quad, the
-sizes that the generator refuses, and the variants of the design targets
-that it was shown to draw.
+sizes that the generator refuses, the variants of the design targets that
+it was shown to draw, and the checks that run on the drawn block.
 
 2 Floorplan
 ===========
@@ -440,3 +440,48 @@ on the wrong net, a PMOS with only a P+ ring, and two switches of which only
 one is ringed in both orders. The fault guard_ring_gap of
 ``signoff/lvds_tx.toml`` cuts a 1.0 um gap into the top row of the NMOS ring,
 and ``make checks`` must fail on it with the ring open at (44.760, 34.200).
+
+The latch-up rule LU.b and the space beside wide metal lines are measured on
+the GDS by ``checks/lu_b.py`` and ``checks/wide_metal.py``, which
+``make checks`` runs after the guard-ring check. ``doc/rules.rst`` gives
+both scripts, their results on the block and where they differ from the
+kit's deck.
+
+``make lvs-klayout`` runs the kit's KLayout LVS deck, ``run_lvs.py`` under
+``libs.tech/klayout/tech/lvs``, in its flat mode on the GDS against
+``design/lvds_tx.spice``, beside the sign-off's LVS. On the block as drawn
+the deck ended "Netlists don't match" for two causes in its inputs. In flat
+mode it takes every label of the hierarchy as a net name, so the pin labels
+S, D and G of the kit's device cells renamed the top nets (``S|S1|...|vss``).
+Its reader makes devices of element lines (M, C, R, Q, L and D), not of
+subcircuit calls, and with the netlist's calls of the kit's devices its
+schematic side stayed empty.
+``checks/klayout_lvs.py`` therefore writes the deck's inputs into
+``build/gds/klayout_lvs``: a copy of the GDS without the labels of its device
+cells, the top cell's labels kept, and the netlist with each call of a kit
+device written as its element (M, R or C), with nets and parameters as they
+stand. The deck runs as the kit ships it. It exits 0 on a mismatch, so the
+script then reads the deck's log and LVS database and passes only where the
+log says that the netlists match and every circuit, device, net and pin is
+paired. No device class is excluded. The deck's own purge drops the shorted
+dummies, which it can see only in a flat netlist. The fault
+outp_outn_short_klayout of ``signoff/lvds_tx.toml`` plants the short of
+outp and outn, and ``make lvs-klayout`` must fail on it with the merged net
+outn,outp.
+
+The deck's result on the block in the clean-clone ``.ci/run`` of commit
+49e4e11 is given in the following table, as its LVS database pairs the
+devices after the deck's own combining of parallel devices. The deck ended
+"Congratulations! Netlists match." in about 2 s and paired 22 nets and the 8
+pins of the schematic. ptop and vcms are labelled in the layout and are no
+pins of the schematic, and their nets are paired too. The three Miller units
+count as one cap_cmim of m = 3 on both sides.
+
+==============  ======  =========
+Device class    Layout  Schematic
+==============  ======  =========
+sg13_hv_nmos    15      15
+sg13_hv_pmos    13      13
+rhigh           2       2
+cap_cmim        1       1
+==============  ======  =========

@@ -149,8 +149,9 @@ test garbled-gds {a file that is no GDS fails} -body {
 test block {the deck matches the block} -body {
     set result [deck match {}]
     puts [join [lines $result "klayout_lvs  devices *"] \n]
-    list [lindex $result 0] [lines $result "klayout_lvs  deck *"] [lines $result "summary *"]
-} -result {0 {{klayout_lvs  deck  INFO : Congratulations! Netlists match.}} {{summary  lvds_tx netlists match, 31 devices, 22 nets and 10 pins paired, 0 mismatches}}}
+    list [lindex $result 0] [lines $result "klayout_lvs  labels *"] [lines $result "klayout_lvs  deck *"] \
+        [lines $result "summary *"]
+} -result {0 {{klayout_lvs  labels  ptop, vcms on matched nets, no pins of the schematic}} {{klayout_lvs  deck  INFO : Congratulations! Netlists match.}} {{summary  lvds_tx netlists match, 31 devices, 22 nets and 8 pins paired, 0 mismatches}}}
 
 test moved-drain {a schematic with one switch drain moved from outn to outp fails} -body {
     set result [deck moved {"Mswnn outn " "Mswnn outp "}]

@@ -9,9 +9,9 @@ The following two commands are all that a fresh machine needs, run from the proj
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
 | `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
-| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, each whatever the one before returns |
+| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, each whatever the one before returns |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`) and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -23,7 +23,7 @@ The project needs the following tools on PATH, with the kit in `$PDK_ROOT/ihp-sg
 | ngspice   | benches, with the kit's PSP models                         |
 | magic     | layout generator, extraction                               |
 | netgen    | LVS, called by signoff                                     |
-| klayout   | the kit's DRC deck, called by signoff, and through `$PYTHON_EXE` the own checks and the figures |
+| klayout   | the kit's DRC deck, called by signoff, the kit's LVS deck in `make lvs-klayout`, and through `$PYTHON_EXE` the own checks and the figures |
 | signoff   | the project's sign-off                                     |
 
 `signoff` is the sign-off of this project. It runs the kit's DRC deck, Magic and netgen LVS, extraction, every bench on the extracted netlist at the 11 corners of `signoff/lvds_tx.limits.toml`, the Monte Carlo rows and the planted faults. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
@@ -65,8 +65,8 @@ The repository is laid out as in the following table.
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
 | benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners |
 | signoff/   | signoff configuration, locked limits, pending list                 |
-| checks/    | the project's own checks of the layout, in KLayout Python          |
-| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, termination study, crossings |
+| checks/    | the project's own checks of the layout and the inputs and verdict of the kit's KLayout LVS deck, in KLayout Python |
+| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, own rule scripts, termination study, crossings |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
 The sizes file `design/lvds_tx.sizes.tcl` and the bench parameters `design/lvds_tx.bench.sp` beside it are written by the engine (`make sizes`) and say so in their first lines. CI runs the engine again and fails when either committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
@@ -77,7 +77,7 @@ The sizes file `design/lvds_tx.sizes.tcl` and the bench parameters `design/lvds_
 
 ## 5 Figures
 
-The figures below come from the whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) in the clean-clone `.ci/run` of commit ad9ea2a, with the KLU solver, the bench parameters of section 2 and the guard rings of section 9, run under `taskset -c 0,1` with nothing else on the machine. The run of 8a03372, before the guard rings, gave the same figures at the corners to the digits shown, as did the whole runs of 67e6b2e and of 68a35fb with ngspice's default solver, and runs of 181555e and 67b0241, before the centroid check and its fault. The Monte Carlo figures of ad9ea2a differ from those of 8a03372 (Vod 342.0 to 363.4 mV, Vcm 1.1864 to 1.2104 V, phase margin 78.4 to 79.6 deg). Its extracted netlist lists the devices in another order than that of 0888793 (its X14 is a Miller unit, where it was a PMOS of the top array), so the 30 fixed-seed samples are not the same draws. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
+The figures below come from the whole run of `signoff run signoff/lvds_tx.toml` (signoff 1.6c) in the clean-clone `.ci/run` of commit 49e4e11, with the KLU solver, the bench parameters of section 2, the guard rings of section 9 and the KLayout LVS and rule scripts in the same run, under `taskset -c 0,1` with nothing else on the machine. The run of ad9ea2a, before the rule scripts and the KLayout LVS, gave the same figures to the digits shown, Monte Carlo rows included. The run of 8a03372, before the guard rings, gave the same figures at the corners to the digits shown, as did the whole runs of 67e6b2e and of 68a35fb with ngspice's default solver, and runs of 181555e and 67b0241, before the centroid check and its fault. The Monte Carlo figures of ad9ea2a differ from those of 8a03372 (Vod 342.0 to 363.4 mV, Vcm 1.1864 to 1.2104 V, phase margin 78.4 to 79.6 deg). Its extracted netlist lists the devices in another order than that of 0888793 (its X14 is a Miller unit, where it was a PMOS of the top array), so the 30 fixed-seed samples are not the same draws. The verdict was SIGNOFF OPEN, with every failing item on `signoff/pending`. Each figure is the worst of both data states at the 11 corners (at line 0 and 1 for the loop), or over 30 Monte Carlo samples at tt, on the extracted netlist with wire resistance. The last two columns give the run of commit cb9b7a6, with the arrays in the fixed floorplan of the first cut, and that of commit a1d50a6, before the arrays.
 
 | Figure                                   | Value                | Limit             | cb9b7a6              | a1d50a6              |
 |------------------------------------------|----------------------|-------------------|----------------------|----------------------|
@@ -99,22 +99,23 @@ The figures below come from the whole run of `signoff run signoff/lvds_tx.toml` 
 | Block area                               | 13657 um2            |                   | 56666 um2            | 56666 um2            |
 | Wiring capacitance                       | 751 fF               |                   | 786 fF               | 769 fF               |
 
-DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, nw_b1_near, which widens a predriver well to 1.0 um from the switch well, fails `make checks` with the NW.b1 check's violation of 1.000 um, and guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, fails `make checks` with "NMOS outp: P+ ring round it is open at (44.760, 34.200)". The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, nw_b1_near, which widens a predriver well to 1.0 um from the switch well, fails `make checks` with the NW.b1 check's violation of 1.000 um, guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, fails `make checks` with "NMOS outp: P+ ring round it is open at (44.760, 34.200)", and outp_outn_short_klayout, the same short as outp_outn_short, fails `make lvs-klayout` with the merged net outn,outp. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of ad9ea2a, with six faults, took 427 s in all. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
-| Run                                                           | Sum of checks | spec  | faults |
-|---------------------------------------------------------------|---------------|-------|--------|
-| ad9ea2a, KLU, in `.ci/run` under `taskset -c 0,1`, six faults | 427 s         | 272 s | 138 s  |
-| 8a03372, KLU, `taskset -c 2,3`, five faults                   | 530 s         | 347 s | 158 s  |
-| 8a03372, KLU, in `.ci/run` under `taskset -c 0,1`             | 548 s         | 330 s | 194 s  |
-| 68a35fb, default solver, `taskset -c 6,7`, four faults        | 1110 s        | 640 s | 442 s  |
-| 67e6b2e, `taskset -c 2,3`, four faults                        | 873 s         | 532 s | 325 s  |
-| 67b0241, `taskset -c 0,1`                                     | 967 s         | 590 s | 357 s  |
-| cb9b7a6, `taskset -c 0,1`                                     | 1033 s        | 693 s | 314 s  |
-| a1d50a6, `taskset -c 2,3`, in `.ci/run`                       | 823 s         | 563 s | 244 s  |
+| Run                                                             | Sum of checks | spec  | faults |
+|-----------------------------------------------------------------|---------------|-------|--------|
+| 49e4e11, KLU, in `.ci/run` under `taskset -c 0,1`, seven faults | 458 s         | 298 s | 142 s  |
+| ad9ea2a, KLU, in `.ci/run` under `taskset -c 0,1`, six faults   | 427 s         | 272 s | 138 s  |
+| 8a03372, KLU, `taskset -c 2,3`, five faults                     | 530 s         | 347 s | 158 s  |
+| 8a03372, KLU, in `.ci/run` under `taskset -c 0,1`               | 548 s         | 330 s | 194 s  |
+| 68a35fb, default solver, `taskset -c 6,7`, four faults          | 1110 s        | 640 s | 442 s  |
+| 67e6b2e, `taskset -c 2,3`, four faults                          | 873 s         | 532 s | 325 s  |
+| 67b0241, `taskset -c 0,1`                                       | 967 s         | 590 s | 357 s  |
+| cb9b7a6, `taskset -c 0,1`                                       | 1033 s        | 693 s | 314 s  |
+| a1d50a6, `taskset -c 2,3`, in `.ci/run`                         | 823 s         | 563 s | 244 s  |
 
 ## 6 Sizing Engine
 
@@ -164,4 +165,6 @@ signoff run signoff/lvds_tx.toml --only drc,lvs -D variant=-shares \
 
 The benches read the reference current and vref from `design/lvds_tx.bench.sp`, so a variant's spec rows are judged in a copy of the project with the variant's sizes and bench parameters in place of the committed ones. `doc/layout.rst` gives the floorplan, the arrays, their wiring, the guard rings, the refusals, the variants with their verdicts and worst figures, and the block's area against its device boxes.
 
-`make checks` runs the project's own checks of the layout on the GDS, each in KLayout Python and each whatever the one before returns. The centroid check, `checks/centroid.py`, finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. The NW.b1 check, `checks/nw_b1.py`, takes the net of each n-well from its N+ ties with every PMOS channel kept apart and fails a pair of wells on different nets that stands closer than 1.8 um. It stands in for the kit's deck, which joins the switch well on ptop to the predriver wells on vdd through the PMOS channels and never applies the rule between them (pending row alavex:check:nw_b1). On the block the least space between wells on different nets is 2.130 um, and the fault nw_b1_near, which widens a predriver well to 1.0 um from the switch well, must fail `make checks`. The guard-ring check, `checks/guard_rings.py`, finds every transistor with a drain on outp or outn by KLayout's device extraction and fails a switch that does not lie in a closed ring of its kind: P+ on vss round an NMOS, and round a PMOS an N+ ring on its own well net inside the well with a P+ ring on vss round the well. A ring must hold no gap over 2 um between its contacts and carry Metal1 over its whole length. The fault guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, must fail `make checks`. The three scripts read the GDS through `checks/extraction.py`. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
+`make checks` runs the project's own checks of the layout on the GDS, each in KLayout Python and each whatever the one before returns. The centroid check, `checks/centroid.py`, finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. The NW.b1 check, `checks/nw_b1.py`, takes the net of each n-well from its N+ ties with every PMOS channel kept apart and fails a pair of wells on different nets that stands closer than 1.8 um. It stands in for the kit's deck, which joins the switch well on ptop to the predriver wells on vdd through the PMOS channels and never applies the rule between them (pending row alavex:check:nw_b1). On the block the least space between wells on different nets is 2.130 um, and the fault nw_b1_near, which widens a predriver well to 1.0 um from the switch well, must fail `make checks`. The guard-ring check, `checks/guard_rings.py`, finds every transistor with a drain on outp or outn by KLayout's device extraction and fails a switch that does not lie in a closed ring of its kind: P+ on vss round an NMOS, and round a PMOS an N+ ring on its own well net inside the well with a P+ ring on vss round the well. A ring must hold no gap over 2 um between its contacts and carry Metal1 over its whole length. The fault guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, must fail `make checks`. The LU.b check, `checks/lu_b.py`, fails an N+ area outside an n-well of which any part lies more than 20 um from a contacted substrate tie, and the wide-metal check, `checks/wide_metal.py`, fails a space beside a wide line of Metal1 to Metal5 or TopMetal2 under the kit's M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. `doc/rules.rst` gives both, their results on the block and where the kit's deck differs, among them an N+ strip from 15 to 25 um off a tie, which the deck passes and the script flags. The scripts read the GDS through `checks/extraction.py`.
+
+`make lvs-klayout` runs the kit's KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`, flat mode) on the GDS against `design/lvds_tx.spice`, beside the sign-off's LVS. `checks/klayout_lvs.py` writes the deck's two inputs into `build/gds/klayout_lvs`, a copy of the GDS without the pin labels of the kit's device cells, which the deck's flat mode would take as net names, and the netlist with each kit device call written as its element line, as the deck's reader makes devices of element lines only and leaves the schematic empty on subcircuit calls. It then passes only where the deck's log says that the netlists match and its LVS database pairs every circuit, device, net and pin, because the deck exits 0 on a mismatch. No device class is excluded. The fault outp_outn_short_klayout plants the short of outp and outn and must fail `make lvs-klayout`. `doc/layout.rst` section 7 gives the deck's summary on the block. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
