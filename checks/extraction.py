@@ -1,5 +1,5 @@
 # ==============================================================================
-# extraction.py    GDS reading and net extraction for the checks
+# extraction.py    GDS reading, net extraction and exit codes for the checks
 # ==============================================================================
 import os
 
@@ -101,3 +101,23 @@ def extract(path, wells=False):
 
     extraction.extract_netlist()
     return layout, top, extraction
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+def counted(number, noun, plural=None):
+    return f"{number} {noun}" if number == 1 else f"{number} {plural or noun + 's'}"
+
+
+# Exit code of a check's work: 0 where it passes, 1 where it fails, stops on a
+# Failure or crashes, the last two printed under the check's name
+def guarded(name, subject, work):
+    try:
+        return 0 if work() else 1
+    except Failure as failure:
+        print(f"{name}: {failure}")
+        return 1
+    except Exception as error:
+        print(f"{name}: crashed on {subject}: {type(error).__name__}: {error}")
+        return 1

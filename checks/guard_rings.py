@@ -7,7 +7,7 @@ from collections import Counter
 
 import klayout.db as db
 
-from extraction import Failure, extract
+from extraction import Failure, counted, extract, guarded
 
 # ------------------------------------------------------------------------------
 # Limits
@@ -238,10 +238,6 @@ def judge(switch, layers, dbu):
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
-def counted(number, noun, plural=None):
-    return f"{number} {noun}" if number == 1 else f"{number} {plural or noun + 's'}"
-
-
 def report(found, dbu):
     ringed = defects_total = 0
     for switch, rings, defects in found:
@@ -263,7 +259,8 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="guard_rings.py")
     parser.add_argument("gds")
     options = parser.parse_args(argv)
-    try:
+
+    def work():
         layout, top, extraction = extract(options.gds, wells=True)
         circuit = extraction.netlist().circuit_by_name(top.name)
         layers = Layers(extraction)
@@ -271,13 +268,8 @@ def main(argv):
         for switch in switches(options.gds, circuit, layout.dbu):
             rings, defects = judge(switch, layers, layout.dbu)
             found.append((switch, rings, defects))
-    except Failure as failure:
-        print(f"guard_rings: {failure}")
-        return 1
-    except Exception as error:
-        print(f"guard_rings: crashed on {options.gds}: {type(error).__name__}: {error}")
-        return 1
-    return 0 if report(found, layout.dbu) else 1
+        return report(found, layout.dbu)
+    return guarded("guard_rings", options.gds, work)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from collections import Counter
 
 import klayout.db as db
 
-from extraction import Failure, read_layout
+from extraction import Failure, counted, guarded, read_layout
 
 # ------------------------------------------------------------------------------
 # Kit devices
@@ -117,10 +117,6 @@ def layout(path, target):
     return top.name, kept, removed, cells
 
 
-def counted(number, noun):
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
-
-
 def inputs(gds, spice, folder):
     subcircuit, text = schematic(spice)
     os.makedirs(folder, exist_ok=True)
@@ -132,6 +128,7 @@ def inputs(gds, spice, folder):
         target.write(text)
     print(f"klayout_lvs  inputs  {counted(kept, 'label')} of {top} kept, "
           f"{counted(removed, 'label')} of {counted(cells, 'device cell')} removed")
+    return True
 
 
 # ------------------------------------------------------------------------------
@@ -239,18 +236,9 @@ def main(argv):
     judge.add_argument("folder")
     judge.add_argument("top")
     options = parser.parse_args(argv)
-    subject = options.gds if options.command == "inputs" else options.folder
-    try:
-        if options.command == "inputs":
-            inputs(options.gds, options.spice, options.folder)
-            return 0
-        return 0 if verdict(options.folder, options.top) else 1
-    except Failure as failure:
-        print(f"klayout_lvs: {failure}")
-        return 1
-    except Exception as error:
-        print(f"klayout_lvs: crashed on {subject}: {type(error).__name__}: {error}")
-        return 1
+    if options.command == "inputs":
+        return guarded("klayout_lvs", options.gds, lambda: inputs(options.gds, options.spice, options.folder))
+    return guarded("klayout_lvs", options.folder, lambda: verdict(options.folder, options.top))
 
 
 if __name__ == "__main__":

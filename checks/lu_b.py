@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from extraction import ACTIV, CONT, NWELL, PSD, Failure, read_layout
+from extraction import ACTIV, CONT, NWELL, PSD, Failure, counted, guarded, read_layout
 
 # ------------------------------------------------------------------------------
 # Limit
@@ -163,10 +163,6 @@ def at(block, point):
     return f"({point.x * block.unit:.3f}, {point.y * block.unit:.3f})"
 
 
-def counted(number, noun):
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
-
-
 def report(block, violations, worst):
     for distance, place, box in violations:
         print(f"lu_b  violation  N+ area from {at(block, box.p1)} to {at(block, box.p2)}: "
@@ -184,16 +180,11 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="lu_b.py")
     parser.add_argument("gds")
     options = parser.parse_args(argv)
-    try:
+
+    def work():
         block = Block(options.gds)
-        violations, worst = measure(block)
-    except Failure as failure:
-        print(f"lu_b: {failure}")
-        return 1
-    except Exception as error:
-        print(f"lu_b: crashed on {options.gds}: {type(error).__name__}: {error}")
-        return 1
-    return 0 if report(block, violations, worst) else 1
+        return report(block, *measure(block))
+    return guarded("lu_b", options.gds, work)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import math
 import sys
 from fractions import Fraction
 
-from extraction import Failure, extract
+from extraction import Failure, counted, extract, guarded
 
 # ------------------------------------------------------------------------------
 # Limit
@@ -114,10 +114,6 @@ def shown(dbu, space):
     return f"{math.sqrt(square) * dbu:.3f} um between {first} and {second} at {place}"
 
 
-def counted(number, noun):
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
-
-
 def report(dbu, found, measured, violations, least):
     for space in violations:
         print(f"nw_b1  violation  {shown(dbu, space)}, less than {LIMIT_UM} um")
@@ -133,16 +129,11 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="nw_b1.py")
     parser.add_argument("gds")
     options = parser.parse_args(argv)
-    try:
+
+    def work():
         dbu, found = wells(options.gds)
-        measured, violations, least = measure(dbu, found)
-    except Failure as failure:
-        print(f"nw_b1: {failure}")
-        return 1
-    except Exception as error:
-        print(f"nw_b1: crashed on {options.gds}: {type(error).__name__}: {error}")
-        return 1
-    return 0 if report(dbu, found, measured, violations, least) else 1
+        return report(dbu, found, *measure(dbu, found))
+    return guarded("nw_b1", options.gds, work)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from extraction import Failure, read_layout
+from extraction import Failure, counted, guarded, read_layout
 
 # ------------------------------------------------------------------------------
 # Rules
@@ -117,10 +117,6 @@ def shown(dbu, space):
             f"at ({x * dbu:.3f}, {y * dbu:.3f})")
 
 
-def counted(number, noun):
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
-
-
 def report(dbu, judged):
     total = 0
     for rule, _, violations, _ in judged:
@@ -142,16 +138,11 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="wide_metal.py")
     parser.add_argument("gds")
     options = parser.parse_args(argv)
-    try:
+
+    def work():
         dbu, found = metals(options.gds)
-        judged = [(rule, *judge(rule, dbu, found[rule.number])) for rule in RULES]
-    except Failure as failure:
-        print(f"wide_metal: {failure}")
-        return 1
-    except Exception as error:
-        print(f"wide_metal: crashed on {options.gds}: {type(error).__name__}: {error}")
-        return 1
-    return 0 if report(dbu, judged) else 1
+        return report(dbu, [(rule, *judge(rule, dbu, found[rule.number])) for rule in RULES])
+    return guarded("wide_metal", options.gds, work)
 
 
 if __name__ == "__main__":
