@@ -175,10 +175,9 @@ def verdict(folder, top):
     classes = {}
     for side, netlist in (("layout", lvs.netlist()), ("schematic", lvs.reference)):
         circuits = [c for c in netlist.each_circuit() if c.name.lower() == top.lower()] if netlist else []
-        circuit = circuits[0] if circuits else None
-        if circuit is None:
+        if not circuits:
             raise Failure(f"{database} holds no {side} circuit {top}")
-        for device in circuit.each_device():
+        for device in circuits[0].each_device():
             classes.setdefault(device.device_class().name.lower(), Counter())[side] += 1
     for name in sorted(classes):
         print(f"klayout_lvs  devices  {name:<13} layout {classes[name]['layout']:>3}  "

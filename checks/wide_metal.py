@@ -39,10 +39,10 @@ RULES = [
 def metals(path):
     layout, top = read_layout(path)
     found = {}
-    for rule in RULES:
-        index = layout.find_layer(rule.number, 0)
+    for number in {rule.number for rule in RULES}:
+        index = layout.find_layer(number, 0)
         region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
-        found[rule.number] = region.merged()
+        found[number] = region.merged()
     if all(region.is_empty() for region in found.values()):
         raise Failure(f"{path} holds no shapes on Metal1 to Metal5 or TopMetal2")
 
@@ -102,8 +102,8 @@ def judge(rule, dbu, metal):
     wide = wide_lines(metal, width // 2)
     if wide.is_empty():
         return False, [], None
-    violations = sorted(spaces(metal, wide, space, run), key=lambda found: found.place)
     nearby = spaces(metal, wide, 2 * space, run)
+    violations = sorted((found for found in nearby if found.distance < space), key=lambda found: found.place)
     least = min(nearby, key=lambda found: (found.distance, found.place)) if nearby else None
     return True, violations, least
 
