@@ -16,6 +16,7 @@ OUTPUTS        = ("outp", "outn")
 CONTACT_GAP_UM = 2.0    # most space between neighbouring contacts of a ring
 METAL_REACH_UM = 0.1    # tie Metal1 stands 0.07 um inside the diffusion edges
 CLOSING_UM     = 1.5    # bridges gaps up to 3 um to find an open ring
+EDGE_UM        = 0.01   # ties within this of the inner edge make the nearest ring
 
 
 # ------------------------------------------------------------------------------
@@ -185,9 +186,13 @@ class Ring:
 # closed polygon may take in tie rows near the ring, so only the places are
 # shown. Closing also fills holes under twice its reach, so an open ring that
 # tight shows as no ring at all.
-def open_ring(label, ties, footprint, dbu, about):
+def bridged(ties, footprint, dbu):
     reach = round(CLOSING_UM / dbu)
-    closed = ring_round(ties.sized(reach).sized(-reach), footprint)
+    return ring_round(ties.sized(reach).sized(-reach), footprint)
+
+
+def open_ring(label, ties, footprint, dbu, about):
+    closed = bridged(ties, footprint, dbu)
     if closed is None:
         return f"no closed {label} ring {about}"
     whole = db.Region(closed[0])
@@ -195,6 +200,20 @@ def open_ring(label, ties, footprint, dbu, about):
                      if ring_round(whole - db.Region(piece), footprint) is None), key=lambda p: (p.x, p.y))
     where = " and ".join(f"({point.x * dbu:.3f}, {point.y * dbu:.3f})" for point in places)
     return f"{label} ring {about} is open" + (f" at {where}" if where else "")
+
+
+# The ring nearest the footprint, closed or open. Its inner edge is the hole
+# of the innermost ring after closing, and its ties are those on that edge. A
+# closed ring further out then cannot stand in for an open one next to the
+# switch. Returns the closed ring, or None with the ties of the open one.
+def nearest_ring(ties, footprint, dbu):
+    closed = ring_round(ties, footprint)
+    inner = bridged(ties, footprint, dbu)
+    if inner is None:
+        return closed, ties
+    edge = db.Region(inner[1]).sized(round(EDGE_UM / dbu))
+    near = ties.interacting(edge)
+    return ring_round(near, footprint), near
 
 
 # ------------------------------------------------------------------------------
@@ -220,9 +239,9 @@ def judge(switch, layers, dbu):
     required, defects = needs(switch, layers)
     rings = []
     for label, ties, footprint, net, shown, about in required:
-        closed = ring_round(ties, footprint)
+        closed, near = nearest_ring(ties, footprint, dbu)
         if closed is None:
-            defects.append(open_ring(label, ties, footprint, dbu, about))
+            defects.append(open_ring(label, near, footprint, dbu, about))
             continue
         ring = Ring(label, closed, footprint, dbu)
         layer = "p_sd" if label == "P+" else "n_sd"

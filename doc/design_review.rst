@@ -14,8 +14,8 @@ case of the second review of the plan (S1), each finding of the review of
 the sizing engine (E1 to E5), each finding of the review of the layout
 that a part of the layout now answers (F1 to F4) with that review's note on
 the KLayout LVS, and each finding of the review of the views that a part now
-answers (G2) into the project. It states the
-failing case, its severity, the fix or the reason for none, and the test or run
+answers (G2), and the findings of the review of landed main 9d9e535 (L1
+and L2) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
 
@@ -317,11 +317,42 @@ The following table gives one row per finding.
        (passes), a PMOS whose channel joins a vdd well to a ptop well 1.0 um
        away (fails), unequal spaces in both orders, and a missing, garbled
        or empty GDS, a GDS without n-wells and one with all wells on one net
-       (each fails). The fault nw_b1_near widens a predriver well to 1.0 um
+       (each fails). The fault nw_b1_near widens a predriver well to 1.7 um
        from the switch well and must fail ``make checks`` with the script's
-       violation. On the block the least space between wells on different
+       violation (row L1). On the block the least space between wells on different
        nets is 2.130 um, between the left predriver's well and the switch
        well.
+   * - L1
+     - The fault nw_b1_near widened a predriver vdd well to 1.0 um from the
+       switches' ptop well. Since the guard rings landed, the outer P+ ring
+       on vss lies in that gap, so the well overlapped it. On that copy
+       signoff's DRC failed on NW.c1, pSD.c and NW.f1 with no NW.b1 marker,
+       so the fault no longer planted NW.b1 alone, and the pending row
+       alavex:check:nw_b1 described a geometry that the fault no longer drew.
+     - medium
+     - The fault moves the well to 1.7 um from the ptop well, which keeps it
+       0.68 um clear of the ring (NW.f1 asks 0.62 um). The pending row
+       keeps its 'tool:' reason and now says what that copy shows.
+     - The faults check of the whole ``signoff run``, where ``make checks``
+       must fail with "nw_b1  violation  1.700 um between ptop and vdd". On
+       the patched copy ``signoff run --only drc`` passed with no violation
+       and ``checks/nw_b1.py`` reported a violation of 1.700 um between
+       ptop and vdd at (27.110, 46.480).
+   * - L2
+     - ``checks/guard_rings.py`` judged the innermost closed ring of each
+       kind round a switch. A closed ring further out, such as a P+ ring
+       round the whole block, let a switch pass while its own ring was cut
+       open.
+     - medium
+     - The script takes the nearest ring round each switch, closed or open.
+       Its inner edge is the hole of the innermost ring after the closing
+       that finds open rings, and its ties are those on that edge. Where
+       they do not close, the ring is reported open at its cuts, whatever
+       lies further out.
+     - ``tests/guard_rings.test`` draws an NMOS in a P+ ring cut open inside
+       a closed P+ ring, which must fail with the inner ring open at
+       (3.600, 0.540), and an NMOS in a closed P+ ring inside a ring cut
+       open, which must pass. The 28 cases from before keep their results.
 
 3 Note on the KLayout LVS
 =========================

@@ -418,8 +418,9 @@ it needs a closed P+ ring on vss, and round a PMOS an N+ ring on the net of
 its own well inside that well and a closed P+ ring on vss round the well. A
 ring's contacts, each grown to a square 2 um wide, must still close the loop,
 so no gap between contacts is longer than 2 um, and its Metal1 must close the
-loop too. Of several closed rings of one kind round a switch the innermost is
-judged. The script prints each switch with its rings and each defect with its
+loop too. Of several rings of one kind round a switch the nearest is judged,
+closed or open, so a closed ring further out never stands in for an open one
+next to the switch. The script prints each switch with its rings and each defect with its
 place, and fails on any defect. On the block it prints the following lines.
 
 ::
@@ -436,8 +437,8 @@ The ptop bar carries a label on Metal3 so that the checks name the switch
 well's net. ``tests/guard_rings.test`` draws small cases at test time and
 runs the script on each, among them a ring cut open, contact gaps of 1.95,
 2.00 and 2.05 um on a side and round a corner, a side without Metal1, a ring
-on the wrong net, a PMOS with only a P+ ring, and two switches of which only
-one is ringed in both orders. The fault guard_ring_gap of
+on the wrong net, a PMOS with only a P+ ring, two switches of which only one
+is ringed in both orders, and an inner ring cut open inside a closed one. The fault guard_ring_gap of
 ``signoff/lvds_tx.toml`` cuts a 1.0 um gap into the top row of the NMOS ring,
 and ``make checks`` must fail on it with the ring open at (44.760, 34.200).
 

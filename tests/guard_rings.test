@@ -170,7 +170,7 @@ switch  NMOS outp gate gb  1 finger at (9.000, 0.500): P+ ring on vss from (6.30
 summary  2 switches, 2 ringed, 0 defects}}
 
 # ------------------------------------------------------------------------------
-# Innermost ring
+# Nearest ring
 # ------------------------------------------------------------------------------
 test inner-on-vdd {of two P+ rings the inner one is judged, here on vdd, and fails} -body {
     set result [drawn inner_on_vdd]
@@ -181,6 +181,17 @@ test outer-on-vdd {of two P+ rings the inner one is judged, here on vss, and pas
     set result [drawn outer_on_vdd]
     list [lindex $result 0] [lines $result "switch *"]
 } -result {0 {{switch  NMOS outp  1 finger at (1.000, 0.500): P+ ring on vss from (-1.700, -1.700) to (3.800, 3.460)}}}
+
+test inner-open {an inner P+ ring cut open fails at its cut, though a closed one lies round it} -body {
+    drawn inner_open
+} -result {1 {switch  NMOS outp  1 finger at (1.000, 0.500): no ring
+guard_rings  defect  NMOS outp: P+ ring round it is open at (3.600, 0.540)
+summary  1 switch, 0 ringed, 1 defect}}
+
+test outer-open {a closed inner P+ ring passes, though the ring round it is cut open} -body {
+    drawn outer_open
+} -result {0 {switch  NMOS outp  1 finger at (1.000, 0.500): P+ ring on vss from (-1.700, -1.700) to (3.800, 3.460)
+summary  1 switch, 1 ringed, 0 defects}}
 
 # ------------------------------------------------------------------------------
 # Inputs that fail

@@ -179,11 +179,12 @@ def pair(ringed):
     return draw
 
 
-# NMOS on outp in two P+ rings, the inner or the outer one on vdd
-def nested(inner, outer):
+# NMOS on outp in two P+ rings 0.64 um apart, the inner or the outer one on
+# vdd or cut open on its right side
+def nested(inner, outer, inner_cut=None, outer_cut=None):
     def draw(cell):
-        nmos(inner)(cell)
-        ring(cell, "P+", outer, -2.5, -2.5, 21, 20)
+        nmos(inner, cut=inner_cut)(cell)
+        ring(cell, "P+", outer, -2.5, -2.5, 21, 20, cut=outer_cut)
     return draw
 
 
@@ -220,6 +221,8 @@ CASES = {
     "shared_output":    pair("both"),
     "inner_on_vdd":     nested("vdd", "vss"),
     "outer_on_vdd":     nested("vss", "vdd"),
+    "inner_open":       nested("vss", "vss", inner_cut=(0.03, 1.05)),
+    "outer_open":       nested("vss", "vss", outer_cut=(0.03, 1.05)),
     "no_switch":        no_switch,
     "empty":            lambda cell: None,
     "two_tops":         two_tops,

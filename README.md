@@ -99,7 +99,7 @@ The figures below come from the whole run of `signoff run signoff/lvds_tx.toml` 
 | Block area                               | 13657 um2            |                   | 56666 um2            | 56666 um2            |
 | Wiring capacitance                       | 751 fF               |                   | 786 fF               | 769 fF               |
 
-DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, nw_b1_near, which widens a predriver well to 1.0 um from the switch well, fails `make checks` with the NW.b1 check's violation of 1.000 um, guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, fails `make checks` with "NMOS outp: P+ ring round it is open at (44.760, 34.200)", and outp_outn_short_klayout, the same short as outp_outn_short, fails `make lvs-klayout` with the merged net outn,outp. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, nw_b1_near, which then widened a predriver well to 1.0 um from the switch well, failed `make checks` with the NW.b1 check's violation of 1.000 um, guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, fails `make checks` with "NMOS outp: P+ ring round it is open at (44.760, 34.200)", and outp_outn_short_klayout, the same short as outp_outn_short, fails `make lvs-klayout` with the merged net outn,outp. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
@@ -165,6 +165,6 @@ signoff run signoff/lvds_tx.toml --only drc,lvs -D variant=-shares \
 
 The benches read the reference current and vref from `design/lvds_tx.bench.sp`, so a variant's spec rows are judged in a copy of the project with the variant's sizes and bench parameters in place of the committed ones. `doc/layout.rst` gives the floorplan, the arrays, their wiring, the guard rings, the refusals, the variants with their verdicts and worst figures, and the block's area against its device boxes.
 
-`make checks` runs the project's own checks of the layout on the GDS, each in KLayout Python and each whatever the one before returns. The centroid check, `checks/centroid.py`, finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. The NW.b1 check, `checks/nw_b1.py`, takes the net of each n-well from its N+ ties with every PMOS channel kept apart and fails a pair of wells on different nets that stands closer than 1.8 um. It stands in for the kit's deck, which joins the switch well on ptop to the predriver wells on vdd through the PMOS channels and never applies the rule between them (pending row alavex:check:nw_b1). On the block the least space between wells on different nets is 2.130 um, and the fault nw_b1_near, which widens a predriver well to 1.0 um from the switch well, must fail `make checks`. The guard-ring check, `checks/guard_rings.py`, finds every transistor with a drain on outp or outn by KLayout's device extraction and fails a switch that does not lie in a closed ring of its kind: P+ on vss round an NMOS, and round a PMOS an N+ ring on its own well net inside the well with a P+ ring on vss round the well. A ring must hold no gap over 2 um between its contacts and carry Metal1 over its whole length. The fault guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, must fail `make checks`. The LU.b check, `checks/lu_b.py`, fails an N+ area outside an n-well of which any part lies more than 20 um from a contacted substrate tie, and the wide-metal check, `checks/wide_metal.py`, fails a space beside a wide line of Metal1 to Metal5 or TopMetal2 under the kit's M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. `doc/rules.rst` gives both, their results on the block and where the kit's deck differs, among them an N+ strip from 15 to 25 um off a tie, which the deck passes and the script flags. The scripts read the GDS through `checks/extraction.py`.
+`make checks` runs the project's own checks of the layout on the GDS, each in KLayout Python and each whatever the one before returns. The centroid check, `checks/centroid.py`, finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. The NW.b1 check, `checks/nw_b1.py`, takes the net of each n-well from its N+ ties with every PMOS channel kept apart and fails a pair of wells on different nets that stands closer than 1.8 um. It stands in for the kit's deck, which joins the switch well on ptop to the predriver wells on vdd through the PMOS channels and never applies the rule between them (pending row alavex:check:nw_b1). On the block the least space between wells on different nets is 2.130 um, and the fault nw_b1_near, which widens a predriver well to 1.7 um from the switch well, must fail `make checks`. On that copy signoff's DRC passes. The guard-ring check, `checks/guard_rings.py`, finds every transistor with a drain on outp or outn by KLayout's device extraction and fails a switch whose nearest ring of each kind is not closed: P+ on vss round an NMOS, and round a PMOS an N+ ring on its own well net inside the well with a P+ ring on vss round the well. A ring must hold no gap over 2 um between its contacts and carry Metal1 over its whole length. The fault guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, must fail `make checks`. The LU.b check, `checks/lu_b.py`, fails an N+ area outside an n-well of which any part lies more than 20 um from a contacted substrate tie, and the wide-metal check, `checks/wide_metal.py`, fails a space beside a wide line of Metal1 to Metal5 or TopMetal2 under the kit's M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. `doc/rules.rst` gives both, their results on the block and where the kit's deck differs, among them an N+ strip from 15 to 25 um off a tie, which the deck passes and the script flags. The scripts read the GDS through `checks/extraction.py`.
 
 `make lvs-klayout` runs the kit's KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`, flat mode) on the GDS against `design/lvds_tx.spice`, beside the sign-off's LVS. `checks/klayout_lvs.py` writes the deck's two inputs into `build/gds/klayout_lvs`, a copy of the GDS without the pin labels of the kit's device cells, which the deck's flat mode would take as net names, and the netlist with each kit device call written as its element line, as the deck's reader makes devices of element lines only and leaves the schematic empty on subcircuit calls. It then passes only where the deck's log says that the netlists match and its LVS database pairs every circuit, device, net and pin, because the deck exits 0 on a mismatch. No device class is excluded. The fault outp_outn_short_klayout plants the short of outp and outn and must fail `make lvs-klayout`. `doc/layout.rst` section 7 gives the deck's summary on the block. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
