@@ -99,7 +99,7 @@ The figures below come from the whole run of `signoff run signoff/lvds_tx.toml` 
 | Block area                               | 13657 um2            |                   | 56666 um2            | 56666 um2            |
 | Wiring capacitance                       | 751 fF               |                   | 786 fF               | 769 fF               |
 
-DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, nw_b1_near, which then widened a predriver well to 1.0 um from the switch well, failed `make checks` with the NW.b1 check's violation of 1.000 um, guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, fails `make checks` with "NMOS outp: P+ ring round it is open at (44.760, 34.200)", and outp_outn_short_klayout, the same short as outp_outn_short, fails `make lvs-klayout` with the merged net outn,outp. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
+DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, nw_b1_near, which then widened a predriver well to 1.0 um from the switch well, failed `make checks` with the NW.b1 check's violation of 1.000 um, guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, fails `make checks` with "NMOS outp: P+ ring round it is open at (44.760, 34.200)", and outp_outn_short_klayout, the same short as outp_outn_short, fails `make lvs-klayout` with the merged net outn,outp. In the clean-clone `.ci/run` of 17e0449, nw_b1_near, which now widens the well to 1.7 um and stays clear of the guard ring, failed `make checks` with a violation of 1.700 um between ptop and vdd at (27.110, 46.480), and the rows of its `spec/table.md` gave the figures above to the digits shown. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
