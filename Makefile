@@ -23,8 +23,10 @@ export PDK_ROOT PDK
 TABLES     := build/tables
 SLICE      := tests/cases/tables
 LVS_DECK   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/lvs
+DIGITAL    := build/digital
 
-.PHONY: all views netlist layout figures checks lvs-klayout extracted gradient tables slice check sizes proof study test tcltest signoff mc clean
+.PHONY: all views netlist layout figures checks lvs-klayout extracted gradient tables slice check sizes proof study \
+	digital digital-test cosim test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views
 all: sizes
@@ -135,18 +137,49 @@ slice:
 	rm -rf $(SLICE)/run
 
 # ------------------------------------------------------------------------------
+# Serializer
+# ------------------------------------------------------------------------------
+digital: $(DIGITAL)/prbs7.so
+
+# vlnggen ends ngspice with status 0 when Verilator or g++ fails, so the old
+# library goes first and a missing one fails the rule.
+$(DIGITAL)/prbs7.so: digital/prbs7.v
+	mkdir -p $(DIGITAL)
+	rm -rf $@ $(DIGITAL)/prbs7_obj_dir
+	cd $(DIGITAL) && ngspice -b vlnggen $(CURDIR)/digital/prbs7.v >vlnggen.out 2>&1 \
+		|| { tail -n 20 vlnggen.out; exit 1; }
+	test -s $@ || { tail -n 20 $(DIGITAL)/vlnggen.out; exit 1; }
+
+# The testbench ends with $$fatal on a failure, and its summary line must
+# show that every check ran
+digital-test:
+	mkdir -p $(DIGITAL)
+	iverilog -g2012 -Wall -o $(DIGITAL)/prbs7_tb digital/prbs7_tb.v digital/prbs7.v
+	vvp -n $(DIGITAL)/prbs7_tb >$(DIGITAL)/prbs7_tb.out 2>&1; status=$$?; cat $(DIGITAL)/prbs7_tb.out; \
+		test $$status -eq 0 && grep -q -E '^[1-9][0-9]* passed, 0 failed$$' $(DIGITAL)/prbs7_tb.out
+
+# The serializer drives the extracted lvds_tx through the lumped line for one
+# pattern at tt
+cosim: digital views
+	signoff sim signoff/lvds_tx.toml cosim --corner tt
+	tclsh benches/serializer.tcl driven
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-# The own checks, the KLayout LVS, the proof and the sign-off each run
+# The own checks, the KLayout LVS, the serializer's tests, the proof and the
+# sign-off each run
 # whatever the one before returns, so that a failure never hides the sign-off
 # verdict
 test: tcltest
 	status=0; $(MAKE) checks || status=1; $(MAKE) lvs-klayout || status=1; \
+	$(MAKE) digital-test || status=1; $(MAKE) cosim || status=1; \
 	$(MAKE) proof || status=1; $(MAKE) signoff || status=1; exit $$status
 
 # The engine tests read the full tables, the layout checks' tests the layout,
-# and the solver comparison the extracted block
-tcltest: tables layout extracted
+# the solver comparison the extracted block and the serializer test its
+# Verilator model
+tcltest: tables layout extracted digital
 	tclsh tests/all.tcl
 
 signoff: views

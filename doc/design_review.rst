@@ -12,8 +12,8 @@ Design Review Table
 This table follows each finding of the plan's design review (R1 to R7), each
 case of the second review of the plan (S1), each finding of the review of
 the sizing engine (E1 to E5), each finding of the review of the layout
-that a part of the layout now answers (F1 to F4) with that review's note on
-the KLayout LVS, and each finding of the review of the views that a part now
+that a part of the layout or the digital side now answers (F1 to F5) with
+that review's note on the KLayout LVS, and each finding of the review of the views that a part now
 answers (G2), and the findings of the review of landed main 9d9e535 (L1
 and L2) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
@@ -298,6 +298,22 @@ The following table gives one row per finding.
        holds the simulated x error of the first placement within 20% of
        the hand figure, offset times gradient times gm/ID (+0.1223%), and
        its y error under 1% of its x error.
+   * - F5
+     - The XSPICE fallback of the co-simulation replayed an Icarus recording.
+       A d_source with a committed 127-bit vector would drive the block in
+       the sign-off, and would go stale unseen if the Verilog changed.
+     - medium
+     - No fallback is built, because d_cosim runs under signoff. The deck
+       ``benches/cosim.sp`` loads the Verilator model of
+       ``digital/prbs7.v`` as ``$ROOT/build/digital/prbs7.so``, which
+       ``make digital`` compiles from the source in every CI run, and signoff
+       writes out ``$ROOT`` in its run folder. No bit vector is committed.
+     - ``tests/serializer.test`` runs the same serializer alone in ngspice
+       and holds its first 127 bits to the testbench's reference, and
+       ``make cosim`` drives the extracted block with it under
+       ``signoff sim`` at tt and fails on a bit received inverted at the far
+       end. The fault prbs7_wrong_tap plants x^7 + x^5 + 1 and must fail
+       ``make digital-test``.
    * - G2
      - Nothing measured NW.b1 between the PMOS switches' well on ptop and the
        predriver's wells on vdd. The kit's deck joins a PMOS's source and

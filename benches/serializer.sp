@@ -1,0 +1,29 @@
+* ==============================================================================
+* serializer.sp    PRBS7 serializer co-simulated through d_cosim
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Clock and reset
+* ------------------------------------------------------------------------------
+* The first rising edge, at half a UI, falls in the reset, so bit k stands on
+* the outputs from (k + 0.5) UI to (k + 1.5) UI. The bridges' delays are cut
+* from their 1 ns default to 1 ps to keep the bits on that grid.
+vclock clock 0 pulse(0 {vdd} {ui_ns*0.5n} 10p 10p {ui_ns*0.5n-10p} {ui_ns*1n})
+vreset reset 0 pwl(0 {vdd} {ui_ns*1n} {vdd} {ui_ns*1n+10p} 0)
+
+aclock [clock reset] [clock_d reset_d] serializer_in
+.model serializer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+
+* ------------------------------------------------------------------------------
+* Verilator model
+* ------------------------------------------------------------------------------
+aprbs7 [clock_d reset_d] [data_d data_n_d] serializer_prbs7
+.model serializer_prbs7 d_cosim simulation="$ROOT/build/digital/prbs7.so" delay=1p
+
+* ------------------------------------------------------------------------------
+* Outputs
+* ------------------------------------------------------------------------------
+* The bridges' default 1 ns edge would hide the predriver, so both edges come
+* from tedge_ns.
+adata [data_d data_n_d] [data data_n] serializer_out
+.model serializer_out dac_bridge out_low=0 out_high={vdd} t_rise={tedge_ns*1n} t_fall={tedge_ns*1n}

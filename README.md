@@ -9,9 +9,9 @@ The following two commands are all that a fresh machine needs, run from the proj
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
 | `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
-| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, each whatever the one before returns |
+| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, each whatever the one before returns |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator and g++ where the machine has none on PATH), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -24,7 +24,11 @@ The project needs the following tools on PATH, with the kit in `$PDK_ROOT/ihp-sg
 | magic     | layout generator, extraction                               |
 | netgen    | LVS, called by signoff                                     |
 | klayout   | the kit's DRC deck, called by signoff, the kit's LVS deck in `make lvs-klayout`, and through `$PYTHON_EXE` the own checks and the figures |
+| iverilog, vvp | the serializer's testbench in `make digital-test`      |
+| verilator, g++ | the serializer's model for d_cosim, through ngspice's `vlnggen` script in `make digital` |
 | signoff   | the project's sign-off                                     |
+
+Icarus Verilog and Verilator are the builds on the machine's PATH (`/usr/local/bin`), which are newer than Debian's, and g++ is Debian's. Where the machine lacks any of them, `.ci/run` installs Debian's packages iverilog, verilator and g++. The `vlnggen` script and the d_cosim code model come with ngspice.
 
 `signoff` is the sign-off of this project. It runs the kit's DRC deck, Magic and netgen LVS, extraction, every bench on the extracted netlist at the 11 corners of `signoff/lvds_tx.limits.toml`, the Monte Carlo rows and the planted faults. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -37,6 +41,9 @@ The benches that signoff runs are given in the following table. Each terminates 
 | zcm   | `benches/zcm.sp`     | load split into two 50 ohm halves, AC current into the centre tap, 1 kHz    | zcm_ohm, zcm_100m_ohm                     |
 | zse   | `benches/zse.sp`     | AC current into each pin in turn, every reading printed, 1 kHz              | zse_ohm, zse_100m_ohm                     |
 | loop  | `benches/loop.tcl`   | Tian's probe at the OTA input, sweep from 0.1 Hz, line 0 and 1              | gain_db (1 Hz), ugf_mhz, pm_deg           |
+| cosim | `benches/cosim.sp`   | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, far end at each bit's centre | bits, errors, far_high_mv, far_low_mv |
+
+No row reads the cosim bench, so the whole run leaves it out, and `make cosim` runs it at tt through `signoff sim` (section 10).
 
 The loop bench is a command, because the CMFB loop lies wholly inside the extracted block. It moves the gates of the OTA input off vcms in the netlist that signoff gives it, writes a deck from `benches/loop_load.sp` (sources, load and lumped line) and `benches/loop.sp` (the two injections and the measures), and exits non-zero when it does not find exactly the OTA input on vcms, when ngspice fails or when a figure cannot be read. `tests/loop_cross.test` compares it at tt with the closed-loop response to vref (`benches/loop_vref.sp`) and with a two-stage hand estimate.
 
@@ -63,7 +70,8 @@ The repository is laid out as in the following table.
 | tables/    | generator of the gm/ID and passive tables                          |
 | design/    | sizes file, bench parameters and netlist of lvds_tx                |
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
-| benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners |
+| benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners, the serializer's co-simulation and its check |
+| digital/   | PRBS7 serializer and its Icarus testbench                          |
 | signoff/   | signoff configuration, locked limits, pending list                 |
 | checks/    | the project's own checks of the layout and the inputs and verdict of the kit's KLayout LVS deck, in KLayout Python |
 | doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, own rule scripts, termination study, crossings |
@@ -168,3 +176,21 @@ The benches read the reference current and vref from `design/lvds_tx.bench.sp`, 
 `make checks` runs the project's own checks of the layout on the GDS, each in KLayout Python and each whatever the one before returns. The centroid check, `checks/centroid.py`, finds the gates of each matched group by their nets and fails a group whose centroids lie more than 0.05 um apart or whose row lacks a dummy at either end. The NW.b1 check, `checks/nw_b1.py`, takes the net of each n-well from its N+ ties with every PMOS channel kept apart and fails a pair of wells on different nets that stands closer than 1.8 um. It stands in for the kit's deck, which joins the switch well on ptop to the predriver wells on vdd through the PMOS channels and never applies the rule between them (pending row alavex:check:nw_b1). On the block the least space between wells on different nets is 2.130 um, and the fault nw_b1_near, which widens a predriver well to 1.7 um from the switch well, must fail `make checks`. On that copy signoff's DRC passes. The guard-ring check, `checks/guard_rings.py`, finds every transistor with a drain on outp or outn by KLayout's device extraction and fails a switch whose nearest ring of each kind is not closed: P+ on vss round an NMOS, and round a PMOS an N+ ring on its own well net inside the well with a P+ ring on vss round the well. A ring must hold no gap over 2 um between its contacts and carry Metal1 over its whole length. The fault guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, must fail `make checks`. The LU.b check, `checks/lu_b.py`, fails an N+ area outside an n-well of which any part lies more than 20 um from a contacted substrate tie, and the wide-metal check, `checks/wide_metal.py`, fails a space beside a wide line of Metal1 to Metal5 or TopMetal2 under the kit's M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. `doc/rules.rst` gives both, their results on the block and where the kit's deck differs, among them an N+ strip from 15 to 25 um off a tie, which the deck passes and the script flags. The scripts read the GDS through `checks/extraction.py`.
 
 `make lvs-klayout` runs the kit's KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`, flat mode) on the GDS against `design/lvds_tx.spice`, beside the sign-off's LVS. `checks/klayout_lvs.py` writes the deck's two inputs into `build/gds/klayout_lvs`, a copy of the GDS without the pin labels of the kit's device cells, which the deck's flat mode would take as net names, and the netlist with each kit device call written as its element line, as the deck's reader makes devices of element lines only and leaves the schematic empty on subcircuit calls. It then passes only where the deck's log says that the netlists match and its LVS database pairs every circuit, device, net and pin, because the deck exits 0 on a mismatch. No device class is excluded. The fault outp_outn_short_klayout plants the short of outp and outn and must fail `make lvs-klayout`. `doc/layout.rst` section 7 gives the deck's summary on the block. `make gradient` runs the gradient study of `benches/gradient.tcl` on the arrays and on the first placement of commit 8b4ae68, outside CI. `doc/matching.rst` gives both.
+
+## 10 Serializer and Co-simulation
+
+`digital/prbs7.v` is the PRBS7 serializer that drives lvds_tx in the switching benches. It runs x^7 + x^6 + 1 from a seed of seven ones, puts one bit a clock on `data` and its complement on `data_n`, and reloads the seed on a synchronous reset. The following make targets build and test it.
+
+| Target              | Effect                                                                                        |
+|---------------------|-----------------------------------------------------------------------------------------------|
+| `make digital`      | compiles `digital/prbs7.v` with ngspice's `vlnggen` script (Verilator and g++) into `build/digital/prbs7.so` |
+| `make digital-test` | runs `digital/prbs7_tb.v` on the serializer in Icarus Verilog and fails unless every check passes |
+| `make cosim`        | runs the cosim bench at tt through `signoff sim` on the extracted block and checks its figures with `benches/serializer.tcl driven` |
+
+The testbench captures two periods at the middle of each bit and checks that the sequence repeats after 127 bits and after no fewer, that a period holds 64 ones and 63 zeros, one run of seven ones, no run of eight ones and no run of seven zeros, that its first 32 bits and its whole first period equal the reference written out in the testbench from the polynomial, and that `data_n` is the complement at every bit. It ends with `$fatal` on the first failure and prints 'N passed, N failed'. The fault prbs7_wrong_tap of `signoff/lvds_tx.toml` plants the tap x^7 + x^5 + 1, and `make digital-test` must fail on it.
+
+`benches/serializer.sp` holds the serializer for the decks. A pulse source clocks the Verilator model through an adc_bridge, and two dac_bridges put `data` and `data_n` out at 0 and `{vdd}` with rise and fall times of `tedge_ns`, because their default 1 ns edge would hide the predriver. The first clock edge, at half a UI, falls in the reset, so bit k stands from (k + 0.5) UI to (k + 1.5) UI. The bridges' and the model's delays are set to 1 ps to keep the bits on that grid. signoff writes out `$ROOT` in the model's path in its run folder, and `benches/serializer.tcl` does the same when it runs the serializer alone.
+
+`tests/serializer.test` runs `benches/serializer_alone.sp`, the serializer without the driver, in ngspice and holds its first 127 bits, read at the centre of each bit, to the testbench's reference. A bit counts as a one with `data` above 0.9 of vdd and `data_n` below 0.1 of vdd, and as a zero the other way round. The test also runs the testbench on seven planted serializers in `tests/cases/digital`, each of which must fail at its own check, and checks the reading of the bits and of the driven run's figures on missing, garbled and out-of-order input.
+
+`benches/cosim.sp` drives lvds_tx with the serializer through the lumped line (0.85 pF, 5 nH and 0.85 pF on each conductor, 100 ohm across the pins and 100 ohm across the far end) at `ui_ns` = 2.5 and `tedge_ns` = 0.1 with a 20 ps maximum step, for 16 bits of lead-in and one pattern of 127 bits. It reads the far-end differential voltage at the centre of each bit of the pattern and prints the count of bits judged, the count received inverted, the least far-end voltage of the ones and the greatest of the zeros. `make cosim` fails unless 127 bits were judged with no error, the ones stand above zero and the zeros below.
