@@ -3,6 +3,7 @@
 # ==============================================================================
 
 set serializer_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $serializer_root alavex files.tcl]
 
 namespace eval serializer {
     variable root $serializer_root
@@ -27,11 +28,7 @@ namespace eval serializer {
 # The testbench's REFERENCE, bit 0 first, from its sized binary parts
 proc serializer::reference {path} {
     variable period
-    if {[catch {open $path} channel]} {
-        error "serializer: can't read the reference in $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [files::slurp $path serializer]
     if {![regexp {localparam\s*\[0:PERIOD-1\]\s*REFERENCE\s*=\s*\{([^\}]*)\}} $text -> body]} {
         error "serializer: $path holds no REFERENCE"
     }
@@ -117,21 +114,14 @@ proc serializer::simulate {folder} {
     file delete -force $folder
     file mkdir $folder
     foreach path [list $fragment $alone] {
-        set channel [open [file join $root $path]]
-        set text [string map [list {$ROOT} $root] [read $channel]]
-        close $channel
-        set channel [open [file join $folder [file tail $path]] w]
-        puts -nonewline $channel $text
-        close $channel
+        set text [files::slurp [file join $root $path] serializer]
+        files::spit [file join $folder [file tail $path]] [string map [list {$ROOT} $root] $text]
     }
     set deck [file tail $alone]
     if {[catch {exec sh -c "cd '$folder' && ngspice -b $deck >run.log 2>&1"} message]} {
         error "serializer: ngspice failed on $deck in $folder: $message"
     }
-    set channel [open [file join $folder run.log]]
-    set output [read $channel]
-    close $channel
-    return $output
+    return [files::slurp [file join $folder run.log] serializer]
 }
 
 proc serializer::check_alone {output reference_path} {
@@ -152,13 +142,8 @@ proc serializer::check_alone {output reference_path} {
 # "name = number"
 proc serializer::driven_figures {path} {
     variable figures
-    if {[catch {open $path} channel]} {
-        error "serializer: can't read the driven run's log $path"
-    }
-    set text [read $channel]
-    close $channel
     set values {}
-    foreach line [split $text \n] {
+    foreach line [split [files::slurp $path serializer] \n] {
         if {![regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $figures} {
             continue
         }

@@ -211,8 +211,8 @@ def nearest_ring(ties, footprint, dbu):
     inner = bridged(ties, footprint, dbu)
     if inner is None:
         return closed, ties
-    edge = db.Region(inner[1]).sized(round(EDGE_UM / dbu))
-    near = ties.interacting(edge)
+    hole, reach = db.Region(inner[1]), round(EDGE_UM / dbu)
+    near = ties.interacting(hole.sized(reach) - hole.sized(-reach))
     return ring_round(near, footprint), near
 
 

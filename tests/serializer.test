@@ -22,9 +22,7 @@ proc outcome {script} {
 }
 
 proc write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    files::spit $path $text
     return $path
 }
 
@@ -166,7 +164,7 @@ test reference-absent {a file without REFERENCE fails} -body {
 
 test reference-missing {a missing testbench fails} -body {
     outcome {serializer::reference [file join $scratch none.v]}
-} -result "serializer: can't read the reference in [file join $scratch none.v]"
+} -result "serializer: cannot read [file join $scratch none.v]"
 
 # ------------------------------------------------------------------------------
 # Sampled bits
@@ -281,6 +279,6 @@ test driven-twice {a figure printed twice fails} -body {
 
 test driven-log-missing {a missing log fails} -body {
     outcome {serializer::check_driven [file join $scratch none.log]}
-} -result "serializer: can't read the driven run's log [file join $scratch none.log]"
+} -result "serializer: cannot read [file join $scratch none.log]"
 
 cleanupTests
