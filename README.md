@@ -111,10 +111,11 @@ DRC found no violation, and LVS matched with the 12 dummies dropped. The fault t
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
 | Run                                                             | Sum of checks | spec  | faults |
 |-----------------------------------------------------------------|---------------|-------|--------|
+| 7617931, KLU, in `.ci/run` under `taskset -c 0,1`, eight faults | 483 s         | 327 s | 137 s  |
 | 49e4e11, KLU, in `.ci/run` under `taskset -c 0,1`, seven faults | 458 s         | 298 s | 142 s  |
 | ad9ea2a, KLU, in `.ci/run` under `taskset -c 0,1`, six faults   | 427 s         | 272 s | 138 s  |
 | 8a03372, KLU, `taskset -c 2,3`, five faults                     | 530 s         | 347 s | 158 s  |
@@ -194,3 +195,16 @@ The testbench captures two periods at the middle of each bit and checks that the
 `tests/serializer.test` runs `benches/serializer_alone.sp`, the serializer without the driver, in ngspice and holds its first 127 bits, read at the centre of each bit, to the testbench's reference. A bit counts as a one with `data` above 0.9 of vdd and `data_n` below 0.1 of vdd, and as a zero the other way round. The test also runs the testbench on seven planted serializers in `tests/cases/digital`, each of which must fail at its own check, and checks the reading of the bits and of the driven run's figures on missing, garbled and out-of-order input.
 
 `benches/cosim.sp` drives lvds_tx with the serializer through the lumped line (0.85 pF, 5 nH and 0.85 pF on each conductor, 100 ohm across the pins and 100 ohm across the far end) at `ui_ns` = 2.5 and `tedge_ns` = 0.1 with a 20 ps maximum step, for 16 bits of lead-in and one pattern of 127 bits. It reads the far-end differential voltage at the centre of each bit of the pattern and prints the count of bits judged, the count received inverted, the least far-end voltage of the ones and the greatest of the zeros. `make cosim` fails unless 127 bits were judged with no error, the ones stand above zero and the zeros below.
+
+The following results come from the clean-clone `.ci/run` of commit 7617931 under `taskset -c 0,1` with an empty HOME, which ended "8 passed, 0 failed" in 17 min 28 s. The whole run of 49e4e11 had taken 15 min 37 s. `make cosim` took about 2 minutes of the 17 min 28 s, from the end of `make digital-test` to the end of its ngspice run as the times of its files give them.
+
+| Check                                   | Result                                                                   |
+|-----------------------------------------|--------------------------------------------------------------------------|
+| Testbench, `make digital-test`          | 10 passed, 0 failed                                                      |
+| Serializer alone, `tests/serializer.test` | 127 of 127 bits equal the reference, 38 of 38 test cases passed        |
+| cosim bench at tt, `make cosim`         | 127 bits judged, 0 errors, far end at least 177.7 mV for a one and at most -177.6 mV for a zero |
+| ngspice run of the cosim bench          | 118 s on one core for 360 ns on the extracted block                      |
+| Fault prbs7_wrong_tap                   | `make digital-test` failed with "FAIL  repeats after 127 bits"           |
+
+The far-end figures agree with a hand figure from the same run. The dc bench's Vod at tt, 353.4 mV, is the tail current across 100 ohm in parallel with the driver's own 5406 ohm from the zdiff bench. With 100 ohm at both ends of the line the same current sees 50 ohm in parallel with 5406 ohm, so the far end settles at 353.4 mV times 49.54 / 98.18, or 178.3 mV. The least far-end voltage of the ones lies 0.35% under it, as the line still rings at the centre of a lone bit. A check of this kind that runs in CI comes with the eye of the prbs bench.
+
