@@ -168,9 +168,8 @@ cosim: digital views
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # The own checks, the KLayout LVS, the serializer's tests, the proof and the
-# sign-off each run
-# whatever the one before returns, so that a failure never hides the sign-off
-# verdict
+# sign-off each run whatever the one before returns, so that a failure never
+# hides the sign-off verdict
 test: tcltest
 	status=0; $(MAKE) checks || status=1; $(MAKE) lvs-klayout || status=1; \
 	$(MAKE) digital-test || status=1; $(MAKE) cosim || status=1; \

@@ -207,10 +207,9 @@ def open_ring(label, ties, footprint, dbu, about):
 # closed ring further out then cannot stand in for an open one next to the
 # switch. Returns the closed ring, or None with the ties of the open one.
 def nearest_ring(ties, footprint, dbu):
-    closed = ring_round(ties, footprint)
     inner = bridged(ties, footprint, dbu)
     if inner is None:
-        return closed, ties
+        return ring_round(ties, footprint), ties
     hole, reach = db.Region(inner[1]), round(EDGE_UM / dbu)
     near = ties.interacting(hole.sized(reach) - hole.sized(-reach))
     return ring_round(near, footprint), near
