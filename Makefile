@@ -26,7 +26,7 @@ LVS_DECK   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/lvs
 DIGITAL    := build/digital
 
 .PHONY: all views netlist layout figures checks lvs-klayout extracted gradient tables slice check sizes proof study \
-	digital digital-test cosim test tcltest signoff mc clean
+	digital digital-test cosim prbs-hand test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views
 all: sizes
@@ -164,16 +164,23 @@ cosim: digital views
 	signoff sim signoff/lvds_tx.toml cosim --corner tt
 	tclsh benches/serializer.tcl driven
 
+# The prbs bench's hand checks at tt against the whole run's figures, with a
+# second run whose far end is 50 ohm
+prbs-hand: digital views
+	signoff sim signoff/lvds_tx.toml prbs --corner tt --at far_ohm=50 --at tedge_ns=0.1
+	tclsh benches/prbs.tcl hand build/signoff/lvds_tx/spec/values.csv build/signoff/lvds_tx.sim.prbs/spec/values.csv
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-# The own checks, the KLayout LVS, the serializer's tests, the proof and the
-# sign-off each run whatever the one before returns, so that a failure never
-# hides the sign-off verdict
+# The own checks, the KLayout LVS, the serializer's tests, the proof, the
+# sign-off and the prbs bench's hand checks each run whatever the one before
+# returns, so that a failure never hides the sign-off verdict
 test: tcltest
 	status=0; $(MAKE) checks || status=1; $(MAKE) lvs-klayout || status=1; \
 	$(MAKE) digital-test || status=1; $(MAKE) cosim || status=1; \
-	$(MAKE) proof || status=1; $(MAKE) signoff || status=1; exit $$status
+	$(MAKE) proof || status=1; $(MAKE) signoff || status=1; \
+	$(MAKE) prbs-hand || status=1; exit $$status
 
 # The engine tests read the full tables, the layout checks' tests the layout,
 # the solver comparison the extracted block and the serializer test its
@@ -181,7 +188,7 @@ test: tcltest
 tcltest: tables layout extracted digital
 	tclsh tests/all.tcl
 
-signoff: views
+signoff: digital views
 	signoff run signoff/lvds_tx.toml
 
 # Monte Carlo rows with more samples than signoff's 30, at tt, outside CI

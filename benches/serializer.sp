@@ -21,9 +21,28 @@ aprbs7 [clock_d reset_d] [data_d data_n_d] serializer_prbs7
 .model serializer_prbs7 d_cosim simulation="$ROOT/build/digital/prbs7.so" delay=1p
 
 * ------------------------------------------------------------------------------
+* Start
+* ------------------------------------------------------------------------------
+* d_cosim holds both outputs low at the operating point, before its first
+* event, which turns on both PMOS switches of a driver and rails its CMFB for
+* some 80 ns. The start term holds data_n high while reset is on and data is
+* still low, which is the operating point alone, as the reset puts a one on
+* data within picoseconds. data passes a buffer of the OR gate's delay, so the
+* two stay aligned. A source in series with the bridge did the same, but the
+* extracted block then took over four times as long over its first 13 UI.
+astart_low  data_d  data_low_d  start_inverter
+astart      [reset_d data_low_d]  start_d  start_and
+adata_n     [data_n_d start_d]  data_n_held_d  start_or
+adata_delay data_d  data_held_d  start_buffer
+.model start_inverter d_inverter rise_delay=1p fall_delay=1p
+.model start_and      d_and      rise_delay=1p fall_delay=1p
+.model start_or       d_or       rise_delay=1p fall_delay=1p
+.model start_buffer   d_buffer   rise_delay=1p fall_delay=1p
+
+* ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
 * The bridges' default 1 ns edge would hide the predriver, so both edges come
 * from tedge_ns.
-adata [data_d data_n_d] [data data_n] serializer_out
+adata [data_held_d data_n_held_d] [data data_n] serializer_out
 .model serializer_out dac_bridge out_low=0 out_high={vdd} t_rise={tedge_ns*1n} t_fall={tedge_ns*1n}

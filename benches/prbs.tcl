@@ -1,0 +1,584 @@
+# ==============================================================================
+# prbs.tcl    Figures and hand checks of the PRBS7 bench
+# ==============================================================================
+
+set prbs_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $prbs_root alavex files.tcl]
+source [file join $prbs_root alavex spec.tcl]
+source [file join $prbs_root benches serializer.tcl]
+
+namespace eval prbs {
+    variable root $prbs_root
+
+    # --------------------------------------------------------------------------
+    # Pattern and search
+    # --------------------------------------------------------------------------
+    variable period      127
+    variable order       7
+    variable phases      32
+    variable latencies   5       ;# 0 to 4 whole UIs
+    variable waveforms   prbs.dat
+    variable log         run.log
+    variable columns     {time v(data) v(outp) v(outn) v(farp) v(farn) i(vsupply)}
+    variable settings    {lead_bits pattern_bits ui_ns}
+    variable numeral     {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# A finite number as ngspice prints it, which nan and inf are not
+proc prbs::number {text} {
+    variable numeral
+    return [regexp $numeral $text]
+}
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+# The counts and the UI that the deck echoed, each once
+proc prbs::settings {text} {
+    variable settings
+    set result {}
+    foreach name $settings {
+        set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            error "prbs: the deck printed [expr {[llength $found] / 2}] lines of $name, not one"
+        }
+        set value [lindex $found 1]
+        if {![number $value] || $value <= 0} {
+            error "prbs: garbled $name: $value"
+        }
+        dict set result $name $value
+    }
+    foreach name {lead_bits pattern_bits} {
+        if {[dict get $result $name] != round([dict get $result $name])} {
+            error "prbs: $name is not a whole count: [dict get $result $name]"
+        }
+        dict set result $name [expr {round([dict get $result $name])}]
+    }
+    return $result
+}
+
+# Columns of wrdata's output by name, with the time strictly rising
+proc prbs::waveforms {text} {
+    variable columns
+    set lines [split [string trim $text] \n]
+    set header [lindex $lines 0]
+    if {$header ne [join $columns " "] && [regexp -all -inline {\S+} $header] ne $columns} {
+        error "prbs: the waveforms' header is not \"$columns\": [string trim $header]"
+    }
+    set width [llength $columns]
+    set result [dict create]
+    foreach name $columns {
+        dict set result $name {}
+    }
+    set last -Inf
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            error "prbs: garbled line $row of the waveforms: [string trim $line]"
+        }
+        foreach value $values {
+            if {![number $value]} {
+                error "prbs: garbled line $row of the waveforms: [string trim $line]"
+            }
+        }
+        if {[lindex $values 0] <= $last} {
+            error "prbs: time does not rise at line $row of the waveforms"
+        }
+        set last [lindex $values 0]
+        foreach name $columns value $values {
+            dict lappend result $name $value
+        }
+    }
+    if {$row < 3} {
+        error "prbs: the waveforms hold fewer than two points"
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Waveform arithmetic
+# ------------------------------------------------------------------------------
+# Values of a waveform at rising times, by linear interpolation
+proc prbs::sample {times values points} {
+    set result {}
+    set index 0
+    set count [llength $times]
+    foreach point $points {
+        if {$point < [lindex $times 0] || $point > [lindex $times end]} {
+            error "prbs: time $point lies outside the run"
+        }
+        while {$index < $count - 2 && [lindex $times $index+1] < $point} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        lappend result [expr {$v0 + ($v1 - $v0) * ($point - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# The points of a waveform from start to end, both ends interpolated
+proc prbs::window {times values start end} {
+    set inner_times  [list $start]
+    set inner_values [sample $times $values [list $start]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $end} {
+            lappend inner_times $time
+            lappend inner_values $value
+        }
+    }
+    lappend inner_times $end
+    lappend inner_values {*}[sample $times $values [list $end]]
+    return [list $inner_times $inner_values]
+}
+
+proc prbs::least {values} {
+    set result [lindex $values 0]
+    foreach value $values {
+        if {$value < $result} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+proc prbs::greatest {values} {
+    set result [lindex $values 0]
+    foreach value $values {
+        if {$value > $result} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# Mean of a waveform between its first and last points, by the trapezoid rule
+proc prbs::mean {times values} {
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# ------------------------------------------------------------------------------
+# Sent bits
+# ------------------------------------------------------------------------------
+# The bit on data at the centre of each UI from first to last, judged against
+# the middle of data's two levels
+proc prbs::sent {times data ui first last} {
+    set high [greatest $data]
+    set low  [least $data]
+    if {$high - $low <= 0} {
+        error "prbs: data never switches"
+    }
+    set middle [expr {0.5 * ($high + $low)}]
+    set centres {}
+    for {set index $first} {$index <= $last} {incr index} {
+        lappend centres [expr {($index + 1) * $ui}]
+    }
+    return [lmap level [sample $times $data $centres] {expr {$level > $middle}}]
+}
+
+# One whole period of a maximal-length sequence shows each state of the
+# register but zero once, read round the period
+proc prbs::whole_period {bits} {
+    variable period
+    variable order
+    if {[llength $bits] != $period} {
+        error "prbs: the pattern holds [llength $bits] bits, not one period of $period"
+    }
+    set ring [concat $bits [lrange $bits 0 [expr {$order - 2}]]]
+    set seen [dict create]
+    for {set index 0} {$index < $period} {incr index} {
+        set state [join [lrange $ring $index [expr {$index + $order - 1}]] ""]
+        if {[dict exists $seen $state]} {
+            error "prbs: the pattern is not one whole PRBS$order period, state $state at bits\
+                [dict get $seen $state] and $index"
+        }
+        dict set seen $state $index
+    }
+    if {[dict exists $seen [string repeat 0 $order]]} {
+        error "prbs: the pattern is not one whole PRBS$order period, it holds $order zeros in a row"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Eye
+# ------------------------------------------------------------------------------
+# Far-end eye at each phase and latency: samples at (index + (phase + 0.5) /
+# phases) UI after the pattern's start, judged against the bit sent latency UIs
+# before the bit of that UI. Returns the best eye in V with its latency and
+# phase, the first found where two are equal.
+proc prbs::eye {samples bits} {
+    variable period
+    variable phases
+    variable latencies
+    set best {}
+    for {set latency 0} {$latency < $latencies} {incr latency} {
+        for {set phase 0} {$phase < $phases} {incr phase} {
+            set highs {}
+            set lows  {}
+            for {set index 0} {$index < $period} {incr index} {
+                set value [lindex $samples [expr {$index * $phases + $phase}]]
+                if {[lindex $bits [expr {$index + $latencies - 1 - $latency}]]} {
+                    lappend highs $value
+                } else {
+                    lappend lows $value
+                }
+            }
+            set height [expr {[least $highs] - [greatest $lows]}]
+            if {$best eq {} || $height > [lindex $best 0]} {
+                set best [list $height $latency $phase]
+            }
+        }
+    }
+    return $best
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+proc prbs::figures {log_text waveform_text} {
+    variable period
+    variable phases
+    variable latencies
+    set settings [settings $log_text]
+    set lead  [dict get $settings lead_bits]
+    set bits  [dict get $settings pattern_bits]
+    set ui    [expr {[dict get $settings ui_ns] * 1e-9}]
+    if {$bits < $period} {
+        error "prbs: the deck ran $bits bits, fewer than one period of $period"
+    }
+    if {$lead < $latencies - 1} {
+        error "prbs: the deck's $lead bits of lead-in are fewer than the [expr {$latencies - 1}] UIs of latency searched"
+    }
+    set waves [waveforms $waveform_text]
+    set times [dict get $waves time]
+
+    # Pattern window
+    set start [expr {($lead + 0.5) * $ui}]
+    set end   [expr {$start + $period * $ui}]
+    if {[lindex $times end] < $end} {
+        error [format "prbs: the run ended at %.4g ns, before the pattern's end at %.4g ns" \
+            [expr {[lindex $times end] * 1e9}] [expr {$end * 1e9}]]
+    }
+
+    # Sent bits, the latencies' lead bits first
+    set sent [sent $times [dict get $waves v(data)] $ui [expr {$lead - $latencies + 1}] [expr {$lead + $period - 1}]]
+    whole_period [lrange $sent [expr {$latencies - 1}] end]
+
+    # Common mode at the pins and at the far end
+    set pins [lmap p [dict get $waves v(outp)] n [dict get $waves v(outn)] {expr {0.5 * ($p + $n)}}]
+    set far  [lmap p [dict get $waves v(farp)] n [dict get $waves v(farn)] {expr {0.5 * ($p + $n)}}]
+    set pins [lindex [window $times $pins $start $end] 1]
+    set far  [lindex [window $times $far $start $end] 1]
+    set result [dict create]
+    dict set result vcm_min_v  [least [concat $pins $far]]
+    dict set result vcm_max_v  [greatest [concat $pins $far]]
+    dict set result vcm_pp_mv  [expr {1000 * ([greatest $pins] - [least $pins])}]
+
+    # Supply current, out of the supply's plus end
+    set supply [lmap current [dict get $waves i(vsupply)] {expr {-$current}}]
+    dict set result isupply_ma [expr {1000 * [mean {*}[window $times $supply $start $end]]}]
+
+    # Far-end eye
+    set points {}
+    for {set index 0} {$index < $period} {incr index} {
+        for {set phase 0} {$phase < $phases} {incr phase} {
+            lappend points [expr {$start + ($index + ($phase + 0.5) / double($phases)) * $ui}]
+        }
+    }
+    set differential [lmap p [dict get $waves v(farp)] n [dict get $waves v(farn)] {expr {$p - $n}}]
+    lassign [eye [sample $times $differential $points] $sent] height latency phase
+    dict set result eye_height_mv  [expr {1000 * $height}]
+    dict set result eye_latency_ui $latency
+    dict set result eye_phase      $phase
+    if {$height <= 0} {
+        error [format "prbs: no eye opening at any of %d phases and %d latencies, the best is %.4g mV\
+            at latency %d UI and phase %d" $phases $latencies [expr {1000 * $height}] $latency $phase]
+    }
+    return $result
+}
+
+proc prbs::print {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Hand checks
+# ------------------------------------------------------------------------------
+namespace eval prbs {
+    variable limits_path  signoff/lvds_tx.limits.toml
+    variable sizes_path   design/lvds_tx.sizes.tcl
+    variable testbench    digital/prbs7_tb.v
+    variable corner       tt
+    variable tedge_ns     0.1
+    variable tolerance    0.05
+
+    # Gate oxide and gate-drain overlap of the kit's 3.3 V devices at tt, from
+    # toxo and lov of sg13g2_moshv_parm.lib: 7.4256 nm and 0.0639 um for the
+    # NMOS, 6.945 nm and 0.0347 um for the PMOS
+    variable cox_ff_um2     {sg13_hv_nmos 4.650  sg13_hv_pmos 4.972}
+    variable overlap_ff_um  {sg13_hv_nmos 0.297  sg13_hv_pmos 0.172}
+}
+
+# Rows of a values.csv as {row where value} triples
+proc prbs::values {path} {
+    set lines [split [string trim [files::slurp $path prbs]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "prbs: $path does not start with the header of values.csv"
+    }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![number [lindex $fields 2]]} {
+            error "prbs: garbled line of $path: $line"
+        }
+        lappend result [lrange $fields 0 2]
+    }
+    return $result
+}
+
+# Values of a row at a corner, and at parameters given as name value pairs,
+# which must all be found in the place and no other
+proc prbs::pick {rows path row corner {parameters {}}} {
+    set result {}
+    foreach entry $rows {
+        lassign $entry name where value
+        if {$name ne $row} {
+            continue
+        }
+        set words [split $where " "]
+        if {[lindex $words 0] ne $corner} {
+            continue
+        }
+        set place {}
+        foreach word [lrange $words 1 end] {
+            if {![regexp {^([a-z_]+)=(\S+)$} $word -> key number] || ![number $number]} {
+                set place {}
+                break
+            }
+            dict set place $key $number
+        }
+        if {[llength $words] > 1 && $place eq {}} {
+            continue
+        }
+        if {[dict size $place] != [dict size $parameters]} {
+            continue
+        }
+        set same 1
+        dict for {key number} $parameters {
+            if {![dict exists $place $key] || abs([dict get $place $key] - $number) > 1e-9 * abs($number)} {
+                set same 0
+            }
+        }
+        if {$same} {
+            lappend result $value
+        }
+    }
+    if {$result eq {}} {
+        set place [list $corner]
+        dict for {key number} $parameters {
+            lappend place $key=$number
+        }
+        error "prbs: $path holds no $row at [join $place " "]"
+    }
+    return $result
+}
+
+proc prbs::only {values path row} {
+    if {[llength $values] != 1} {
+        error "prbs: $path holds [llength $values] values of $row at one place, not one"
+    }
+    return [lindex $values 0]
+}
+
+proc prbs::mean_of {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Capacitance of a device's gate, channel and both overlaps, and of its
+# gate-drain overlap alone, in fF
+proc prbs::gate_ff {entry} {
+    variable cox_ff_um2
+    variable overlap_ff_um
+    set type  [dict get $entry type]
+    set width [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
+    return [expr {[dict get $cox_ff_um2 $type] * $width * [dict get $entry l]
+        + 2 * [dict get $overlap_ff_um $type] * $width}]
+}
+
+proc prbs::overlap_ff {entry} {
+    variable overlap_ff_um
+    set width [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
+    return [expr {[dict get $overlap_ff_um [dict get $entry type]] * $width}]
+}
+
+# Capacitance that the predriver charges from vdd over one rise and one fall
+# of data. Each of the four chains charges its middle node and its switch gate
+# once. A node's load is the gates it drives and twice the gate-drain overlap of
+# the inverter driving it, whose gate swings the other way.
+proc prbs::predriver_ff {sizes} {
+    set total 0.0
+    foreach {stage switch} {pre_pgate switch_p pre_ngate switch_n} {
+        set middle [expr {[gate_ff [dict get $sizes ${stage}_n]] + [gate_ff [dict get $sizes ${stage}_p]]
+            + 2 * ([overlap_ff [dict get $sizes pre_first_n]] + [overlap_ff [dict get $sizes pre_first_p]])}]
+        set gate [expr {[gate_ff [dict get $sizes $switch]]
+            + 2 * ([overlap_ff [dict get $sizes ${stage}_n]] + [overlap_ff [dict get $sizes ${stage}_p]])}]
+        set total [expr {$total + 2 * ($middle + $gate)}]
+    }
+    return $total
+}
+
+# Changes of a periodic bit string, read round the period
+proc prbs::transitions {bits} {
+    set count 0
+    set before [lindex $bits end]
+    foreach bit $bits {
+        if {$bit != $before} {
+            incr count
+        }
+        set before $bit
+    }
+    return $count
+}
+
+# The supply at the checked corner and the UI of the switching rows, which
+# must hold the checked edge
+proc prbs::conditions {} {
+    variable root
+    variable limits_path
+    variable corner
+    variable tedge_ns
+    set limits [spec::limits [file join $root $limits_path]]
+    set vdd {}
+    foreach entry [dict get $limits corners] {
+        if {[dict get $entry name] eq $corner} {
+            set vdd [dict get $entry vdd]
+        }
+    }
+    if {$vdd eq {}} {
+        error "prbs: $limits_path has no corner $corner"
+    }
+    foreach row [dict get $limits rows] {
+        if {[dict get $row name] eq "isupply_switching"} {
+            set at [dict get $row at]
+        }
+    }
+    if {![info exists at] || ![dict exists $at ui_ns] || ![dict exists $at tedge_ns]
+            || [llength [dict get $at ui_ns]] != 1 || $tedge_ns ni [dict get $at tedge_ns]} {
+        error "prbs: the row isupply_switching of $limits_path is not at one ui_ns and at tedge_ns $tedge_ns"
+    }
+    return [list $vdd [dict get $at ui_ns]]
+}
+
+# The three hand figures against the whole run and the run with 50 ohm at the
+# far end, as {name simulated hand unit error} rows
+proc prbs::hand {run_path far_path} {
+    variable root
+    variable sizes_path
+    variable testbench
+    variable corner
+    variable tedge_ns
+
+    set run [values $run_path]
+    set far [values $far_path]
+    lassign [conditions] vdd ui_ns
+    set at [list tedge_ns $tedge_ns ui_ns $ui_ns]
+
+    # Far-end swing
+    set vod   [pick $run $run_path vod $corner]
+    set zdiff [only [pick $run $run_path zdiff $corner] $run_path zdiff]
+    set eye   [only [pick $run $run_path eye_height $corner $at] $run_path eye_height]
+    set swing [expr {[tcl::mathop::+ {*}$vod] / [llength $vod] * 2
+        * [parallel 50 $zdiff] / [parallel 100 $zdiff]}]
+
+    # 50 ohm at the far end
+    set eye_50 [only [pick $far $far_path eye_height $corner [concat [list far_ohm 50] $at]] $far_path eye_height]
+    set ratio  [expr {[parallel 50 [parallel 100 $zdiff]] / [parallel 100 [parallel 100 $zdiff]]}]
+
+    # Supply current
+    set dc       [mean_of [pick $run $run_path isupply $corner]]
+    set switched [only [pick $run $run_path isupply_switching $corner $at] $run_path isupply_switching]
+    set bits     [split [serializer::reference [file join $root $testbench]] ""]
+    set charge   [expr {[predriver_ff [sizes::read [file join $root $sizes_path]]] * 1e-15 * $vdd}]
+    set pairs    [expr {[transitions $bits] / 2.0}]
+    set extra_ma [expr {1e3 * $pairs * $charge / ([llength $bits] * $ui_ns * 1e-9)}]
+
+    return [list \
+        [list eye_100       $eye      $swing                      mV] \
+        [list eye_50        $eye_50   [expr {$ratio * $eye}]      mV] \
+        [list isupply       $switched [expr {$dc + $extra_ma}]    mA]]
+}
+
+proc prbs::parallel {a b} {
+    return [expr {double($a) * $b / ($a + $b)}]
+}
+
+# Prints each comparison and returns the count of misses
+proc prbs::judge {rows} {
+    variable tolerance
+    set misses 0
+    puts [format "%-10s %12s %12s %9s %7s" check simulated hand error limit]
+    foreach entry $rows {
+        lassign $entry name simulated hand unit
+        set error [expr {($simulated - $hand) / $hand}]
+        set verdict PASS
+        if {abs($error) > $tolerance} {
+            set verdict FAIL
+            incr misses
+        }
+        puts [format "%-10s %9.4g %-2s %9.4g %-2s %+8.2f%% %6.0f%%  %s" $name $simulated $unit $hand $unit \
+            [expr {100 * $error}] [expr {100 * $tolerance}] $verdict]
+    }
+    return $misses
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+# As the bench's post script, figures takes the run's folder from SIGNOFF_DIR
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set command [lindex $::argv 0]
+    if {[catch {
+        switch -- $command {
+            figures {
+                if {[llength $::argv] > 1} {
+                    set folder [lindex $::argv 1]
+                } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+                    set folder $::env(SIGNOFF_DIR)
+                } else {
+                    error "prbs: no folder given and SIGNOFF_DIR is not set"
+                }
+                set figures [prbs::figures \
+                    [files::slurp [file join $folder $prbs::log] prbs] \
+                    [files::slurp [file join $folder $prbs::waveforms] prbs]]
+            }
+            hand {
+                if {[llength $::argv] != 3} {
+                    error "prbs: hand needs the whole run's values.csv and the 50 ohm run's"
+                }
+                set rows [prbs::hand [lindex $::argv 1] [lindex $::argv 2]]
+            }
+            default {
+                error "prbs: usage: prbs.tcl figures ?FOLDER? | hand RUN_VALUES FAR_VALUES"
+            }
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    if {$command eq "figures"} {
+        prbs::print $figures
+    } elseif {[prbs::judge $rows] > 0} {
+        exit 1
+    }
+}
