@@ -5,6 +5,7 @@
 set prbs_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $prbs_root alavex files.tcl]
 source [file join $prbs_root alavex spec.tcl]
+source [file join $prbs_root alavex kit.tcl]
 source [file join $prbs_root benches serializer.tcl]
 
 namespace eval prbs {
@@ -316,18 +317,19 @@ proc prbs::print {figures} {
 # Hand checks
 # ------------------------------------------------------------------------------
 namespace eval prbs {
-    variable limits_path  signoff/lvds_tx.limits.toml
-    variable sizes_path   design/lvds_tx.sizes.tcl
-    variable testbench    digital/prbs7_tb.v
-    variable corner       tt
-    variable tedge_ns     0.1
-    variable tolerance    0.05
+    variable limits_path      signoff/lvds_tx.limits.toml
+    variable netlist_path     design/lvds_tx.spice
+    variable parameters_path  design/lvds_tx.bench.sp
+    variable predriver_deck   benches/predriver.sp
+    variable predriver_folder build/prbs_hand
+    variable testbench        digital/prbs7_tb.v
+    variable corner           tt
+    variable tedge_ns         0.1
 
-    # Gate oxide and gate-drain overlap of the kit's 3.3 V devices at tt, from
-    # toxo and lov of sg13g2_moshv_parm.lib: 7.4256 nm and 0.0639 um for the
-    # NMOS, 6.945 nm and 0.0347 um for the PMOS
-    variable cox_ff_um2     {sg13_hv_nmos 4.650  sg13_hv_pmos 4.972}
-    variable overlap_ff_um  {sg13_hv_nmos 0.297  sg13_hv_pmos 0.172}
+    # The supply tolerance is about a third of the predriver's share of the
+    # sum, so that a predriver charge halved or doubled misses as well
+    variable eye_tolerance    0.05
+    variable supply_tolerance 0.03
 }
 
 # Rows of a values.csv as {row where value} triples
@@ -405,37 +407,8 @@ proc prbs::mean_of {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Capacitance of a device's gate, channel and both overlaps, and of its
-# gate-drain overlap alone, in fF
-proc prbs::gate_ff {entry} {
-    variable cox_ff_um2
-    variable overlap_ff_um
-    set type  [dict get $entry type]
-    set width [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
-    return [expr {[dict get $cox_ff_um2 $type] * $width * [dict get $entry l]
-        + 2 * [dict get $overlap_ff_um $type] * $width}]
-}
-
-proc prbs::overlap_ff {entry} {
-    variable overlap_ff_um
-    set width [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
-    return [expr {[dict get $overlap_ff_um [dict get $entry type]] * $width}]
-}
-
-# Capacitance that the predriver charges from vdd over one rise and one fall
-# of data. Each of the four chains charges its middle node and its switch gate
-# once. A node's load is the gates it drives and twice the gate-drain overlap of
-# the inverter driving it, whose gate swings the other way.
-proc prbs::predriver_ff {sizes} {
-    set total 0.0
-    foreach {stage switch} {pre_pgate switch_p pre_ngate switch_n} {
-        set middle [expr {[gate_ff [dict get $sizes ${stage}_n]] + [gate_ff [dict get $sizes ${stage}_p]]
-            + 2 * ([overlap_ff [dict get $sizes pre_first_n]] + [overlap_ff [dict get $sizes pre_first_p]])}]
-        set gate [expr {[gate_ff [dict get $sizes $switch]]
-            + 2 * ([overlap_ff [dict get $sizes ${stage}_n]] + [overlap_ff [dict get $sizes ${stage}_p]])}]
-        set total [expr {$total + 2 * ($middle + $gate)}]
-    }
-    return $total
+proc prbs::parallel {a b} {
+    return [expr {double($a) * $b / ($a + $b)}]
 }
 
 # Changes of a periodic bit string, read round the period
@@ -451,21 +424,21 @@ proc prbs::transitions {bits} {
     return $count
 }
 
-# The supply at the checked corner and the UI of the switching rows, which
-# must hold the checked edge
+# The checked corner and the UI of the switching rows, which must hold the
+# checked edge
 proc prbs::conditions {} {
     variable root
     variable limits_path
     variable corner
     variable tedge_ns
     set limits [spec::limits [file join $root $limits_path]]
-    set vdd {}
+    set found {}
     foreach entry [dict get $limits corners] {
         if {[dict get $entry name] eq $corner} {
-            set vdd [dict get $entry vdd]
+            set found $entry
         }
     }
-    if {$vdd eq {}} {
+    if {$found eq {}} {
         error "prbs: $limits_path has no corner $corner"
     }
     foreach row [dict get $limits rows] {
@@ -477,59 +450,134 @@ proc prbs::conditions {} {
             || [llength [dict get $at ui_ns]] != 1 || $tedge_ns ni [dict get $at tedge_ns]} {
         error "prbs: the row isupply_switching of $limits_path is not at one ui_ns and at tedge_ns $tedge_ns"
     }
-    return [list $vdd [dict get $at ui_ns]]
+    return [list $found [dict get $at ui_ns]]
 }
 
-# The three hand figures against the whole run and the run with 50 ohm at the
-# far end, as {name simulated hand unit error} rows
-proc prbs::hand {run_path far_path} {
+# ------------------------------------------------------------------------------
+# Predriver current
+# ------------------------------------------------------------------------------
+# The netlist with the predriver's devices on their own 0 V source vpre from
+# vdd inside the block
+proc prbs::predriver_netlist {text} {
+    set lines {}
+    set moved 0
+    set ended 0
+    foreach line [split $text \n] {
+        if {[regexp {^XMpre\S*\s} $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            set terminals [lmap terminal [lrange $fields 1 4] {expr {$terminal eq "vdd" ? "vpre" : $terminal}}]
+            if {$terminals ne [lrange $fields 1 4]} {
+                set line [join [concat [lindex $fields 0] $terminals [lrange $fields 5 end]] " "]
+                incr moved
+            }
+        }
+        if {[string trim $line] eq ".ends lvds_tx"} {
+            lappend lines "vpre vdd vpre 0"
+            incr ended
+        }
+        lappend lines $line
+    }
+    if {$moved == 0} {
+        error "prbs: the netlist has no predriver device on vdd"
+    }
+    if {$ended != 1} {
+        error "prbs: the netlist does not end lvds_tx once"
+    }
+    return [join $lines \n]
+}
+
+# Mean current of the predriver's supply at one edge a UI, in mA, from the
+# schematic netlist at the checked corner, edge and UI
+proc prbs::predriver_ma {folder} {
     variable root
-    variable sizes_path
+    variable netlist_path
+    variable parameters_path
+    variable predriver_deck
+    variable tedge_ns
+    lassign [conditions] corner ui_ns
+    file delete -force $folder
+    file mkdir $folder
+
+    set models [kit::models]
+    files::spit [file join $folder predriver_netlist.spice] \
+        [predriver_netlist [files::slurp [file join $root $netlist_path] prbs]]
+    files::spit [file join $folder predriver_run.sp] [join [list \
+        "* predriver  lvds_tx with its predriver on its own supply" \
+        ".lib [file join $models cornerMOShv.lib] mos_[dict get $corner process]" \
+        ".lib [file join $models cornerRES.lib] res_[dict get $corner res]" \
+        ".lib [file join $models cornerCAP.lib] cap_[dict get $corner cap]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" \
+        ".param ui_ns=$ui_ns" \
+        ".param tedge_ns=$tedge_ns" \
+        ".include [file join $root $parameters_path]" \
+        ".include predriver_netlist.spice" \
+        ".include [file join $root $predriver_deck]" \
+        ".end"] \n]\n
+    kit::spiceinit $folder
+
+    set failure [kit::ngspice $folder predriver_run.sp predriver_run.log]
+    if {$failure ne ""} {
+        error "prbs: ngspice failed on the predriver run ($failure), see [file join $folder predriver_run.log]"
+    }
+    return [predriver_figure [files::slurp [file join $folder predriver_run.log] prbs]]
+}
+
+proc prbs::predriver_figure {output} {
+    set found [regexp -all -inline -line {^predriver_ma = (\S+)\s*$} $output]
+    if {[llength $found] != 2 || ![number [lindex $found 1]] || [lindex $found 1] <= 0} {
+        error "prbs: the predriver run printed no single positive predriver_ma"
+    }
+    return [lindex $found 1]
+}
+
+# ------------------------------------------------------------------------------
+# Comparisons
+# ------------------------------------------------------------------------------
+# The three hand figures against the whole run and the run with 50 ohm at the
+# far end, given the predriver's current at one edge a UI, as {name simulated
+# hand unit tolerance} rows
+proc prbs::hand {run_path far_path predriver_ma} {
+    variable root
     variable testbench
     variable corner
     variable tedge_ns
+    variable eye_tolerance
+    variable supply_tolerance
 
     set run [values $run_path]
     set far [values $far_path]
-    lassign [conditions] vdd ui_ns
+    set ui_ns [lindex [conditions] 1]
     set at [list tedge_ns $tedge_ns ui_ns $ui_ns]
 
     # Far-end swing
     set vod   [pick $run $run_path vod $corner]
-    set zdiff [only [pick $run $run_path zdiff $corner] $run_path zdiff]
+    set zdiff [mean_of [pick $run $run_path zdiff $corner]]
     set eye   [only [pick $run $run_path eye_height $corner $at] $run_path eye_height]
-    set swing [expr {[tcl::mathop::+ {*}$vod] / [llength $vod] * 2
-        * [parallel 50 $zdiff] / [parallel 100 $zdiff]}]
+    set swing [expr {2 * [mean_of $vod] * [parallel 50 $zdiff] / [parallel 100 $zdiff]}]
 
     # 50 ohm at the far end
     set eye_50 [only [pick $far $far_path eye_height $corner [concat [list far_ohm 50] $at]] $far_path eye_height]
     set ratio  [expr {[parallel 50 [parallel 100 $zdiff]] / [parallel 100 [parallel 100 $zdiff]]}]
 
-    # Supply current
+    # Supply current, the predriver's scaled from one edge a UI to the pattern's
     set dc       [mean_of [pick $run $run_path isupply $corner]]
     set switched [only [pick $run $run_path isupply_switching $corner $at] $run_path isupply_switching]
     set bits     [split [serializer::reference [file join $root $testbench]] ""]
-    set charge   [expr {[predriver_ff [sizes::read [file join $root $sizes_path]]] * 1e-15 * $vdd}]
-    set pairs    [expr {[transitions $bits] / 2.0}]
-    set extra_ma [expr {1e3 * $pairs * $charge / ([llength $bits] * $ui_ns * 1e-9)}]
+    set pattern  [expr {$predriver_ma * [transitions $bits] / double([llength $bits])}]
 
     return [list \
-        [list eye_100       $eye      $swing                      mV] \
-        [list eye_50        $eye_50   [expr {$ratio * $eye}]      mV] \
-        [list isupply       $switched [expr {$dc + $extra_ma}]    mA]]
-}
-
-proc prbs::parallel {a b} {
-    return [expr {double($a) * $b / ($a + $b)}]
+        [list eye_100  $eye      $swing                  mV $eye_tolerance] \
+        [list eye_50   $eye_50   [expr {$ratio * $eye}]  mV $eye_tolerance] \
+        [list isupply  $switched [expr {$dc + $pattern}] mA $supply_tolerance]]
 }
 
 # Prints each comparison and returns the count of misses
 proc prbs::judge {rows} {
-    variable tolerance
     set misses 0
     puts [format "%-10s %12s %12s %9s %7s" check simulated hand error limit]
     foreach entry $rows {
-        lassign $entry name simulated hand unit
+        lassign $entry name simulated hand unit tolerance
         set error [expr {($simulated - $hand) / $hand}]
         set verdict PASS
         if {abs($error) > $tolerance} {
@@ -566,7 +614,9 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 if {[llength $::argv] != 3} {
                     error "prbs: hand needs the whole run's values.csv and the 50 ohm run's"
                 }
-                set rows [prbs::hand [lindex $::argv 1] [lindex $::argv 2]]
+                set predriver [prbs::predriver_ma [file join $prbs::root $prbs::predriver_folder]]
+                puts [format "predriver at one edge a UI: %.4g mA" $predriver]
+                set rows [prbs::hand [lindex $::argv 1] [lindex $::argv 2] $predriver]
             }
             default {
                 error "prbs: usage: prbs.tcl figures ?FOLDER? | hand RUN_VALUES FAR_VALUES"

@@ -14,8 +14,9 @@ case of the second review of the plan (S1), each finding of the review of
 the sizing engine (E1 to E5), each finding of the review of the layout
 that a part of the layout or the digital side now answers (F1 to F5) with
 that review's note on the KLayout LVS, and each finding of the review of the views that a part now
-answers (G2), and the findings of the review of landed main 9d9e535 (L1
-and L2) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
+answers (G2), the budget finding of the review of the layout (B1), and
+the findings of the review of landed main 9d9e535 (L1 and L2) into the
+project. It states the failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
 
@@ -53,8 +54,12 @@ The following table gives one row per finding.
      - The predriver is inside lvds_tx. Its chains to the PMOS switch gates
        pull down hard and those to the NMOS switch gates pull up hard, so that
        the PMOS gates cross low and the NMOS gates cross high.
-     - Not yet covered. The PRBS7 bench is not written, and the rows
-       ring_vcm_low and ring_vcm_high stay pending.
+     - The rows ring_vcm_low and ring_vcm_high of the prbs bench
+       (``benches/prbs.sp``, ``doc/prbs.rst``) at both edges and the 11
+       corners, read at the pins and at the far end of the lumped line, in
+       the whole run of 80638ca, which ended SIGNOFF PASS. The least
+       common mode was 1.0608 V at ss_cold_high and the greatest 1.2645 V at
+       ff_cold, both with 0.5 ns edges.
    * - R3
      - The phase margin fails with the lumped line, 35 deg at ss, 3.6 V,
        -40 C on the first cut.
@@ -314,6 +319,21 @@ The following table gives one row per finding.
        ``signoff sim`` at tt and fails on a bit received inverted at the far
        end. The fault prbs7_wrong_tap plants x^7 + x^5 + 1 and must fail
        ``make digital-test``.
+   * - B1
+     - The prbs runs cost twice what the plan said. One run on the landed
+       extracted netlist took 158 s on one core at a 20 ps maximum step, and
+       at 50 ps the common-mode extremes read up to 7 mV off.
+     - medium
+     - The step was chosen from runs at 20 and 50 ps at tt and
+       ss_cold_high at both edges, and at the points of least margin of a
+       20 ps run of all 22 points. 50 ps moved no figure by more than 8.4%
+       of its margin to its row (ring_vcm_low at ss_cold_high, 0.5 ns edges,
+       4.7 mV of 56.1 mV), under the fifth allowed, so the bench runs at
+       50 ps. The whole run is timed on two cores.
+     - The step record in sections 5.2 and 5.3 of ``doc/prbs.rst``. The
+       clean-clone ``.ci/run`` of 80638ca under ``taskset -c 0,1`` took
+       45 min 44 s, with the 22 prbs runs in the whole sign-off, whose spec
+       check took 1590 s.
    * - G2
      - Nothing measured NW.b1 between the PMOS switches' well on ptop and the
        predriver's wells on vdd. The kit's deck joins a PMOS's source and

@@ -249,6 +249,17 @@ test supply-spike-outside {a spike in the lead-in adds nothing} -body {
 # ------------------------------------------------------------------------------
 # Pattern and run length
 # ------------------------------------------------------------------------------
+# One period of a PRBS6, 63 bits from six ones
+proc prbs6 {} {
+    set bits {}
+    set state {1 1 1 1 1 1}
+    for {set index 0} {$index < 63} {incr index} {
+        lappend bits [lindex $state 0]
+        set state [concat [lrange $state 1 end] [expr {[lindex $state 0] ^ [lindex $state 1]}]]
+    }
+    return $bits
+}
+
 test whole-period {the reference is one whole period} -body {
     outcome {prbs::whole_period $pattern}
 } -result ok
@@ -263,24 +274,13 @@ test period-short {126 bits are not one period} -body {
     outcome {prbs::whole_period [lrange $pattern 0 125]}
 } -result {prbs: the pattern holds 126 bits, not one period of 127}
 
-test period-63 {a PRBS6 sequence twice over fails} -body {
-    set prbs6 {}
-    set state {1 1 1 1 1 1}
-    for {set index 0} {$index < 63} {incr index} {
-        lappend prbs6 [lindex $state 0]
-        set state [concat [lrange $state 1 end] [expr {[lindex $state 0] ^ [lindex $state 1]}]]
-    }
+test period-63 {a PRBS6 repeated to 127 bits fails} -body {
+    set prbs6 [prbs6]
     outcome {prbs::whole_period [lrange [concat $prbs6 $prbs6 $prbs6] 0 126]}
 } -match glob -result {prbs: the pattern is not one whole PRBS7 period*}
 
 test sent-pattern-short {a serializer repeating after 63 bits fails the run} -body {
-    set prbs6 {}
-    set state {1 1 1 1 1 1}
-    for {set index 0} {$index < 63} {incr index} {
-        lappend prbs6 [lindex $state 0]
-        set state [concat [lrange $state 1 end] [expr {[lindex $state 0] ^ [lindex $state 1]}]]
-    }
-    outcome {figures pattern $prbs6}
+    outcome {figures pattern [prbs6]}
 } -match glob -result {prbs: the pattern is not one whole PRBS7 period*}
 
 test bits-126 {a deck that runs 126 bits fails} -body {
@@ -389,7 +389,7 @@ proc run_values {name args} {
     set rows [dict create \
         {vod tt} {353.4 353.5} {isupply tt} {3.667 3.668} {zdiff tt} 5406 \
         {eye_height {tt tedge_ns=0.1 ui_ns=2.5}} 356.6 {eye_height {tt tedge_ns=0.5 ui_ns=2.5}} 356.0 \
-        {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} 4.15 {isupply_switching {tt tedge_ns=0.5 ui_ns=2.5}} 4.2]
+        {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} 4.02 {isupply_switching {tt tedge_ns=0.5 ui_ns=2.5}} 4.2]
     return [values_file $name $rows $args]
 }
 
@@ -418,78 +418,143 @@ proc values_file {name rows changes} {
     return $path
 }
 
-# Verdicts of the three comparisons
+# Verdicts of the three comparisons, with the predriver at 0.7 mA
 proc verdicts {run far} {
-    set rows [prbs::hand $run $far]
+    set rows [prbs::hand $run $far 0.7]
     return [lmap entry $rows {
-        lassign $entry name simulated hand
-        expr {abs(($simulated - $hand) / $hand) <= $prbs::tolerance ? "$name pass" : "$name miss"}
+        lassign $entry name simulated hand unit tolerance
+        expr {abs(($simulated - $hand) / $hand) <= $tolerance ? "$name pass" : "$name miss"}
     }]
 }
 
 # Hand figures of the files above: the swing is the mean Vod of 353.45 mV
 # times 2 (50 || 5406) / (100 || 5406) = 1.009164, the 50 ohm eye 356.6 mV
 # times (33.33 || 5406) / (50 || 5406) = 0.668709, and the supply 3.6675 mA
-# plus 32 pairs of edges moving 1522.91 fF * 3.3 V each over 127 * 2.5 ns.
+# plus 0.7 mA at one edge a UI times the pattern's 64 edges in 127 UI.
 set ratio    0.6687094
 set swing    [expr {353.45 * 1.0091642}]
 set third    [expr {356.6 * $ratio}]
-set supply   [expr {3.6675 + 32 * 1522.91e-15 * 3.3 / 317.5e-9 * 1e3}]
+set supply   [expr {3.6675 + 0.7 * 64 / 127.0}]
 
 test hand-figures {the hand figures equal the ones worked out above} -body {
-    set rows [prbs::hand [run_values figures] [far_values figures]]
+    set rows [prbs::hand [run_values figures] [far_values figures] 0.7]
     lmap entry $rows expected [list $swing $third $supply] {
         near [lindex $entry 2] $expected [expr {1e-5 * $expected}]
     }
 } -result {1 1 1}
 
+test hand-tolerances {the eyes take 5% and the supply current 3%} -body {
+    lmap entry [prbs::hand [run_values tolerances] [far_values tolerances] 0.7] {lindex $entry 4}
+} -result {0.05 0.05 0.03}
+
 test hand-pass {figures near their hand values pass} -body {
-    verdicts [run_values pass] [far_values pass]
+    verdicts [run_values pass {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} $supply] [far_values pass]
 } -result {{eye_100 pass} {eye_50 pass} {isupply pass}}
 
 test eye-just-low {an eye 5.1% below the swing misses} -body {
     set eye [expr {0.949 * $swing}]
-    verdicts [run_values eye_low {eye_height {tt tedge_ns=0.1 ui_ns=2.5}} $eye] \
+    verdicts [run_values eye_low {eye_height {tt tedge_ns=0.1 ui_ns=2.5}} $eye \
+        {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} $supply] \
         [far_values eye_low {eye_height {tt far_ohm=50.0 tedge_ns=0.1 ui_ns=2.5}} [expr {$ratio * $eye}]]
 } -result {{eye_100 miss} {eye_50 pass} {isupply pass}}
 
 test eye-just-in {an eye 4.9% above the swing passes} -body {
     set eye [expr {1.049 * $swing}]
-    verdicts [run_values eye_high {eye_height {tt tedge_ns=0.1 ui_ns=2.5}} $eye] \
+    verdicts [run_values eye_high {eye_height {tt tedge_ns=0.1 ui_ns=2.5}} $eye \
+        {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} $supply] \
         [far_values eye_high {eye_height {tt far_ohm=50.0 tedge_ns=0.1 ui_ns=2.5}} [expr {$ratio * $eye}]]
 } -result {{eye_100 pass} {eye_50 pass} {isupply pass}}
 
 test eye-50-half {a 50 ohm eye at half the 100 ohm eye misses} -body {
-    verdicts [run_values half] [far_values half {eye_height {tt far_ohm=50.0 tedge_ns=0.1 ui_ns=2.5}} 178.3]
+    verdicts [run_values half {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} $supply] \
+        [far_values half {eye_height {tt far_ohm=50.0 tedge_ns=0.1 ui_ns=2.5}} 178.3]
 } -result {{eye_100 pass} {eye_50 miss} {isupply pass}}
 
 test eye-50-just-high {a 50 ohm eye 5.1% above two thirds misses} -body {
-    verdicts [run_values third_high] \
+    verdicts [run_values third_high {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} $supply] \
         [far_values third_high {eye_height {tt far_ohm=50.0 tedge_ns=0.1 ui_ns=2.5}} [expr {1.051 * $third}]]
 } -result {{eye_100 pass} {eye_50 miss} {isupply pass}}
 
-test supply-just-high {a supply current 5.1% above the hand sum misses} -body {
-    verdicts [run_values supply_high {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} [expr {1.051 * $supply}]] \
+test supply-just-high {a supply current 3.1% above the sum misses} -body {
+    verdicts [run_values supply_high {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} [expr {1.031 * $supply}]] \
         [far_values supply_high]
 } -result {{eye_100 pass} {eye_50 pass} {isupply miss}}
+
+test supply-just-in {a supply current 2.9% below the sum passes} -body {
+    verdicts [run_values supply_low {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} [expr {0.971 * $supply}]] \
+        [far_values supply_low]
+} -result {{eye_100 pass} {eye_50 pass} {isupply pass}}
 
 test supply-without-predriver {a supply current equal to the dc bench's misses} -body {
     verdicts [run_values supply_dc {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} 3.6675] [far_values supply_dc]
 } -result {{eye_100 pass} {eye_50 pass} {isupply miss}}
 
-test supply-doubled-predriver {twice the predriver's charge misses} -body {
-    set doubled [expr {2 * $supply - 3.6675}]
+test supply-predriver-halved {half the predriver's charge misses} -body {
+    set halved [expr {3.6675 + 0.35 * 64 / 127.0}]
+    verdicts [run_values supply_half {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} $halved] [far_values supply_half]
+} -result {{eye_100 pass} {eye_50 pass} {isupply miss}}
+
+test supply-predriver-doubled {twice the predriver's charge misses} -body {
+    set doubled [expr {3.6675 + 1.4 * 64 / 127.0}]
     verdicts [run_values supply_twice {isupply_switching {tt tedge_ns=0.1 ui_ns=2.5}} $doubled] [far_values supply_twice]
 } -result {{eye_100 pass} {eye_50 pass} {isupply miss}}
 
-test predriver-unit-devices {devices of 1 um by 1 um charge 72.432 fF over a rise and a fall} -body {
-    set unit {type sg13_hv_nmos finger_w 1.0 l 1.0 fingers 1}
-    set sizes {}
-    foreach name {switch_p switch_n pre_first_n pre_first_p pre_pgate_n pre_pgate_p pre_ngate_n pre_ngate_p} {
-        dict set sizes $name $unit
+# ------------------------------------------------------------------------------
+# Predriver run
+# ------------------------------------------------------------------------------
+test predriver-netlist {predriver devices move from vdd to vpre, and vpre closes the block} -body {
+    set text ".subckt lvds_tx vdd vss inp inn ibias vref outp outn\nXMtop ptop vcmfb vdd vdd sg13_hv_pmos w=5u\n"
+    append text "XMprepfp gppb inn vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2\n"
+    append text "XMprepfn gppb inn vss vss sg13_hv_nmos w=4u l=0.45u ng=1\n.ends lvds_tx"
+    split [prbs::predriver_netlist $text] \n
+} -result {{.subckt lvds_tx vdd vss inp inn ibias vref outp outn} {XMtop ptop vcmfb vdd vdd sg13_hv_pmos w=5u} {XMprepfp gppb inn vpre vpre sg13_hv_pmos w=10u l=0.4u ng=2} {XMprepfn gppb inn vss vss sg13_hv_nmos w=4u l=0.45u ng=1} {vpre vdd vpre 0} {.ends lvds_tx}}
+
+test predriver-netlist-none {a netlist without predriver devices on vdd fails} -body {
+    outcome {prbs::predriver_netlist ".subckt lvds_tx vdd vss\nXMtop ptop vcmfb vdd vdd sg13_hv_pmos\n.ends lvds_tx"}
+} -result {prbs: the netlist has no predriver device on vdd}
+
+test predriver-netlist-unended {a netlist without .ends lvds_tx fails} -body {
+    outcome {prbs::predriver_netlist ".subckt lvds_tx vdd vss\nXMprepfp gppb inn vdd vdd sg13_hv_pmos\n"}
+} -result {prbs: the netlist does not end lvds_tx once}
+
+test predriver-figure-missing {a run that prints no predriver_ma fails} -body {
+    outcome {prbs::predriver_figure "Circuit: * predriver\npredriver = 7.2e-04\n"}
+} -result {prbs: the predriver run printed no single positive predriver_ma}
+
+test predriver-figure-garbled {a predriver_ma that is no number fails} -body {
+    outcome {prbs::predriver_figure "predriver_ma = nan\n"}
+} -result {prbs: the predriver run printed no single positive predriver_ma}
+
+test predriver-figure-twice {a predriver_ma printed twice fails} -body {
+    outcome {prbs::predriver_figure "predriver_ma = 0.72\npredriver_ma = 0.72\n"}
+} -result {prbs: the predriver run printed no single positive predriver_ma}
+
+# Gate capacitance of a sized device, channel by the oxide of the kit's toxo
+# and both overlaps by lov, in fF: 4.650 fF/um2 and 0.297 fF/um for the NMOS,
+# 4.972 fF/um2 and 0.172 fF/um for the PMOS
+proc gate_ff {entry {channel 1}} {
+    set oxide   [dict get {sg13_hv_nmos 4.650 sg13_hv_pmos 4.972} [dict get $entry type]]
+    set overlap [dict get {sg13_hv_nmos 0.297 sg13_hv_pmos 0.172} [dict get $entry type]]
+    set width   [expr {[dict get $entry finger_w] * [dict get $entry fingers]}]
+    return [expr {$channel * $oxide * $width * [dict get $entry l] + 2 * $overlap * $width}]
+}
+
+# C V f of the four chains at one edge a UI: each node rises once in two UI
+proc predriver_bound_ma {channel} {
+    global root
+    set sizes [sizes::read [file join $root design lvds_tx.sizes.tcl]]
+    set total 0.0
+    foreach {stage switch} {pre_pgate switch_p pre_ngate switch_n} {
+        set middle [expr {[gate_ff [dict get $sizes ${stage}_n] $channel] + [gate_ff [dict get $sizes ${stage}_p] $channel]}]
+        set total [expr {$total + 2 * ($middle + [gate_ff [dict get $sizes $switch] $channel])}]
     }
-    near [prbs::predriver_ff $sizes] 72.432 1e-9
-} -result 1
+    return [expr {1e3 * $total * 1e-15 * 3.3 / (2 * 2.5e-9)}]
+}
+
+test predriver-run {the predriver's current at one edge a UI lies between the C V f of its gates' overlaps and of their whole oxide} -body {
+    set current [prbs::predriver_ma [file join $scratch predriver]]
+    list [expr {$current > [predriver_bound_ma 0]}] [expr {$current < [predriver_bound_ma 1]}]
+} -result {1 1}
 
 test transitions {PRBS7 changes 64 times round its period} -body {
     prbs::transitions $pattern
@@ -500,33 +565,33 @@ test transitions-both-ends {a change across the period's ends counts} -body {
 } -result {2 2}
 
 test hand-row-missing {a whole run without the zdiff row fails} -body {
-    outcome {prbs::hand [run_values no_zdiff {zdiff tt} -] [far_values no_zdiff]}
+    outcome {prbs::hand [run_values no_zdiff {zdiff tt} -] [far_values no_zdiff] 0.7}
 } -result "prbs: [file join $scratch no_zdiff.csv] holds no zdiff at tt"
 
 test hand-far-missing {a 50 ohm run without its eye fails} -body {
-    outcome {prbs::hand [run_values no_far] [far_values no_far {eye_height {tt far_ohm=50.0 tedge_ns=0.1 ui_ns=2.5}} -]}
+    outcome {prbs::hand [run_values no_far] [far_values no_far {eye_height {tt far_ohm=50.0 tedge_ns=0.1 ui_ns=2.5}} -] 0.7}
 } -result "prbs: [file join $scratch no_far_far.csv] holds no eye_height at tt far_ohm=50 tedge_ns=0.1 ui_ns=2.5"
 
 test hand-far-at-100 {a far run at 100 ohm does not stand for the 50 ohm run} -body {
-    outcome {prbs::hand [run_values at_100] [run_values at_100_far]}
+    outcome {prbs::hand [run_values at_100] [run_values at_100_far] 0.7}
 } -match glob -result {prbs: * holds no eye_height at tt far_ohm=50 *}
 
 test hand-eye-twice {two eyes at one place fail} -body {
-    outcome {prbs::hand [run_values twice {eye_height {tt tedge_ns=0.1 ui_ns=2.5}} {356.6 350.0}] [far_values twice]}
+    outcome {prbs::hand [run_values twice {eye_height {tt tedge_ns=0.1 ui_ns=2.5}} {356.6 350.0}] [far_values twice] 0.7}
 } -result "prbs: [file join $scratch twice.csv] holds 2 values of eye_height at one place, not one"
 
 test hand-garbled {a value that is no number fails} -body {
-    outcome {prbs::hand [run_values garbled {zdiff tt} 5.4e3x] [far_values garbled]}
+    outcome {prbs::hand [run_values garbled {zdiff tt} 5.4e3x] [far_values garbled] 0.7}
 } -result "prbs: garbled line of [file join $scratch garbled.csv]: zdiff,tt,5.4e3x,x,layout"
 
 test hand-header {a file without the header of values.csv fails} -body {
     set path [file join $scratch headless.csv]
     files::spit $path "vod,tt,353.4,mV,layout\n"
-    outcome {prbs::hand $path [far_values headless]}
+    outcome {prbs::hand $path [far_values headless] 0.7}
 } -result "prbs: [file join $scratch headless.csv] does not start with the header of values.csv"
 
 test hand-file-missing {a missing values.csv fails} -body {
-    outcome {prbs::hand [file join $scratch none.csv] [far_values none]}
+    outcome {prbs::hand [file join $scratch none.csv] [far_values none] 0.7}
 } -result "prbs: cannot read [file join $scratch none.csv]"
 
 test hand-command-miss {the hand command exits 1 on a miss and prints the row} -body {

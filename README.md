@@ -9,7 +9,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
 | `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
-| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`) and the whole sign-off, `signoff run signoff/lvds_tx.toml`, each whatever the one before returns |
+| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`), the whole sign-off, `signoff run signoff/lvds_tx.toml`, and the prbs bench's hand checks (`make prbs-hand`), each whatever the one before returns |
 
 `.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator and g++ where the machine has none on PATH), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
@@ -42,6 +42,7 @@ The benches that signoff runs are given in the following table. Each terminates 
 | zse   | `benches/zse.sp`     | AC current into each pin in turn, every reading printed, 1 kHz              | zse_ohm, zse_100m_ohm                     |
 | loop  | `benches/loop.tcl`   | Tian's probe at the OTA input, sweep from 0.1 Hz, line 0 and 1              | gain_db (1 Hz), ugf_mhz, pm_deg           |
 | cosim | `benches/cosim.sp`   | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, far end at each bit's centre | bits, errors, far_high_mv, far_low_mv |
+| prbs  | `benches/prbs.sp`    | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, 50 ps maximum step, figures read from the waveforms by the post script `benches/prbs.tcl figures` | vcm_min_v, vcm_max_v, vcm_pp_mv, isupply_ma, eye_height_mv, eye_latency_ui, eye_phase |
 
 No row reads the cosim bench, so the whole run leaves it out, and `make cosim` runs it at tt through `signoff sim` (section 10).
 
@@ -70,11 +71,11 @@ The repository is laid out as in the following table.
 | tables/    | generator of the gm/ID and passive tables                          |
 | design/    | sizes file, bench parameters and netlist of lvds_tx                |
 | layout/    | Magic Tcl layout generator, KLayout step for the rhigh layers      |
-| benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners, the serializer's co-simulation and its check |
+| benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners, the serializer's co-simulation and its check, the prbs bench's post script and hand checks |
 | digital/   | PRBS7 serializer and its Icarus testbench                          |
 | signoff/   | signoff configuration, locked limits, pending list                 |
 | checks/    | the project's own checks of the layout and the inputs and verdict of the kit's KLayout LVS deck, in KLayout Python |
-| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, own rule scripts, termination study, crossings |
+| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, own rule scripts, termination study, crossings, prbs bench |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
 The sizes file `design/lvds_tx.sizes.tcl` and the bench parameters `design/lvds_tx.bench.sp` beside it are written by the engine (`make sizes`) and say so in their first lines. CI runs the engine again and fails when either committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
@@ -107,14 +108,17 @@ The figures below come from the whole run of `signoff run signoff/lvds_tx.toml` 
 | Block area                               | 13657 um2            |                   | 56666 um2            | 56666 um2            |
 | Wiring capacitance                       | 751 fF               |                   | 786 fF               | 769 fF               |
 
+The whole run in the clean-clone `.ci/run` of 80638ca, the first with the prbs bench (section 11), gave every figure of the table above to the digits shown and met the three switching rows at every corner and edge. It ended SIGNOFF PASS, the first whole run to do so, with the zse stretch row still unmet and the open items of `signoff/pending` all the project's own.
+
 DRC found no violation, and LVS matched with the 12 dummies dropped. The fault tail_w_half, which now halves the tail's finger count, gave a Vod of 177.8 mV at ss_hot and fails spec:vod, cc_tenth gave a phase margin of 26.9 deg at ss_cold, line 1, and fails spec:phase_margin, outp_outn_short fails LVS with outp and outn shorted, tail_no_dummies, which draws the mirror's row without its end dummies, fails `make checks`, nw_b1_near, which then widened a predriver well to 1.0 um from the switch well, failed `make checks` with the NW.b1 check's violation of 1.000 um, guard_ring_gap, which cuts a 1.0 um gap into the P+ ring round the NMOS switches, fails `make checks` with "NMOS outp: P+ ring round it is open at (44.760, 34.200)", and outp_outn_short_klayout, the same short as outp_outn_short, fails `make lvs-klayout` with the merged net outn,outp. In the clean-clone `.ci/run` of 17e0449, nw_b1_near, which now widens the well to 1.7 um and stays clear of the guard ring, failed `make checks` with a violation of 1.700 um between ptop and vdd at (27.110, 46.480), and the rows of its `spec/table.md` gave the figures above to the digits shown. The zse stretch row is unmet. A current into the high pin is taken out of the top source by the CMFB loop and never reaches the load, so that pin reads about 2 ohm. A current into the low pin passes the load while the loop holds the common mode, so that pin reads about 50 ohm, half the load.
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of 80638ca, with the 22 prbs runs in its spec check, took 1796 s in all, and its whole `.ci/run` took 45 min 44 s of wall time on two cores. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
 | Run                                                             | Sum of checks | spec  | faults |
 |-----------------------------------------------------------------|---------------|-------|--------|
+| 80638ca, KLU, in `.ci/run` under `taskset -c 0,1`, prbs bench  | 1796 s        | 1590 s | 180 s |
 | 7617931, KLU, in `.ci/run` under `taskset -c 0,1`, eight faults | 483 s         | 327 s | 137 s  |
 | 49e4e11, KLU, in `.ci/run` under `taskset -c 0,1`, seven faults | 458 s         | 298 s | 142 s  |
 | ad9ea2a, KLU, in `.ci/run` under `taskset -c 0,1`, six faults   | 427 s         | 272 s | 138 s  |
@@ -190,7 +194,7 @@ The benches read the reference current and vref from `design/lvds_tx.bench.sp`, 
 
 The testbench captures two periods at the middle of each bit and checks that the sequence repeats after 127 bits and after no fewer, that a period holds 64 ones and 63 zeros, one run of seven ones, no run of eight ones and no run of seven zeros, that its first 32 bits and its whole first period equal the reference written out in the testbench from the polynomial, and that `data_n` is the complement at every bit. It ends with `$fatal` on the first failure and prints 'N passed, N failed'. The fault prbs7_wrong_tap of `signoff/lvds_tx.toml` plants the tap x^7 + x^5 + 1, and `make digital-test` must fail on it.
 
-`benches/serializer.sp` holds the serializer for the decks. A pulse source clocks the Verilator model through an adc_bridge, and two dac_bridges put `data` and `data_n` out at 0 and `{vdd}` with rise and fall times of `tedge_ns`, because their default 1 ns edge would hide the predriver. The first clock edge, at half a UI, falls in the reset, so bit k stands from (k + 0.5) UI to (k + 1.5) UI. The bridges' and the model's delays are set to 1 ps to keep the bits on that grid. signoff writes out `$ROOT` in the model's path in its run folder, and `benches/serializer.tcl` does the same when it runs the serializer alone.
+`benches/serializer.sp` holds the serializer for the decks. A pulse source clocks the Verilator model through an adc_bridge, and two dac_bridges put `data` and `data_n` out at 0 and `{vdd}` with rise and fall times of `tedge_ns`, because their default 1 ns edge would hide the predriver. The first clock edge, at half a UI, falls in the reset, so bit k stands from (k + 0.5) UI to (k + 1.5) UI. The bridges' and the model's delays are set to 1 ps to keep the bits on that grid. d_cosim holds both outputs low at the operating point, before its first event, which would turn on both PMOS switches and rail the CMFB, so an XSPICE inverter, AND gate and OR gate hold `data_n` high while reset is on and `data` is still low, and `data` passes a buffer of the same delay (`doc/prbs.rst` section 4). signoff writes out `$ROOT` in the model's path in its run folder, and `benches/serializer.tcl` does the same when it runs the serializer alone.
 
 `tests/serializer.test` runs `benches/serializer_alone.sp`, the serializer without the driver, in ngspice and holds its first 127 bits, read at the centre of each bit, to the testbench's reference. A bit counts as a one with `data` above 0.9 of vdd and `data_n` below 0.1 of vdd, and as a zero the other way round. The test also runs the testbench on seven planted serializers in `tests/cases/digital`, each of which must fail at its own check, and checks the reading of the bits and of the driven run's figures on missing, garbled and out-of-order input.
 
@@ -206,5 +210,21 @@ The following results come from the clean-clone `.ci/run` of commit 7617931 unde
 | ngspice run of the cosim bench          | 118 s on one core for 360 ns on the extracted block                      |
 | Fault prbs7_wrong_tap                   | `make digital-test` failed with "FAIL  repeats after 127 bits"           |
 
-The far-end figures agree with a hand figure from the same run. The dc bench's Vod at tt, 353.4 mV, is the tail current across 100 ohm in parallel with the driver's own 5406 ohm from the zdiff bench. With 100 ohm at both ends of the line the same current sees 50 ohm in parallel with 5406 ohm, so the far end settles at 353.4 mV times 49.54 / 98.18, or 178.3 mV. The least far-end voltage of the ones lies 0.35% under it, as the line still rings at the centre of a lone bit. A check of this kind that runs in CI comes with the eye of the prbs bench.
+The far-end figures agree with a hand figure from the same run. The dc bench's Vod at tt, 353.4 mV, is the tail current across 100 ohm in parallel with the driver's own 5406 ohm from the zdiff bench. With 100 ohm at both ends of the line the same current sees 50 ohm in parallel with 5406 ohm, so the far end settles at 353.4 mV times 49.54 / 98.18, or 178.3 mV. The least far-end voltage of the ones lies 0.35% under it, as the line still rings at the centre of a lone bit. In the `.ci/run` of 80638ca, with the serializer held in a valid state at the operating point, `make cosim` read 127 bits with no error and 178.24 mV and -178.26 mV at the far end. `make prbs-hand` runs a check of this kind in CI on the eye of the prbs bench (section 11).
+
+## 11 PRBS7 Switching Bench
+
+The prbs bench, `benches/prbs.sp`, drives lvds_tx with the co-simulated serializer through the lumped line for 16 bits of lead-in and one pattern of 127 bits at 400 Mb/s, at edges of 0.1 and 0.5 ns, and writes its waveforms. Its post script, `benches/prbs.tcl figures`, reads the common mode at the pins and at the far end, the mean supply current over one pattern period and the far-end eye searched over 32 phases and 5 latencies. It exits 1 with a message on a missing or garbled input, a run that ends early, a pattern that is not one whole PRBS7 period and an eye with no opening. `doc/prbs.rst` gives its conditions, figures, step study, results and tests.
+
+The maximum step is 50 ps. Against 20 ps it moved no figure by more than 8.4% of its margin to its row, at tt and ss_cold_high at both edges and at each row's point of least margin in a 20 ps run of all 22 points, and it reads the common-mode extremes up to 5.0 mV optimistic. The following table gives the worst of each row in the whole run of 80638ca (section 5).
+
+| Row                        | Worst point            | Figure   | Limit          |
+|----------------------------|------------------------|----------|----------------|
+| ring_vcm_low               | ss_cold_high, 0.5 ns   | 1.0608 V | at least 1.0 V |
+| ring_vcm_high              | ff_cold, 0.5 ns        | 1.2645 V | at most 1.4 V  |
+| isupply_switching          | ff_cold, 0.5 ns        | 4.159 mA | at most 6 mA   |
+| eye_height (stretch)       | ss_hot, 0.1 ns         | 350.2 mV | at least 200 mV |
+
+`make prbs-hand`, the last step of `make test`, compares three figures of the whole run at tt and 0.1 ns edges with a hand figure each. The eye must lie within 5% of twice the dc bench's Vod times (50 || zdiff) / (100 || zdiff), the eye of a second run with 50 ohm at the far end within 5% of the first eye times (100 || 50 || zdiff) / (100 || 100 || zdiff), and the mean supply current within 3% of the dc bench's supply current plus the predriver's share. That share comes from `benches/predriver.sp`, which runs the schematic block with its predriver on its own 0 V source and switches the inputs at every UI, scaled to the 64 edges of a pattern. From the figures of the run of 80638ca, whose own hand step stopped on the two zdiff values of the dc states before the predriver's run was added, the hand check of the next commit reads the eye at 356.5 mV against 356.7 mV, the 50 ohm eye 238.3 mV against 238.4 mV, and the supply current 4.005 mA against 4.032 mA (3.667 mA and 0.724 mA times 64 / 127).
+
 
