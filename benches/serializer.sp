@@ -23,13 +23,11 @@ aprbs7 [clock_d reset_d] [data_d data_n_d] serializer_prbs7
 * ------------------------------------------------------------------------------
 * Start
 * ------------------------------------------------------------------------------
-* d_cosim holds both outputs low at the operating point, before its first
-* event, which turns on both PMOS switches of a driver and rails its CMFB for
-* some 80 ns. The start term holds data_n high while reset is on and data is
-* still low, which is the operating point alone, as the reset puts a one on
-* data within picoseconds. data passes a buffer of the OR gate's delay, so the
-* two stay aligned. A source in series with the bridge did the same, but the
-* extracted block then took over four times as long over its first 13 UI.
+* d_cosim holds both outputs low at the operating point, which turns on both
+* PMOS switches of a driver and rails its CMFB for some 80 ns. data_n is held
+* high while reset is on and data still low, which holds at the operating
+* point alone, and data passes a buffer of the same delay. A source in series
+* with the bridge did the same but slowed the extracted block over fourfold.
 astart_low  data_d  data_low_d  start_inverter
 astart      [reset_d data_low_d]  start_d  start_and
 adata_n     [data_n_d start_d]  data_n_held_d  start_or
