@@ -63,7 +63,7 @@ proc prbs::waveforms {text} {
     variable columns
     set lines [split [string trim $text] \n]
     set header [lindex $lines 0]
-    if {$header ne [join $columns " "] && [regexp -all -inline {\S+} $header] ne $columns} {
+    if {[regexp -all -inline {\S+} $header] ne $columns} {
         error "prbs: the waveforms' header is not \"$columns\": [string trim $header]"
     }
     set width [llength $columns]
@@ -138,23 +138,11 @@ proc prbs::window {times values start end} {
 }
 
 proc prbs::least {values} {
-    set result [lindex $values 0]
-    foreach value $values {
-        if {$value < $result} {
-            set result $value
-        }
-    }
-    return $result
+    return [tcl::mathfunc::min {*}$values]
 }
 
 proc prbs::greatest {values} {
-    set result [lindex $values 0]
-    foreach value $values {
-        if {$value > $result} {
-            set result $value
-        }
-    }
-    return $result
+    return [tcl::mathfunc::max {*}$values]
 }
 
 # Mean of a waveform between its first and last points, by the trapezoid rule
