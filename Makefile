@@ -13,6 +13,7 @@ TARGETS    ?= spec/lvds_tx.tcl
 SIZES      ?= design/lvds_tx.sizes.tcl
 NETLIST    ?= design/lvds_tx.spice
 GDS        ?= build/gds/lvds_tx.gds
+LEF        ?= build/lef/lvds_tx.lef
 MAGIC_RUN  := $(dir $(GDS))magic
 LVS_RUN    := $(dir $(GDS))klayout_lvs
 EXTRACTED  := build/extracted/lvds_tx.spice
@@ -25,7 +26,7 @@ SLICE      := tests/cases/tables
 LVS_DECK   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/lvs
 DIGITAL    := build/digital
 
-.PHONY: all views netlist layout figures checks lvs-klayout extracted gradient tables slice check sizes proof study \
+.PHONY: all views netlist layout lef symbol lef-read symbol-bench figures checks lvs-klayout extracted gradient tables slice check sizes proof study \
 	digital digital-test cosim prbs-hand test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views
@@ -35,7 +36,7 @@ all: sizes
 # ------------------------------------------------------------------------------
 # Views from the committed sizes
 # ------------------------------------------------------------------------------
-views: netlist layout
+views: netlist layout lef
 
 netlist: $(NETLIST)
 
@@ -44,16 +45,19 @@ $(NETLIST): $(SIZES) alavex/netlist.tcl alavex/sizes.tcl alavex/files.tcl
 
 layout: $(GDS)
 
-# Magic exits 0 after an error in the script, so the old GDS goes first and a
-# failed layout leaves none behind, with the script's message printed.
-$(GDS): $(SIZES) alavex/sizes.tcl alavex/files.tcl $(wildcard layout/*)
-	mkdir -p $(dir $(GDS)) $(MAGIC_RUN)
-	rm -f $@
-	cd $(MAGIC_RUN) && ALAVEX_SIZES=$(abspath $(SIZES)) ALAVEX_GDS=$(abspath $(GDS)) \
+# The LEF abstract comes from the same Magic run as the GDS
+lef: $(LEF)
+
+# Magic exits 0 after an error in the script, so the old GDS and LEF go first
+# and a failed layout leaves neither behind, with the script's message printed.
+$(GDS) $(LEF) &: $(SIZES) alavex/sizes.tcl alavex/files.tcl $(wildcard layout/*)
+	mkdir -p $(dir $(GDS)) $(dir $(LEF)) $(MAGIC_RUN)
+	rm -f $(GDS) $(LEF)
+	cd $(MAGIC_RUN) && ALAVEX_SIZES=$(abspath $(SIZES)) ALAVEX_GDS=$(abspath $(GDS)) ALAVEX_LEF=$(abspath $(LEF)) \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lvds_tx.tcl </dev/null >magic.out 2>&1 \
 		|| { tail -n 40 magic.out; exit 1; }
-	test -s $@ || { grep -E 'Error|lvds_tx:' $(MAGIC_RUN)/magic.out || tail -n 40 $(MAGIC_RUN)/magic.out; exit 1; }
-	$(PYTHON_EXE) layout/rhigh_layers.py $@
+	test -s $(GDS) -a -s $(LEF) || { grep -E 'Error|lvds_tx:' $(MAGIC_RUN)/magic.out || tail -n 40 $(MAGIC_RUN)/magic.out; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_layers.py $(GDS)
 
 # The project's own checks of the drawn block, each whatever the one before
 # returns
@@ -91,6 +95,22 @@ gradient: layout
 figures: layout
 	$(PYTHON_EXE) doc/layout_figures.py $(GDS) $(basename $(GDS)).arrays doc/figures \
 		$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+# ------------------------------------------------------------------------------
+# Hand-over views
+# ------------------------------------------------------------------------------
+# The xschem symbol from the committed netlist and abstract, compared by CI
+# with its committed copy
+symbol:
+	tclsh views/symbol.tcl design/lvds_tx.spice views/lvds_tx.lef views/lvds_tx.sym
+
+# OpenROAD places the committed abstract after the kit's technology LEF
+lef-read:
+	tclsh checks/lef_read.tcl views/lvds_tx.lef build/views/lef_read
+
+# The symbol's xschem testbench against the dc bench at tt
+symbol-bench:
+	tclsh checks/symbol_bench.tcl build/views/symbol_bench
 
 # ------------------------------------------------------------------------------
 # Specification targets and gm/ID tables

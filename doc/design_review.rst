@@ -14,7 +14,7 @@ case of the second review of the plan (S1), each finding of the review of
 the sizing engine (E1 to E5), each finding of the review of the layout
 that a part of the layout or the digital side now answers (F1 to F5) with
 that review's note on the KLayout LVS, and each finding of the review of the views that a part now
-answers (G2), the budget finding of the review of the layout (B1), and
+answers (G2) with that review's note on the LEF key, the budget finding of the review of the layout (B1), and
 the findings of the review of landed main 9d9e535 (L1 and L2) into the
 project. It states the failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
@@ -405,3 +405,19 @@ shorts outp to outn in the layout, and ``make lvs-klayout`` must fail on it.
 ``tests/klayout_lvs.test`` also fails a schematic with one switch drain
 moved from outn to outp, and a log that says match beside a database that
 does not.
+
+4 Note on the LEF Key
+=====================
+
+The review of the views also noted that a LEF fault planted on the committed
+copy would be seen only by the rebuilt check if the cell's ``lef`` key named
+the built copy. The key of ``signoff/lvds_tx.toml`` names the committed
+``views/lvds_tx.lef``, and a [[rebuilt]] entry holds it equal to
+``build/lef/lvds_tx.lef``. The fault lef_outp_on_outn moves the outp PIN of
+the committed copy onto the Metal4 track of outn and must fail the lef check
+itself. In a copy of the project with the patch applied,
+``signoff run --only lef,rebuilt`` failed lef with "PIN outp is off its
+net's Metal4 at (1, 41)" and one piece of Metal4 under no PIN or OBS at the
+uncovered outp track, and failed rebuilt with the committed copy differing
+from the built one.
+

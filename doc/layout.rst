@@ -14,7 +14,8 @@ from ``design/lvds_tx.sizes.tcl`` (``make layout``): the floorplan that it
 computes from the sizes, the matched arrays of the current sources and the
 CMFB amplifier with their dummies, the guard rings of the switch quad, the
 sizes that the generator refuses, the variants of the design targets that
-it was shown to draw, and the checks that run on the drawn block.
+it was shown to draw, the checks that run on the drawn block, and the pins
+of the LEF abstract that the same Magic run writes (``make lef``).
 
 2 Floorplan
 ===========
@@ -376,7 +377,7 @@ count, so that one tail finger stands between the diode's halves, a CMFB
 tail of four fingers a half, ABBA pairs twice over in the input pair, and
 seven Miller units in two rows. CI sizes and draws it with
 ``make sizes views`` into ``build/variants/shares`` and runs the sign-off's
-DRC and LVS on those views.
+DRC, LVS and LEF checks on those views.
 
 7 Checks
 ========
@@ -486,3 +487,57 @@ sg13_hv_pmos    13      13
 rhigh           2       2
 cap_cmim        1       1
 ==============  ======  =========
+
+8 Pins and Abstract
+===================
+
+8.1 Pins
+--------
+
+The eight pins lie on the left edge of the block, each a labelled rectangle
+of top-level metal that the script draws with its port's class and use. The
+pins of the abstract ``views/lvds_tx.lef`` are given in the following table,
+in the subcircuit's order, with their rectangles in um from the block's
+lower left corner. The supply and output pins are 2 um long and the others
+1 um.
+
+=====  =========  ======  ======  ======================================
+Pin    Direction  Use     Metal   Rectangle (um)
+=====  =========  ======  ======  ======================================
+vdd    inout      power   Metal3  (0.000, 81.380) to (2.000, 86.480)
+vss    inout      ground  Metal3  (0.000, 0.000) to (2.000, 6.000)
+inp    input      signal  Metal4  (0.000, 44.650) to (1.000, 45.150)
+inn    input      signal  Metal4  (0.000, 43.650) to (1.000, 44.150)
+ibias  input      analog  Metal2  (0.000, 7.235) to (1.000, 7.525)
+vref   input      analog  Metal4  (0.000, 73.950) to (1.000, 74.450)
+outp   output     analog  Metal4  (0.000, 34.400) to (2.000, 38.400)
+outn   output     analog  Metal4  (0.000, 39.000) to (2.000, 43.000)
+=====  =========  ======  ======  ======================================
+
+8.2 Abstract
+------------
+
+``layout/lvds_tx.tcl`` writes the abstract with Magic's ``lef write -pinonly``
+after the GDS, in the same run. Each PIN holds only its labelled rectangle,
+and every other piece of metal, the rest of the pins' nets included, stands
+under OBS as drawn, on GatPoly, Metal1 to Metal5 and TopMetal1. The script
+puts a first line above Magic's text that names ``make lef`` as its maker,
+and drops Magic's NOWIREEXTENSIONATPIN statement, which LEF 5.6 made obsolete
+and which OpenROAD reports as a warning. The macro is CLASS BLOCK, 157.92 by
+86.48 um, which is the bounding box of the GDS that KLayout reads. The pins
+carry the antenna areas that Magic computes, 11.6 um2 of gate on inp and
+inn, 260.4 um2 of gate and 3.4 um2 of diffusion on ibias, 9.0 um2 of gate
+on vref, and 52.0 um2 of diffusion on outp and outn.
+
+The abstract is judged by signoff's lef check, with the cell's ``lef`` key on
+the committed copy, and its rebuilt check holds that copy equal to
+``build/lef/lvds_tx.lef``. The fault lef_outp_on_outn moves the outp PIN of the
+committed copy onto the Metal4 track of outn and must fail the lef check.
+``checks/lef_read.tcl`` runs ``views/lef_place.tcl`` in OpenROAD, which reads
+the kit's ``sg13g2_tech.lef`` and the abstract and places the macro once at
+20 um from the corners of a die 20 um larger on each side, writing no file.
+It fails on an OpenROAD error, on any line that OpenROAD prints as a warning
+or an error, and unless the placement of a CLASS BLOCK macro is reported
+once. ``tests/views.test`` runs it on the committed abstract, on a copy cut
+off halfway, on a copy whose macro has another name and on a missing file.
+

@@ -14,6 +14,10 @@ if {[info exists ::env(ALAVEX_SIZES)]} {
 if {[info exists ::env(ALAVEX_GDS)]} {
     set gds_path [file normalize $::env(ALAVEX_GDS)]
 }
+set lef_path [file rootname $gds_path].lef
+if {[info exists ::env(ALAVEX_LEF)]} {
+    set lef_path [file normalize $::env(ALAVEX_LEF)]
+}
 set sizes [sizes::read $sizes_path]
 
 namespace eval layout {
@@ -136,11 +140,13 @@ proc layout::require {condition message} {
     }
 }
 
-proc layout::pin {name layer x1 y1 x2 y2 index} {
+proc layout::pin {name layer x1 y1 x2 y2 index class use} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     select area label
     port make $index
+    port class $class
+    port use $use
     select clear
 }
 
@@ -1279,14 +1285,14 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # Signal pins take half the length of the supply and output pins
     set short [/ $pin_length 2.0]
-    pin vdd   m3 0 $level(vdd_rail) $pin_length $level(height) 1
-    pin vss   m3 0 0 $pin_length $rail_vss 2
-    pin inp   m4 0 [- $level(inp) 0.25] $short [+ $level(inp) 0.25] 3
-    pin inn   m4 0 [- $level(inn) 0.25] $short [+ $level(inn) 0.25] 4
-    pin ibias m2 0 [- $y_ibias 0.145] $short [+ $y_ibias 0.145] 5
-    pin vref  m4 0 [- $y_ref 0.25] $short [+ $y_ref 0.25] 6
-    pin outp  m4 0 $level(outp) $pin_length [+ $level(outp) $pin_height] 7
-    pin outn  m4 0 $level(outn) $pin_length [+ $level(outn) $pin_height] 8
+    pin vdd   m3 0 $level(vdd_rail)     $pin_length $level(height)               1 inout  power
+    pin vss   m3 0 0                    $pin_length $rail_vss                    2 inout  ground
+    pin inp   m4 0 [- $level(inp) 0.25] $short      [+ $level(inp) 0.25]         3 input  signal
+    pin inn   m4 0 [- $level(inn) 0.25] $short      [+ $level(inn) 0.25]         4 input  signal
+    pin ibias m2 0 [- $y_ibias 0.145]   $short      [+ $y_ibias 0.145]           5 input  analog
+    pin vref  m4 0 [- $y_ref 0.25]      $short      [+ $y_ref 0.25]              6 input  analog
+    pin outp  m4 0 $level(outp)         $pin_length [+ $level(outp) $pin_height] 7 output analog
+    pin outn  m4 0 $level(outn)         $pin_length [+ $level(outn) $pin_height] 8 output analog
 }
 
 layout::window block 0 0 $layout::x_right $layout::level(height)
@@ -1296,6 +1302,20 @@ layout::window block 0 0 $layout::x_right $layout::level(height)
 # ------------------------------------------------------------------------------
 select top cell
 gds write $gds_path
+
+# Abstract of the block, every metal that is not a pin under OBS. Magic's
+# file goes under a first line that names its maker, without the
+# NOWIREEXTENSIONATPIN statement that LEF 5.6 made obsolete and that OpenROAD
+# warns about.
+file mkdir [file dirname $lef_path]
+lef write $lef_path -pinonly
+set channel [open $lef_path r]
+set abstract [regsub -line {^\s*NOWIREEXTENSIONATPIN.*\n} [read $channel] {}]
+close $channel
+set channel [open $lef_path w]
+puts $channel "# Written by Magic from layout/lvds_tx.tcl and [file tail $sizes_path] (make lef), do not edit"
+puts -nonewline $channel $abstract
+close $channel
 
 # Array windows beside the GDS, for the layout figures
 set channel [open [file rootname $gds_path].arrays w]

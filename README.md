@@ -8,10 +8,10 @@ The following two commands are all that a fresh machine needs, run from the proj
 
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
-| `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, and writes the netlist `design/lvds_tx.spice` and the layout `build/gds/lvds_tx.gds` from those sizes |
+| `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, and writes the netlist `design/lvds_tx.spice`, the layout `build/gds/lvds_tx.gds` and its LEF abstract `build/lef/lvds_tx.lef` from those sizes |
 | `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`), the whole sign-off, `signoff run signoff/lvds_tx.toml`, and the prbs bench's hand checks (`make prbs-hand`), each whatever the one before returns |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator and g++ where the machine has none on PATH), builds every view from source, checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC and LVS on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator, g++ and xschem where the machine has none on PATH), builds every view from source, writes the xschem symbol again and fails when it differs from the committed one (`make symbol`), checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC, LVS and LEF checks on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -21,14 +21,16 @@ The project needs the following tools on PATH, with the kit in `$PDK_ROOT/ihp-sg
 |-----------|------------------------------------------------------------|
 | tclsh 8.6 | sizing engine, netlist writer and tcltest suites           |
 | ngspice   | benches, with the kit's PSP models                         |
-| magic     | layout generator, extraction                               |
+| magic     | layout generator, LEF writer, extraction                   |
 | netgen    | LVS, called by signoff                                     |
 | klayout   | the kit's DRC deck, called by signoff, the kit's LVS deck in `make lvs-klayout`, and through `$PYTHON_EXE` the own checks and the figures |
 | iverilog, vvp | the serializer's testbench in `make digital-test`      |
 | verilator, g++ | the serializer's model for d_cosim, through ngspice's `vlnggen` script in `make digital` |
+| openroad  | reads and places the LEF abstract in `tests/views.test`    |
+| xschem    | netlists the symbol's testbench in `tests/views.test`      |
 | signoff   | the project's sign-off                                     |
 
-Icarus Verilog and Verilator are the builds on the machine's PATH (`/usr/local/bin`), which are newer than Debian's, and g++ is Debian's. Where the machine lacks any of them, `.ci/run` installs Debian's packages iverilog, verilator and g++. The `vlnggen` script and the d_cosim code model come with ngspice.
+Icarus Verilog, Verilator and xschem are the builds on the machine's PATH (`/usr/local/bin`), which are newer than Debian's, and g++ is Debian's. Where the machine lacks any of them, `.ci/run` installs Debian's packages iverilog, verilator, g++ and xschem. OpenROAD has no Debian package and comes with the machine, as Magic, netgen, KLayout and signoff do. The `vlnggen` script and the d_cosim code model come with ngspice.
 
 `signoff` is the sign-off of this project. It runs the kit's DRC deck, Magic and netgen LVS, extraction, every bench on the extracted netlist at the 11 corners of `signoff/lvds_tx.limits.toml`, the Monte Carlo rows and the planted faults. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -74,7 +76,8 @@ The repository is laid out as in the following table.
 | benches/   | ngspice testbenches, the loop bench's Tcl command, the study and crossing runners, the serializer's co-simulation and its check, the prbs bench's post script and hand checks |
 | digital/   | PRBS7 serializer and its Icarus testbench                          |
 | signoff/   | signoff configuration, locked limits, pending list                 |
-| checks/    | the project's own checks of the layout and the inputs and verdict of the kit's KLayout LVS deck, in KLayout Python |
+| views/     | committed LEF abstract, xschem symbol with its generator and testbench, OpenROAD placement script |
+| checks/    | the project's own checks of the layout and the inputs and verdict of the kit's KLayout LVS deck, in KLayout Python, and the OpenROAD read of the abstract and the symbol's testbench run, in Tcl |
 | doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, own rule scripts, termination study, crossings, prbs bench |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
@@ -167,13 +170,15 @@ The engine's commands and make targets are given in the following table.
 
 `layout/lvds_tx.tcl` draws the current sources and the CMFB amplifier as rows of equal fingers with a dummy at each end. The tail mirror is one row with the bias diode at its centre, the CMFB tail stands in two halves on either side of it, the top source lies between two dummies, and the OTA input pair and load are each one ABBA row. The engine gives every matched group a finger count that such a row can centre, and `tests/arrays.test` holds the committed sizes file to those rules. Before it draws anything the generator stops `make layout` on a size that no centred row takes or on a finger that it cannot contact, with a message that names the device, and `tests/layout.test` runs Magic on one such sizes file for each case. `make figures` draws the arrays and the block from the GDS into `doc/figures` with KLayout, outside CI, and prints the device boxes against the block's area.
 
-The floorplan follows from the sizes file alone. Every level, region and route is computed from the devices, their dummies and the named spacings, and the outline is what the block holds. A variant of the design targets is a small file that names `spec/lvds_tx.tcl` as its base and holds what it changes. The following commands size and draw one beside the committed views and judge its DRC and LVS, as CI does for `tests/cases/variants/shares.tcl`.
+The floorplan follows from the sizes file alone. Every level, region and route is computed from the devices, their dummies and the named spacings, and the outline is what the block holds. A variant of the design targets is a small file that names `spec/lvds_tx.tcl` as its base and holds what it changes. The following commands size and draw one beside the committed views and judge its DRC, LVS and abstract, as CI does for `tests/cases/variants/shares.tcl`.
 
 ```
 make sizes views TARGETS=tests/cases/variants/shares.tcl SIZES=build/variants/shares/lvds_tx.sizes.tcl \
-    NETLIST=build/variants/shares/lvds_tx.spice GDS=build/variants/shares/lvds_tx.gds
-signoff run signoff/lvds_tx.toml --only drc,lvs -D variant=-shares \
-    -D gds=build/variants/shares/lvds_tx.gds -D netlist=build/variants/shares/lvds_tx.spice
+    NETLIST=build/variants/shares/lvds_tx.spice GDS=build/variants/shares/lvds_tx.gds \
+    LEF=build/variants/shares/lvds_tx.lef
+signoff run signoff/lvds_tx.toml --only drc,lvs,lef -D variant=-shares \
+    -D gds=build/variants/shares/lvds_tx.gds -D netlist=build/variants/shares/lvds_tx.spice \
+    -D lef=build/variants/shares/lvds_tx.lef
 ```
 
 The benches read the reference current and vref from `design/lvds_tx.bench.sp`, so a variant's spec rows are judged in a copy of the project with the variant's sizes and bench parameters in place of the committed ones. `doc/layout.rst` gives the floorplan, the arrays, their wiring, the guard rings, the refusals, the variants with their verdicts and worst figures, and the block's area against its device boxes.
@@ -228,3 +233,29 @@ The maximum step is 50 ps. Against 20 ps it moved no figure by more than 8.4% of
 `make prbs-hand`, the last step of `make test`, compares three figures of the whole run at tt and 0.1 ns edges with a hand figure each. The eye must lie within 5% of twice the dc bench's Vod times (50 || zdiff) / (100 || zdiff), the eye of a second run with 50 ohm at the far end within 5% of the first eye times (100 || 50 || zdiff) / (100 || 100 || zdiff), and the mean supply current within 3% of the dc bench's supply current plus the predriver's share. That share comes from `benches/predriver.sp`, which runs the schematic block with its predriver on its own 0 V source and switches the inputs at every UI, scaled to the 64 edges of a pattern. From the figures of the run of 80638ca, whose own hand step stopped on the two zdiff values of the dc states before the predriver's run was added, the hand check of the next commit reads the eye at 356.5 mV against 356.7 mV, the 50 ohm eye 238.3 mV against 238.4 mV, and the supply current 4.005 mA against 4.032 mA (3.667 mA and 0.724 mA times 64 / 127).
 
 
+
+## 12 Views
+
+A chip team places lvds_tx from two hand-over views, the LEF abstract in its floorplan and the xschem symbol in its schematics. Both are written from the block's own sources and checked by the tools that read them, as the following table gives.
+
+| View          | File                 | Written by                                                        | Check |
+|---------------|----------------------|-------------------------------------------------------------------|-------|
+| LEF abstract  | `views/lvds_tx.lef`  | Magic, in the run of `layout/lvds_tx.tcl` that writes the GDS (`make lef`, also run by `make views`), into `build/lef/lvds_tx.lef`, of which the committed file is a copy | signoff's lef check on the committed copy (size, pins on their own nets' metal, all metal under a PIN or OBS), its rebuilt check against `build/lef/lvds_tx.lef`, and OpenROAD's read and placement (`make lef-read`) |
+| xschem symbol | `views/lvds_tx.sym`  | `views/symbol.tcl` (`make symbol`) from the `.subckt` line of `design/lvds_tx.spice` and the PIN directions of `views/lvds_tx.lef` | CI writes it again and fails on a difference, and `views/lvds_tx_tb.sch` netlisted by xschem must carry the ports in the subcircuit's order and give the dc bench's Vod (`make symbol-bench`) |
+
+The pins of both views are given in the following table, with the metal and the rectangle of each in the abstract, in um from the block's lower left corner. `doc/layout.rst` section 8 gives the abstract in full.
+
+| Pin   | Direction | Use    | Metal  | Rectangle (um)                      |
+|-------|-----------|--------|--------|-------------------------------------|
+| vdd   | inout     | power  | Metal3 | (0.000, 81.380) to (2.000, 86.480)  |
+| vss   | inout     | ground | Metal3 | (0.000, 0.000) to (2.000, 6.000)    |
+| inp   | input     | signal | Metal4 | (0.000, 44.650) to (1.000, 45.150)  |
+| inn   | input     | signal | Metal4 | (0.000, 43.650) to (1.000, 44.150)  |
+| ibias | input     | analog | Metal2 | (0.000, 7.235) to (1.000, 7.525)    |
+| vref  | input     | analog | Metal4 | (0.000, 73.950) to (1.000, 74.450)  |
+| outp  | output    | analog | Metal4 | (0.000, 34.400) to (2.000, 38.400)  |
+| outn  | output    | analog | Metal4 | (0.000, 39.000) to (2.000, 43.000)  |
+
+The layout script sets each port's class and use, and Magic writes them as the DIRECTION and USE of each PIN. The abstract is CLASS BLOCK, 157.92 by 86.48 um, the bounding box of the GDS. The fault lef_outp_on_outn of `signoff/lvds_tx.toml` moves the outp PIN of the committed abstract onto the Metal4 track of outn and must fail signoff's lef check. `checks/lef_read.tcl` runs `views/lef_place.tcl` in OpenROAD, which reads the kit's `sg13g2_tech.lef` and then the abstract, places the macro once in a die 20 um larger on each side and writes no file. It fails on an error, on any line that OpenROAD prints as a warning or an error, and unless the placement is reported once. Magic writes the obsolete NOWIREEXTENSIONATPIN statement, which OpenROAD reports as a warning, so the layout script drops it.
+
+The symbol is of type primitive, so that xschem writes no empty `.subckt lvds_tx` of its own over the included netlist, and its format names every pin, `@name @@vdd @@vss ... @@outn @symname`, so that the instance line follows the pins' names and not their drawing order. The supplies sit on top and bottom, the inputs on the left and the outputs on the right, each side in the subcircuit's order. The testbench `views/lvds_tx_tb.sch` places the symbol with the sources and load of `benches/dc.sp`, reads the reference current and vref from `design/lvds_tx.bench.sp` and includes `design/lvds_tx.spice`. xschem finds the symbol in the folder that it runs in, so the schematic is opened from `views/`. `checks/symbol_bench.tcl` copies both beside a link to `design/`, netlists the testbench with `xschem -n -s -q -x` and the kit's xschemrc, and runs the netlist and `benches/dc.sp` in ngspice at tt. It fails when the instance line differs from the subcircuit's ports in order (vss on GND), when the netlist defines its own `.subckt lvds_tx`, or when Vod in either data state differs from the dc bench's by more than 0.1 mV. The patch `tests/faults/symbol_outp_outn_swap.patch`, a deliberate test bug, swaps the names of the outp and outn pins, and `tests/views.test` holds that the check then fails on the instance line and on Vod, which changes sign.
