@@ -497,8 +497,8 @@ cap_cmim        1       1
 The eight pins lie on the left edge of the block, each a labelled rectangle
 of top-level metal that the script draws with its port's class and use. The
 pins of the abstract ``views/lvds_tx.lef`` are given in the following table,
-in the subcircuit's order, with their rectangles in um from the block's
-lower left corner. The supply and output pins are 2 um long and the others
+in the subcircuit's order, as ``make lef`` wrote them at commit 9786552,
+with their rectangles in um from the block's lower left corner. The supply and output pins are 2 um long and the others
 1 um.
 
 =====  =========  ======  ======  ======================================
@@ -540,4 +540,10 @@ It fails on an OpenROAD error, on any line that OpenROAD prints as a warning
 or an error, and unless the placement of a CLASS BLOCK macro is reported
 once. ``tests/views.test`` runs it on the committed abstract, on a copy cut
 off halfway, on a copy whose macro has another name and on a missing file.
+
+In the clean-clone ``.ci/run`` of commit 9786552 under ``taskset -c 0,1``,
+the whole sign-off passed lef and rebuilt, and the fault lef_outp_on_outn
+was caught by the lef check with one piece of Metal4 under no PIN or OBS at
+(0.787, 36.4), on the outp track that the moved PIN left bare. The whole
+``.ci/run`` took 44 min 29 s of wall time on the two cores.
 

@@ -117,10 +117,11 @@ DRC found no violation, and LVS matched with the 12 dummies dropped. The fault t
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of 80638ca, with the 22 prbs runs in its spec check, took 1796 s in all, and its whole `.ci/run` took 45 min 44 s of wall time on two cores. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of 9786552, with the LEF checks and nine faults, took 1687 s in all, and its whole `.ci/run` took 44 min 29 s of wall time on two cores (section 12). The checks of the whole run of 80638ca, with the 22 prbs runs in its spec check, took 1796 s in all, and its whole `.ci/run` took 45 min 44 s of wall time on two cores. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
 | Run                                                             | Sum of checks | spec  | faults |
 |-----------------------------------------------------------------|---------------|-------|--------|
+| 9786552, KLU, in `.ci/run` under `taskset -c 0,1`, views       | 1687 s        | 1477 s | 184 s |
 | 80638ca, KLU, in `.ci/run` under `taskset -c 0,1`, prbs bench  | 1796 s        | 1590 s | 180 s |
 | 7617931, KLU, in `.ci/run` under `taskset -c 0,1`, eight faults | 483 s         | 327 s | 137 s  |
 | 49e4e11, KLU, in `.ci/run` under `taskset -c 0,1`, seven faults | 458 s         | 298 s | 142 s  |
@@ -243,7 +244,7 @@ A chip team places lvds_tx from two hand-over views, the LEF abstract in its flo
 | LEF abstract  | `views/lvds_tx.lef`  | Magic, in the run of `layout/lvds_tx.tcl` that writes the GDS (`make lef`, also run by `make views`), into `build/lef/lvds_tx.lef`, of which the committed file is a copy | signoff's lef check on the committed copy (size, pins on their own nets' metal, all metal under a PIN or OBS), its rebuilt check against `build/lef/lvds_tx.lef`, and OpenROAD's read and placement (`make lef-read`) |
 | xschem symbol | `views/lvds_tx.sym`  | `views/symbol.tcl` (`make symbol`) from the `.subckt` line of `design/lvds_tx.spice` and the PIN directions of `views/lvds_tx.lef` | CI writes it again and fails on a difference, and `views/lvds_tx_tb.sch` netlisted by xschem must carry the ports in the subcircuit's order and give the dc bench's Vod (`make symbol-bench`) |
 
-The pins of both views are given in the following table, with the metal and the rectangle of each in the abstract, in um from the block's lower left corner. `doc/layout.rst` section 8 gives the abstract in full.
+The pins of both views are given in the following table, with the metal and the rectangle of each in the abstract that `make lef` wrote at commit 9786552, in um from the block's lower left corner. `doc/layout.rst` section 8 gives the abstract in full.
 
 | Pin   | Direction | Use    | Metal  | Rectangle (um)                      |
 |-------|-----------|--------|--------|-------------------------------------|
@@ -259,3 +260,8 @@ The pins of both views are given in the following table, with the metal and the 
 The layout script sets each port's class and use, and Magic writes them as the DIRECTION and USE of each PIN. The abstract is CLASS BLOCK, 157.92 by 86.48 um, the bounding box of the GDS. The fault lef_outp_on_outn of `signoff/lvds_tx.toml` moves the outp PIN of the committed abstract onto the Metal4 track of outn and must fail signoff's lef check. `checks/lef_read.tcl` runs `views/lef_place.tcl` in OpenROAD, which reads the kit's `sg13g2_tech.lef` and then the abstract, places the macro once in a die 20 um larger on each side and writes no file. It fails on an error, on any line that OpenROAD prints as a warning or an error, and unless the placement is reported once. Magic writes the obsolete NOWIREEXTENSIONATPIN statement, which OpenROAD reports as a warning, so the layout script drops it.
 
 The symbol is of type primitive, so that xschem writes no empty `.subckt lvds_tx` of its own over the included netlist, and its format names every pin, `@name @@vdd @@vss ... @@outn @symname`, so that the instance line follows the pins' names and not their drawing order. The supplies sit on top and bottom, the inputs on the left and the outputs on the right, each side in the subcircuit's order. The testbench `views/lvds_tx_tb.sch` places the symbol with the sources and load of `benches/dc.sp`, reads the reference current and vref from `design/lvds_tx.bench.sp` and includes `design/lvds_tx.spice`. xschem finds the symbol in the folder that it runs in, so the schematic is opened from `views/`. `checks/symbol_bench.tcl` copies both beside a link to `design/`, netlists the testbench with `xschem -n -s -q -x` and the kit's xschemrc, and runs the netlist and `benches/dc.sp` in ngspice at tt. It fails when the instance line differs from the subcircuit's ports in order (vss on GND), when the netlist defines its own `.subckt lvds_tx`, or when Vod in either data state differs from the dc bench's by more than 0.1 mV. The patch `tests/faults/symbol_outp_outn_swap.patch`, a deliberate test bug, swaps the names of the outp and outn pins, and `tests/views.test` holds that the check then fails on the instance line and on Vod, which changes sign.
+
+In the clean-clone `.ci/run` of 9786552 under `taskset -c 0,1` the whole sign-off ended SIGNOFF PASS. Its lef check passed on the committed abstract (157.92 by 86.48 um, 8 pins, no metal under no PIN or OBS), its rebuilt check found the committed abstract equal to the built one, and the fault lef_outp_on_outn was caught by lef:lvds_tx/cover, with one piece of Metal4 under no PIN or OBS at (0.787, 36.4) on the outp track that the moved PIN left bare. The variant shares passed the lef check at 245.41 by 86.48 um. `tests/views.test` passed its 40 cases in the same run. On the tree of 9786552, `make lef-read` printed "placed u_driver (lvds_tx, CLASS BLOCK, 8 pins) at (20.000, 20.000) to (177.920, 106.480) in a die of 197.920 by 126.480 um" with no warning, and `make symbol-bench` read a Vod of 354.350 mV in both data states from the symbol's testbench and from the dc bench.
+
+The whole `.ci/run` of 9786552 took 44 min 29 s of wall time on two cores, with 1477 s in the spec check and 184 s in the faults check of the whole sign-off. A whole sign-off run of the same tree on cores 4 and 5 shared the machine with it for its first 12 minutes.
+
