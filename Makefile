@@ -27,11 +27,12 @@ LVS_DECK   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/lvs
 DIGITAL    := build/digital
 
 .PHONY: all views netlist layout lef symbol lef-read symbol-bench figures checks lvs-klayout extracted gradient tables slice check sizes proof study \
-	digital digital-test cosim prbs-hand test tcltest signoff mc clean
+	digital digital-test cosim prbs-runs prbs-hand test tcltest signoff mc clean
 
-# The engine sizes the driver from the specification before the views
+# The engine sizes the driver from the specification before the views, and
+# the serializer's model is built for the benches that co-simulate it
 all: sizes
-	$(MAKE) views
+	$(MAKE) views digital
 
 # ------------------------------------------------------------------------------
 # Views from the committed sizes
@@ -190,17 +191,27 @@ prbs-hand: digital views
 	signoff sim signoff/lvds_tx.toml prbs --corner tt --at far_ohm=50 --at tedge_ns=0.1
 	tclsh benches/prbs.tcl hand build/signoff/lvds_tx/spec/values.csv build/signoff/lvds_tx.sim.prbs/spec/values.csv
 
+# The whole run's prbs points each start from an operating point, and each
+# ring row's reading stands further from its limit than four times the step's
+# resolution
+prbs-runs:
+	status=0; \
+	tclsh benches/prbs.tcl start build/signoff/lvds_tx/spec/prbs || status=1; \
+	tclsh benches/prbs.tcl step build/signoff/lvds_tx/spec/values.csv || status=1; \
+	exit $$status
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # The own checks, the KLayout LVS, the serializer's tests, the proof, the
-# sign-off and the prbs bench's hand checks each run whatever the one before
-# returns, so that a failure never hides the sign-off verdict
+# sign-off and the prbs bench's checks of its runs and hand checks each run
+# whatever the one before returns, so that a failure never hides the sign-off
+# verdict
 test: tcltest
 	status=0; $(MAKE) checks || status=1; $(MAKE) lvs-klayout || status=1; \
 	$(MAKE) digital-test || status=1; $(MAKE) cosim || status=1; \
 	$(MAKE) proof || status=1; $(MAKE) signoff || status=1; \
-	$(MAKE) prbs-hand || status=1; exit $$status
+	$(MAKE) prbs-runs || status=1; $(MAKE) prbs-hand || status=1; exit $$status
 
 # The engine tests read the full tables, the layout checks' tests the layout,
 # the solver comparison the extracted block and the serializer test its

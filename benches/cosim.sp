@@ -59,6 +59,8 @@ let far = v(farp)-v(farn)
 
 * Far end against the sent bit, each at the bit's centre
 let errors   = 0
+let ones     = 0
+let zeros    = 0
 let far_high = 1e3
 let far_low  = -1e3
 let level    = vdd/2
@@ -68,6 +70,7 @@ while index lt lead+bits
   let sent  = v(data)[point]
   let got   = far[point]
   if sent gt level
+    let ones = ones + 1
     if got lt 0
       let errors = errors + 1
     end
@@ -75,6 +78,7 @@ while index lt lead+bits
       let far_high = got
     end
   else
+    let zeros = zeros + 1
     if got gt 0
       let errors = errors + 1
     end
@@ -88,6 +92,8 @@ let far_high_mv = 1000*far_high
 let far_low_mv  = 1000*far_low
 echo "bits = $&bits"
 echo "errors = $&errors"
+echo "ones = $&ones"
+echo "zeros = $&zeros"
 echo "far_high_mv = $&far_high_mv"
 echo "far_low_mv = $&far_low_mv"
 .endc

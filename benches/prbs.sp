@@ -15,13 +15,15 @@
 .param tedge_ns=0.1
 .param far_ohm=100
 
-* Against a 20 ps maximum step, 50 ps moved no figure by more than 8.4% of its
-* margin to its row at the points of least margin of a 20 ps run of all
-* corners and both edges, and took about two thirds of the time.
-.param step_ps=50
+* Against trtol 1 at 5 ps, this step and trtol read vcm_min and vcm_max within
+* 1.5 mV at the ring rows' points of least margin. trtol 7 at 20 ps took
+* longer and read up to 4.2 mV off.
+.param step_ps=20
+.param trtol=1
 .csparam vdd={vdd}
 .csparam ui_ns={ui_ns}
 .csparam step_ps={step_ps}
+.csparam trtol={trtol}
 
 * KLU solver, as under signoff
 .options klu
@@ -63,6 +65,10 @@ let lead  = 16
 let bits  = 127
 let step  = step_ps*1e-12
 let stop  = (lead+bits+1)*ui_ns*1e-9
+
+* ngspice cuts trtol to 1 for a deck with XSPICE devices, and only xtrtol
+* sets it again
+set xtrtol = $&trtol
 tran $&step $&stop 0 $&step
 
 * Raw time points, one time column
@@ -73,5 +79,6 @@ echo "lead_bits = $&lead"
 echo "pattern_bits = $&bits"
 echo "ui_ns = $&ui_ns"
 echo "step_ps = $&step_ps"
+echo "trtol = $&trtol"
 .endc
 .end

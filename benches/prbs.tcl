@@ -22,13 +22,6 @@ namespace eval prbs {
     variable log         run.log
     variable columns     {time v(data) v(outp) v(outn) v(farp) v(farn) i(vsupply)}
     variable settings    {lead_bits pattern_bits ui_ns}
-    variable numeral     {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
-
-# A finite number as ngspice prints it, which nan and inf are not
-proc prbs::number {text} {
-    variable numeral
-    return [regexp $numeral $text]
 }
 
 # ------------------------------------------------------------------------------
@@ -44,7 +37,7 @@ proc prbs::settings {text} {
             error "prbs: the deck printed [expr {[llength $found] / 2}] lines of $name, not one"
         }
         set value [lindex $found 1]
-        if {![number $value] || $value <= 0} {
+        if {![serializer::number $value] || $value <= 0} {
             error "prbs: garbled $name: $value"
         }
         dict set result $name $value
@@ -80,7 +73,7 @@ proc prbs::waveforms {text} {
             error "prbs: garbled line $row of the waveforms: [string trim $line]"
         }
         foreach value $values {
-            if {![number $value]} {
+            if {![serializer::number $value]} {
                 error "prbs: garbled line $row of the waveforms: [string trim $line]"
             }
         }
@@ -329,7 +322,7 @@ proc prbs::values {path} {
     set result {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
-        if {[llength $fields] != 5 || ![number [lindex $fields 2]]} {
+        if {[llength $fields] != 5 || ![serializer::number [lindex $fields 2]]} {
             error "prbs: garbled line of $path: $line"
         }
         lappend result [lrange $fields 0 2]
@@ -352,7 +345,7 @@ proc prbs::pick {rows path row corner {parameters {}}} {
         }
         set place {}
         foreach word [lrange $words 1 end] {
-            if {![regexp {^([a-z_]+)=(\S+)$} $word -> key number] || ![number $number]} {
+            if {![regexp {^([a-z_]+)=(\S+)$} $word -> key number] || ![serializer::number $number]} {
                 set place {}
                 break
             }
@@ -513,7 +506,7 @@ proc prbs::predriver_ma {folder} {
 
 proc prbs::predriver_figure {output} {
     set found [regexp -all -inline -line {^predriver_ma = (\S+)\s*$} $output]
-    if {[llength $found] != 2 || ![number [lindex $found 1]] || [lindex $found 1] <= 0} {
+    if {[llength $found] != 2 || ![serializer::number [lindex $found 1]] || [lindex $found 1] <= 0} {
         error "prbs: the predriver run printed no single positive predriver_ma"
     }
     return [lindex $found 1]
@@ -579,6 +572,103 @@ proc prbs::judge {rows} {
 }
 
 # ------------------------------------------------------------------------------
+# Start and step of the whole run
+# ------------------------------------------------------------------------------
+namespace eval prbs {
+    variable fallbacks    {{Note: Transient op started} {Warning: source stepping failed}}
+    variable finished     {No. of Data Rows}
+    variable ring_rows    {ring_vcm_low min ring_vcm_high max}
+
+    # Largest error of vcm_min and vcm_max in V at the bench's step and trtol
+    # against trtol 1 at 5 ps, over ss_cold_high and ff_cold at both edges
+    variable resolution   {ring_vcm_low 0.00145 ring_vcm_high 0.00146}
+    variable margin_share 4
+}
+
+# Each point's folder under the bench's folder must hold a log of a finished
+# transient that started from an operating point. Returns 1 when every one
+# does.
+proc prbs::check_start {folder} {
+    variable fallbacks
+    variable finished
+    set points [lsort [glob -nocomplain -types d -directory $folder *]]
+    if {$points eq {}} {
+        error "prbs: $folder holds no run of the bench"
+    }
+    set failures 0
+    foreach point $points {
+        set name [file tail $point]
+        set text [files::slurp [file join $point run.log] prbs]
+        set found {}
+        foreach line $fallbacks {
+            if {[string first $line $text] >= 0} {
+                lappend found "\"$line\""
+            }
+        }
+        if {[string first $finished $text] < 0} {
+            lappend found "no finished transient"
+        }
+        if {$found ne {}} {
+            puts "start  $name  [join $found ", "]"
+            incr failures
+        }
+    }
+    puts "summary  [expr {[llength $points] - $failures}] of [llength $points] runs start from an operating point"
+    return [expr {$failures == 0}]
+}
+
+# Every reading of the ring rows in a values.csv, at each corner of the limits
+# and each combination of the row's at, must stand further from its limit
+# than margin_share times the bench's resolution. This judges the step, not
+# the row. Returns 1 when every reading does.
+proc prbs::check_step {values_path limits_path} {
+    variable ring_rows
+    variable resolution
+    variable margin_share
+    set rows   [values $values_path]
+    set limits [spec::limits $limits_path]
+    set checked 0
+    set failures 0
+    foreach {row bound} $ring_rows {
+        set entry {}
+        foreach candidate [dict get $limits rows] {
+            if {[dict get $candidate name] eq $row} {
+                set entry $candidate
+            }
+        }
+        if {$entry eq {} || ![dict exists $entry $bound]} {
+            error "prbs: $limits_path holds no $bound of $row"
+        }
+        set limit [dict get $entry $bound]
+        set points [llength [dict get $limits corners]]
+        dict for {name values} [dict get $entry at] {
+            set points [expr {$points * [llength $values]}]
+        }
+        set found 0
+        foreach reading $rows {
+            lassign $reading name where value
+            if {$name ne $row} {
+                continue
+            }
+            incr found
+            incr checked
+            set margin [expr {$bound eq "min" ? $value - $limit : $limit - $value}]
+            set least  [expr {$margin_share * [dict get $resolution $row]}]
+            if {$margin < $least} {
+                puts [format "step  %s at %s  margin %.1f mV under %g times the resolution, %.1f mV" \
+                    $row $where [expr {1000 * $margin}] $margin_share [expr {1000 * $least}]]
+                incr failures
+            }
+        }
+        if {$found != $points} {
+            error "prbs: $values_path holds $found readings of $row, not one at each of $points points"
+        }
+    }
+    puts "summary  [expr {$checked - $failures}] of $checked ring readings stand over $margin_share times the step's resolution"
+    return [expr {$failures == 0}]
+}
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 # As the bench's post script, figures takes the run's folder from SIGNOFF_DIR
@@ -606,8 +696,20 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 puts [format "predriver at one edge a UI: %.4g mA" $predriver]
                 set rows [prbs::hand [lindex $::argv 1] [lindex $::argv 2] $predriver]
             }
+            start {
+                if {[llength $::argv] != 2} {
+                    error "prbs: start needs the folder of the bench's runs"
+                }
+                set passed [prbs::check_start [lindex $::argv 1]]
+            }
+            step {
+                if {[llength $::argv] != 2} {
+                    error "prbs: step needs the whole run's values.csv"
+                }
+                set passed [prbs::check_step [lindex $::argv 1] [file join $prbs::root $prbs::limits_path]]
+            }
             default {
-                error "prbs: usage: prbs.tcl figures ?FOLDER? | hand RUN_VALUES FAR_VALUES"
+                error "prbs: usage: prbs.tcl figures ?FOLDER? | hand RUN_VALUES FAR_VALUES | start FOLDER | step VALUES"
             }
         }
     } message]} {
@@ -616,6 +718,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     if {$command eq "figures"} {
         prbs::print $figures
+    } elseif {$command in {start step}} {
+        exit [expr {!$passed}]
     } elseif {[prbs::judge $rows] > 0} {
         exit 1
     }

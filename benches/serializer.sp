@@ -8,11 +8,18 @@
 * The first rising edge, at half a UI, falls in the reset, so bit k stands on
 * the outputs from (k + 0.5) UI to (k + 1.5) UI. The bridges' delays are cut
 * from their 1 ns default to 1 ps to keep the bits on that grid.
-vclock clock 0 pulse(0 {vdd} {ui_ns*0.5n} 10p 10p {ui_ns*0.5n-10p} {ui_ns*1n})
-vreset reset 0 pwl(0 {vdd} {ui_ns*1n} {vdd} {ui_ns*1n+10p} 0)
+vclock  clock    0  pulse(0 {vdd} {ui_ns*0.5n} 10p 10p {ui_ns*0.5n-10p} {ui_ns*1n})
 
-aclock [clock reset] [clock_d reset_d] serializer_in
-.model serializer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+* The reset is drawn active low because Newton's first guess and source
+* stepping put the analog node near 0 V. Active high, those iterations read no
+* reset, the start below let data_n fall, and every operating point at -40 C
+* on the extracted block ended in ngspice's transient fallback.
+vreset  reset_n  0  pwl(0 0 {ui_ns*1n} 0 {ui_ns*1n+10p} {vdd})
+
+aclock [clock reset_n] [clock_d reset_n_d] serializer_in
+areset reset_n_d reset_d reset_inverter
+.model serializer_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model reset_inverter d_inverter rise_delay=1p fall_delay=1p
 
 * ------------------------------------------------------------------------------
 * Verilator model

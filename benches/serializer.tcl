@@ -19,7 +19,15 @@ namespace eval serializer {
     variable period     127
     variable high_share 0.9     ;# a one stands above this share of vdd
     variable low_share  0.1     ;# a zero below it
-    variable figures    {bits errors far_high_mv far_low_mv}
+    variable figures    {bits errors ones zeros far_high_mv far_low_mv}
+    variable numeral    {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# A finite number as ngspice prints it. Tcl's string is double also takes nan,
+# inf and hexadecimal, which no figure may be.
+proc serializer::number {text} {
+    variable numeral
+    return [regexp $numeral $text]
 }
 
 # ------------------------------------------------------------------------------
@@ -56,7 +64,7 @@ proc serializer::sampled {output} {
     variable high_share
     variable low_share
     set supplies [regexp -all -inline -line {^vdd = (\S+)$} $output]
-    if {[llength $supplies] != 2 || ![string is double -strict [lindex $supplies 1]]
+    if {[llength $supplies] != 2 || ![number [lindex $supplies 1]]
             || [lindex $supplies 1] <= 0} {
         error "serializer: the co-simulation printed no single vdd"
     }
@@ -69,7 +77,7 @@ proc serializer::sampled {output} {
             continue
         }
         if {![regexp {^bit (\d+) = (\S+) (\S+)$} $line -> index level level_n]
-                || ![string is double -strict $level] || ![string is double -strict $level_n]} {
+                || ![number $level] || ![number $level_n]} {
             error "serializer: garbled line: $line"
         }
         if {$index != [string length $bits]} {
@@ -147,7 +155,7 @@ proc serializer::driven_figures {path} {
         if {![regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $figures} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "serializer: garbled figure in $path: $line"
         }
         if {[dict exists $values $name]} {
@@ -164,7 +172,10 @@ proc serializer::driven_figures {path} {
 }
 
 # Every bit of the pattern is judged, none is received inverted, and the far
-# end stands above zero for each one and below it for each zero
+# end stands above zero for each one and below it for each zero. The deck
+# starts the far end's least and greatest at 1 kV and -1 kV, so a pattern
+# without a one or without a zero leaves a start standing as a figure, and
+# fails here.
 proc serializer::check_driven {path} {
     variable period
     set values [driven_figures $path]
@@ -173,15 +184,24 @@ proc serializer::check_driven {path} {
     if {$bits != $period} {
         lappend failures "the run judged [format %g $bits] bits, not $period"
     }
+    if {$ones + $zeros != $bits} {
+        lappend failures "the run counted [format %g $ones] ones and [format %g $zeros] zeros in [format %g $bits] bits"
+    }
+    if {$ones < 1} {
+        lappend failures "the pattern holds no one, so far_high_mv reads no bit"
+    }
+    if {$zeros < 1} {
+        lappend failures "the pattern holds no zero, so far_low_mv reads no bit"
+    }
     if {$errors != 0} {
         lappend failures "[format %g $errors] bits arrive inverted at the far end"
     }
     set high [format %.1f $far_high_mv]
     set low  [format %.1f $far_low_mv]
-    if {$far_high_mv <= 0} {
+    if {$ones >= 1 && $far_high_mv <= 0} {
         lappend failures "the far end falls to $high mV during a one"
     }
-    if {$far_low_mv >= 0} {
+    if {$zeros >= 1 && $far_low_mv >= 0} {
         lappend failures "the far end rises to $low mV during a zero"
     }
     foreach line $failures {

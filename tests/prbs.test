@@ -604,6 +604,123 @@ test hand-command-miss {the hand command exits 1 on a miss and prints the row} -
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
+# Start of each run
+# ------------------------------------------------------------------------------
+# The fixtures are the logs of two runs at ss_cold_high with 0.5 ns edges on
+# the extracted block, before and after the active-low reset, each with its
+# table of node voltages cut out
+set fixtures [file join $root tests fixtures]
+set fallback_log [files::slurp [file join $fixtures prbs_fallback_run.log]]
+set started_log  [files::slurp [file join $fixtures prbs_started_run.log]]
+
+# A folder of the bench's runs, one point a name and log text, "-" for none
+proc runs {name args} {
+    global scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    foreach {point text} $args {
+        file mkdir [file join $folder $point]
+        if {$text ne "-"} {
+            files::spit [file join $folder $point run.log] $text
+        }
+    }
+    return $folder
+}
+
+test start-clean {runs that start from an operating point pass} -body {
+    prbs::check_start [runs clean tt_tedge_ns_0.1 $started_log ss_cold_high_tedge_ns_0.5 $started_log]
+} -output "summary  2 of 2 runs start from an operating point\n" -result 1
+
+test start-fallback {a run that falls back to the transient op fails and is named} -body {
+    prbs::check_start [runs fallback tt_tedge_ns_0.1 $started_log ss_cold_high_tedge_ns_0.5 $fallback_log]
+} -output "start  ss_cold_high_tedge_ns_0.5  \"Note: Transient op started\", \"Warning: source stepping failed\"\nsummary  1 of 2 runs start from an operating point\n" -result 0
+
+test start-source-stepping {a failed source stepping alone fails} -body {
+    set text [string map {"Note: Transient op started\n" ""} $fallback_log]
+    prbs::check_start [runs source ff_cold_tedge_ns_0.1 $text]
+} -output "start  ff_cold_tedge_ns_0.1  \"Warning: source stepping failed\"\nsummary  0 of 1 runs start from an operating point\n" -result 0
+
+test start-unfinished {a log that ends before the transient's end fails} -body {
+    set text [string range $started_log 0 [string first "No. of Data Rows" $started_log]-1]
+    prbs::check_start [runs unfinished tt_tedge_ns_0.5 $text]
+} -output "start  tt_tedge_ns_0.5  no finished transient\nsummary  0 of 1 runs start from an operating point\n" -result 0
+
+test start-log-missing {a point without its log fails} -body {
+    set folder [runs no_log tt_tedge_ns_0.1 $started_log tt_tedge_ns_0.5 -]
+    outcome {prbs::check_start $folder}
+} -result "prbs: cannot read [file join $scratch no_log tt_tedge_ns_0.5 run.log]"
+
+test start-no-runs {a folder without runs fails} -body {
+    set folder [runs none]
+    file mkdir $folder
+    outcome {prbs::check_start $folder}
+} -result "prbs: [file join $scratch none] holds no run of the bench"
+
+# ------------------------------------------------------------------------------
+# Step against the ring rows
+# ------------------------------------------------------------------------------
+set limits_path [file join $root signoff lvds_tx.limits.toml]
+set low_least   [expr {4 * [dict get $prbs::resolution ring_vcm_low]}]
+set high_least  [expr {4 * [dict get $prbs::resolution ring_vcm_high]}]
+
+# values.csv with both ring rows at every corner of the limits and both edges,
+# 80 mV inside each row, with readings changed ("-" drops one) by row and place
+proc ring_values {name args} {
+    global limits_path
+    set rows [dict create]
+    foreach corner [dict get [spec::limits $limits_path] corners] {
+        foreach edge {0.1 0.5} {
+            set where "[dict get $corner name] tedge_ns=$edge ui_ns=2.5"
+            dict set rows [list ring_vcm_low $where] 1.08
+            dict set rows [list ring_vcm_high $where] 1.32
+        }
+    }
+    return [values_file $name $rows $args]
+}
+
+test step-clean {readings well inside both rows pass} -body {
+    prbs::check_step [ring_values clean] $limits_path
+} -output "summary  44 of 44 ring readings stand over 4 times the step's resolution\n" -result 1
+
+test step-low-just-under {a low margin 0.1 mV under four resolutions fails and is named} -body {
+    set value [expr {1.0 + $low_least - 0.0001}]
+    prbs::check_step [ring_values low_under {ring_vcm_low {ss_cold_high tedge_ns=0.5 ui_ns=2.5}} $value] $limits_path
+} -match glob -output "step  ring_vcm_low at ss_cold_high tedge_ns=0.5 ui_ns=2.5  margin *\nsummary  43 of 44 *" -result 0
+
+test step-low-just-over {a low margin 0.1 mV over four resolutions passes} -body {
+    set value [expr {1.0 + $low_least + 0.0001}]
+    prbs::check_step [ring_values low_over {ring_vcm_low {ss_cold_high tedge_ns=0.5 ui_ns=2.5}} $value] $limits_path
+} -match glob -output "summary  44 of 44 *" -result 1
+
+test step-high-just-under {a high margin 0.1 mV under four resolutions fails and is named} -body {
+    set value [expr {1.4 - $high_least + 0.0001}]
+    prbs::check_step [ring_values high_under {ring_vcm_high {ff_cold tedge_ns=0.1 ui_ns=2.5}} $value] $limits_path
+} -match glob -output "step  ring_vcm_high at ff_cold tedge_ns=0.1 ui_ns=2.5  margin *\nsummary  43 of 44 *" -result 0
+
+test step-high-just-over {a high margin 0.1 mV over four resolutions passes} -body {
+    set value [expr {1.4 - $high_least - 0.0001}]
+    prbs::check_step [ring_values high_over {ring_vcm_high {ff_cold tedge_ns=0.1 ui_ns=2.5}} $value] $limits_path
+} -match glob -output "summary  44 of 44 *" -result 1
+
+test step-past-row {a reading past its row fails the step as well} -body {
+    prbs::check_step [ring_values past {ring_vcm_low {tt tedge_ns=0.1 ui_ns=2.5}} 0.99] $limits_path
+} -match glob -output "step  ring_vcm_low at tt tedge_ns=0.1 ui_ns=2.5  margin -10.0 mV *" -result 0
+
+test step-point-missing {a ring row without one of its points fails} -body {
+    set path [ring_values missing {ring_vcm_high {sf_cold tedge_ns=0.5 ui_ns=2.5}} -]
+    outcome {prbs::check_step $path $limits_path}
+} -result "prbs: [file join $scratch missing.csv] holds 21 readings of ring_vcm_high, not one at each of 22 points"
+
+test step-garbled {a reading that is no number fails} -body {
+    set path [ring_values garbled {ring_vcm_low {tt tedge_ns=0.5 ui_ns=2.5}} nan]
+    outcome {prbs::check_step $path $limits_path}
+} -result "prbs: garbled line of [file join $scratch garbled.csv]: ring_vcm_low,tt tedge_ns=0.5 ui_ns=2.5,nan,x,layout"
+
+test step-file-missing {a missing values.csv fails} -body {
+    outcome {prbs::check_step [file join $scratch none.csv] $limits_path}
+} -result "prbs: cannot read [file join $scratch none.csv]"
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 proc post {folder} {

@@ -70,7 +70,8 @@ proc printed {bits args} {
 # A driven run's log with figures changed or dropped ("-")
 proc driven_log {name args} {
     global scratch
-    set figures {bits 1.270000e+02 errors 0.000000e+00 far_high_mv 1.777000e+02 far_low_mv -1.775800e+02}
+    set figures {bits 1.270000e+02 errors 0.000000e+00 ones 6.400000e+01 zeros 6.300000e+01
+        far_high_mv 1.777000e+02 far_low_mv -1.775800e+02}
     foreach {figure value} $args {
         dict set figures $figure $value
     }
@@ -258,6 +259,28 @@ test driven-low-sign {a zero at 0.1 mV fails and at -0.1 mV passes} -body {
     list [serializer::check_driven [driven_log low_above far_low_mv 1.0e-01]] \
         [serializer::check_driven [driven_log low_below far_low_mv -1.0e-01]]
 } -match glob -output "cosim  the far end rises to 0.1 mV during a zero\n*" -result {0 1}
+
+test driven-all-ones {a pattern of ones alone fails, with the zeros' start left standing} -body {
+    serializer::check_driven [driven_log all_ones ones 1.270000e+02 zeros 0.000000e+00 far_low_mv -1.000000e+06]
+} -match glob -output "cosim  the pattern holds no zero, so far_low_mv reads no bit\n*" -result 0
+
+test driven-all-zeros {a pattern of zeros alone fails, with the ones' start left standing} -body {
+    serializer::check_driven [driven_log all_zeros ones 0.000000e+00 zeros 1.270000e+02 far_high_mv 1.000000e+06]
+} -match glob -output "cosim  the pattern holds no one, so far_high_mv reads no bit\n*" -result 0
+
+test driven-count {ones and zeros that do not add up to the bits fail} -body {
+    serializer::check_driven [driven_log count zeros 6.200000e+01]
+} -match glob -output "cosim  the run counted 64 ones and 62 zeros in 127 bits\n*" -result 0
+
+test driven-nan {a figure of nan fails} -body {
+    set path [driven_log nan far_high_mv nan]
+    outcome {serializer::check_driven $path}
+} -result "serializer: garbled figure in [file join $scratch nan.log]: far_high_mv = nan"
+
+test driven-inf {a figure of inf fails} -body {
+    set path [driven_log inf far_low_mv -inf]
+    outcome {serializer::check_driven $path}
+} -result "serializer: garbled figure in [file join $scratch inf.log]: far_low_mv = -inf"
 
 test driven-missing-figure {a log without errors fails} -body {
     set path [driven_log no_errors errors -]

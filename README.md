@@ -8,7 +8,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
-| `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, and writes the netlist `design/lvds_tx.spice`, the layout `build/gds/lvds_tx.gds` and its LEF abstract `build/lef/lvds_tx.lef` from those sizes |
+| `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, writes the netlist `design/lvds_tx.spice`, the layout `build/gds/lvds_tx.gds` and its LEF abstract `build/lef/lvds_tx.lef` from those sizes, and builds the serializer's Verilator model `build/digital/prbs7.so` (`make digital`), so that `signoff run signoff/lvds_tx.toml` then runs every bench |
 | `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`), the whole sign-off, `signoff run signoff/lvds_tx.toml`, and the prbs bench's hand checks (`make prbs-hand`), each whatever the one before returns |
 
 `.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator, g++ and xschem where the machine has none on PATH), builds every view from source, writes the xschem symbol again and fails when it differs from the committed one (`make symbol`), checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC, LVS and LEF checks on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
