@@ -405,6 +405,16 @@ proc prbs::transitions {bits} {
     return $count
 }
 
+# A row of the limits by its name
+proc prbs::spec_row {limits path name} {
+    foreach row [dict get $limits rows] {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    error "prbs: $path has no row $name"
+}
+
 # The checked corner and the UI of the switching rows, which must hold the
 # checked edge
 proc prbs::conditions {} {
@@ -422,12 +432,8 @@ proc prbs::conditions {} {
     if {$found eq {}} {
         error "prbs: $limits_path has no corner $corner"
     }
-    foreach row [dict get $limits rows] {
-        if {[dict get $row name] eq "isupply_switching"} {
-            set at [dict get $row at]
-        }
-    }
-    if {![info exists at] || ![dict exists $at ui_ns] || ![dict exists $at tedge_ns]
+    set at [dict get [spec_row $limits $limits_path isupply_switching] at]
+    if {![dict exists $at ui_ns] || ![dict exists $at tedge_ns]
             || [llength [dict get $at ui_ns]] != 1 || $tedge_ns ni [dict get $at tedge_ns]} {
         error "prbs: the row isupply_switching of $limits_path is not at one ui_ns and at tedge_ns $tedge_ns"
     }
@@ -581,7 +587,7 @@ namespace eval prbs {
 
     # Largest error of vcm_min and vcm_max in V at the bench's step and trtol
     # against trtol 1 at 5 ps, over ss_cold_high and ff_cold at both edges
-    variable resolution   {ring_vcm_low 0.00145 ring_vcm_high 0.00146}
+    variable resolution   {ring_vcm_low 0.00532 ring_vcm_high 0.00441}
     variable margin_share 4
 }
 
@@ -630,13 +636,8 @@ proc prbs::check_step {values_path limits_path} {
     set checked 0
     set failures 0
     foreach {row bound} $ring_rows {
-        set entry {}
-        foreach candidate [dict get $limits rows] {
-            if {[dict get $candidate name] eq $row} {
-                set entry $candidate
-            }
-        }
-        if {$entry eq {} || ![dict exists $entry $bound]} {
+        set entry [spec_row $limits $limits_path $row]
+        if {![dict exists $entry $bound]} {
             error "prbs: $limits_path holds no $bound of $row"
         }
         set limit [dict get $entry $bound]
@@ -644,13 +645,16 @@ proc prbs::check_step {values_path limits_path} {
         dict for {name values} [dict get $entry at] {
             set points [expr {$points * [llength $values]}]
         }
-        set found 0
+        set places [dict create]
         foreach reading $rows {
             lassign $reading name where value
             if {$name ne $row} {
                 continue
             }
-            incr found
+            if {[dict exists $places $where]} {
+                error "prbs: $values_path holds two readings of $row at $where"
+            }
+            dict set places $where $value
             incr checked
             set margin [expr {$bound eq "min" ? $value - $limit : $limit - $value}]
             set least  [expr {$margin_share * [dict get $resolution $row]}]
@@ -660,8 +664,8 @@ proc prbs::check_step {values_path limits_path} {
                 incr failures
             }
         }
-        if {$found != $points} {
-            error "prbs: $values_path holds $found readings of $row, not one at each of $points points"
+        if {[dict size $places] != $points} {
+            error "prbs: $values_path holds [dict size $places] readings of $row, not one at each of $points points"
         }
     }
     puts "summary  [expr {$checked - $failures}] of $checked ring readings stand over $margin_share times the step's resolution"

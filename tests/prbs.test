@@ -711,6 +711,14 @@ test step-point-missing {a ring row without one of its points fails} -body {
     outcome {prbs::check_step $path $limits_path}
 } -result "prbs: [file join $scratch missing.csv] holds 21 readings of ring_vcm_high, not one at each of 22 points"
 
+test step-point-twice {a ring row with two readings at one point fails} -body {
+    set path [ring_values twice]
+    set channel [open $path a]
+    puts $channel "ring_vcm_low,tt tedge_ns=0.1 ui_ns=2.5,1.08,x,layout"
+    close $channel
+    outcome {prbs::check_step $path $limits_path}
+} -result "prbs: [file join $scratch twice.csv] holds two readings of ring_vcm_low at tt tedge_ns=0.1 ui_ns=2.5"
+
 test step-garbled {a reading that is no number fails} -body {
     set path [ring_values garbled {ring_vcm_low {tt tedge_ns=0.5 ui_ns=2.5}} nan]
     outcome {prbs::check_step $path $limits_path}
