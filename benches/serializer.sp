@@ -11,9 +11,10 @@
 vclock  clock    0  pulse(0 {vdd} {ui_ns*0.5n} 10p 10p {ui_ns*0.5n-10p} {ui_ns*1n})
 
 * The reset is drawn active low because Newton's first guess and source
-* stepping put the analog node near 0 V. Active high, those iterations read no
-* reset, the start below let data_n fall, and every operating point at -40 C
-* on the extracted block ended in ngspice's transient fallback.
+* stepping put the analog node near 0 V. Drawn active high, every operating
+* point at -40 C on the extracted block ended in ngspice's transient fallback,
+* most likely as those iterations read no reset and the start below let
+* data_n fall.
 vreset  reset_n  0  pwl(0 0 {ui_ns*1n} 0 {ui_ns*1n+10p} {vdd})
 
 aclock [clock reset_n] [clock_d reset_n_d] serializer_in

@@ -15,8 +15,8 @@ the sizing engine (E1 to E5), each finding of the review of the layout
 that a part of the layout or the digital side now answers (F1 to F5) with
 that review's note on the KLayout LVS, and each finding of the review of the views that a part now
 answers (G2) with that review's note on the LEF key, the budget finding of the review of the layout (B1), and
-the findings of the review of landed main 9d9e535 (L1 and L2) into the
-project. It states the failing case, its severity, the fix or the reason for none, and the test or run
+the findings of the review of landed main 9d9e535 (L1 and L2) and those
+of the review of landed main e26bf28 (M1 to M4) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
 
@@ -330,10 +330,10 @@ The following table gives one row per finding.
        of its margin to its row (ring_vcm_low at ss_cold_high, 0.5 ns edges,
        4.7 mV of 56.1 mV), under the fifth allowed, so the bench runs at
        50 ps. The whole run is timed on two cores.
-     - The step record in sections 5.2 and 5.3 of ``doc/prbs.rst``. The
-       clean-clone ``.ci/run`` of 80638ca under ``taskset -c 0,1`` took
-       45 min 44 s, with the 22 prbs runs in the whole sign-off, whose spec
-       check took 1590 s.
+     - The step record of 80638ca. Its clean-clone ``.ci/run`` under
+       ``taskset -c 0,1`` took 45 min 44 s, with the 22 prbs runs in the
+       whole sign-off, whose spec check took 1590 s. Since 17181dd the bench
+       runs at trtol 1 and 35 ps, from the study of row M2.
    * - G2
      - Nothing measured NW.b1 between the PMOS switches' well on ptop and the
        predriver's wells on vdd. The kit's deck joins a PMOS's source and
@@ -389,6 +389,74 @@ The following table gives one row per finding.
        a closed P+ ring, which must fail with the inner ring open at
        (3.600, 0.540), and an NMOS in a closed P+ ring inside a ring cut
        open, which must pass. The 28 cases from before keep their results.
+   * - M1
+     - At every -40 C corner on the extracted block the prbs bench's
+       operating point failed in gmin and source stepping and ngspice fell
+       back to its transient operating point, in 10 of the 22 runs of the
+       whole sign-off. The start cost about 16 s of each such run, and the
+       transient started from a point that is no operating point of the
+       circuit.
+     - medium
+     - The serializer's reset is drawn active low and inverted past its
+       bridge, so that an iteration that reads the analog reset node near
+       0 V still holds the start logic in reset. Nodesets on the bridges and
+       the predriver did not help. ``doc/prbs.rst`` section 4 gives the runs.
+     - ``make prbs-runs`` reads every run's log of the whole sign-off and
+       fails on the transient fallback, a failed source stepping or an
+       unfinished transient. ``tests/prbs.test`` holds it to the logs of one
+       run before and after the change. On the whole runs of e26bf28 and
+       ab997ce, made side by side on two cores each, it named the 10 runs
+       at -40 C of the first and passed 22 of 22 runs of the second. The
+       start of one run up to 2 ns at ss_cold_high fell from 16.2 s to
+       4.8 s.
+   * - M2
+     - With XSPICE devices in the deck ngspice ran the prbs bench at trtol 1,
+       not 7, and the 50 ps step read the common mode's least up to 6.0 mV
+       and its greatest up to 4.6 mV optimistic against a 5 ps reference,
+       while nothing checked that the ring rows' margins stayed well above
+       that error.
+     - medium
+     - The deck sets trtol through ``xtrtol``. A study of trtol 1 and 7 at 10
+       to 50 ps against trtol 1 at 5 ps, at ss_cold_high and ff_cold at both
+       edges, found no faster setting at no larger error, and the bench runs
+       at trtol 1 and 35 ps, the most accurate setting at the bench's old
+       time (6% more at tt and fs_hot, before the start's saving at the cold
+       corners). Its resolution is 5.32 mV for vcm_min and 4.41 mV for
+       vcm_max.
+     - ``doc/prbs.rst`` section 5 gives the study. ``make prbs-runs`` fails
+       where a ring row's reading stands closer to its limit than four times
+       the resolution, and ``tests/prbs.test`` holds it to margins 0.1 mV on
+       each side of that in both rows, a missing point and a garbled or
+       missing ``values.csv``. On the whole run of ab997ce 44 of 44 ring
+       readings stood further from their rows than four times the
+       resolution, the least ring_vcm_low 60.1 mV from its row. Its spec
+       check took 2644 s against 2651 s for that of e26bf28 beside it.
+   * - M3
+     - ``make``, the README's first command, did not build the serializer's
+       Verilator model, so ``signoff run`` after it on a clean clone gave no
+       value at any prbs point and ended SIGNOFF FAIL.
+     - medium
+     - ``make`` builds ``build/digital/prbs7.so`` after the views.
+     - README section 1. On a clean clone of ab997ce, ``make`` ended with
+       status 0 in 494 s on one core and left ``build/digital/prbs7.so``, and
+       ``signoff sim signoff/lvds_tx.toml prbs --corner tt --at
+       tedge_ns=0.1`` then ran the bench on the extracted block (vcm_min
+       1.1101 V, eye 356.5 mV). The whole ``signoff run`` after ``make`` was
+       not run on that clone.
+   * - M4
+     - ``serializer::driven_figures`` took nan and inf as numbers, as Tcl's
+       ``string is double`` does, and the cosim deck's least and greatest
+       far-end readings start at 1 kV and -1 kV, so a pattern without ones
+       or without zeros would have left a start standing as a figure.
+     - low
+     - The serializer's figures must be finite decimal numbers, as the prbs
+       post script's already were. The cosim deck counts the ones and zeros
+       it judges, and ``make cosim`` fails where either is none or the two do
+       not add up to the bits.
+     - ``tests/serializer.test``: a figure of nan and one of -inf fail, a
+       pattern of ones alone and one of zeros alone fail with their start
+       left standing, and counts that do not add up fail. ``make cosim`` on
+       the extracted block at tt counted 64 ones and 63 zeros.
 
 3 Note on the KLayout LVS
 =========================

@@ -30,10 +30,11 @@ tedge_ns          0.1 and 0.5                 ``at`` of the rows, edges of both 
 Lead-in           16 bits                     deck
 Pattern           127 bits, one period        deck, PRBS7 of ``digital/prbs7.v``
 Run length        144 UI, 360 ns              deck, lead-in, pattern and one UI
-Maximum step      50 ps                       deck, ``step_ps`` (section 5)
+Maximum step      35 ps                       deck, ``step_ps`` (section 5)
+trtol             1                           deck, ``trtol`` through ``xtrtol``
 Line              0.85 pF, 5 nH, 0.85 pF      deck, on each conductor
 Near end          100 ohm across the pins     deck
-Far end           100 ohm across farp, farn   deck, ``far_ohm``, 50 only in section 7
+Far end           100 ohm across farp, farn   deck, ``far_ohm``, 50 only in section 8
 Reference         ibias_ua and vref_v         ``design/lvds_tx.bench.sp``
 Solver            KLU                         ``[spice]`` of ``signoff/lvds_tx.toml``
 ================  ==========================  =======================================
@@ -113,142 +114,306 @@ voltage source in series with the ``data_n`` bridge did the same, but the
 extracted block then took over four times as long over the first 13 UI, and
 it was dropped. The common mode now settles within the first two UI.
 
-5 Maximum Step
-==============
+The reset is drawn active low, ``reset_n``, and inverted past its bridge.
+Up to e26bf28 it was drawn active high, and at every -40 C corner on the
+extracted block the operating point failed in dynamic gmin stepping, true
+gmin stepping and source stepping, after which ngspice fell back to its
+transient operating point. Replacing the ``data_n`` bridge by a source at
+vdd, or drawing the reset active low, let dynamic gmin stepping converge,
+while nodesets on the bridges and the predriver, and even on every node of
+the block from a converged point, did not. The likely cause is that Newton's
+first guess and source stepping put the analog reset node near 0 V, where an
+active-high reset reads as released, so the start logic let ``data_n`` fall
+in those iterations while the converged point holds it high.
 
-5.1 All Points at 20 ps
------------------------
+The following table gives the start of one run at ss_cold_high with 0.5 ns
+edges, up to 2 ns, on the extracted block, with the two decks run alone and
+at once on two idle cores.
 
-The following table gives the figures of one ``signoff sim`` run of all 22
-points at a 20 ps maximum step (``--at step_ps=20``, six cores), on the
-extracted block of 80638ca. Every row is met at every point.
+=====================  ==============================================  ======
+Deck                   Operating point                                 Time
+=====================  ==============================================  ======
+e26bf28                gmin and source stepping fail, transient op      16.2 s
+17181dd                dynamic gmin stepping completes                  4.8 s
+=====================  ==============================================  ======
 
-====================  ======  ========  ========  ==========  =======
-Corner                Edge    vcm_min   vcm_max   isupply     eye
-                      ns      V         V         mA          mV
-====================  ======  ========  ========  ==========  =======
-tt                    0.1     1.1088    1.2436    4.005       356.5
-tt                    0.5     1.0873    1.2501    4.032       356.5
-ff_hot                0.1     1.1034    1.2412    4.075       357.6
-ff_hot                0.5     1.0952    1.2444    4.118       357.6
-ss_cold               0.1     1.1141    1.2420    3.936       354.3
-ss_cold               0.5     1.0846    1.2508    3.948       354.2
-ff_hot_low            0.1     1.1299    1.2304    3.977       355.3
-ff_hot_low            0.5     1.1252    1.2304    3.998       355.3
-ss_cold_high          0.1     1.0875    1.2535    4.027       356.1
-ss_cold_high          0.5     1.0561    1.2625    4.060       356.1
-ss_hot                0.1     1.1184    1.2280    3.900       350.2
-ss_hot                0.5     1.1139    1.2282    3.909       350.2
-ff_cold               0.1     1.1065    1.2612    4.101       360.4
-ff_cold               0.5     1.0839    1.2669    4.158       360.4
-ss_cold_passive_fast  0.1     1.1141    1.2426    3.936       354.0
-ss_cold_passive_fast  0.5     1.0850    1.2515    3.948       354.0
-ff_hot_passive_slow   0.1     1.1044    1.2406    4.075       357.9
-ff_hot_passive_slow   0.5     1.0957    1.2438    4.118       358.0
-sf_cold               0.1     1.1296    1.2433    3.960       355.4
-sf_cold               0.5     1.1149    1.2470    3.979       355.4
-fs_hot                0.1     1.1212    1.2305    3.950       354.2
-fs_hot                0.5     1.1058    1.2336    3.965       354.2
-====================  ======  ========  ========  ==========  =======
+The figures over the pattern window do not move, as the 16 bits of lead-in
+hid the start (vcm_min 1.06078 V and vcm_max 1.25846 V in both, at 50 ps).
+``make prbs-runs`` (section 7) reads every run's log of the whole sign-off
+and fails on "Note: Transient op started" or "Warning: source stepping
+failed".
 
-The points of least margin are ss_cold_high at 0.5 ns for ring_vcm_low
-(56.1 mV above 1.0 V), ff_cold at 0.5 ns for ring_vcm_high (133.1 mV under
-1.4 V) and for isupply_switching (1.842 mA under 6 mA), and ss_hot for
-eye_height (150.2 mV above 200 mV). The slow edge gives the lower common
-mode at every corner, by up to 31.4 mV at ss_cold_high.
+5 Maximum Step and Resolution
+=============================
 
-5.2 20 ps against 50 ps
------------------------
+5.1 Tolerance of the Transient
+------------------------------
 
-The following table gives the move of each figure from 20 ps to 50 ps and
-that move as a share of the figure's margin to its row at 20 ps, at tt and
-ss_cold_high (both edges) and at the other points of least margin. The 50 ps
-runs are ``signoff sim`` runs of the same netlist with ``--at step_ps=50``.
+ngspice cuts the transient's trtol from 7 to 1 in a deck with XSPICE
+devices ("Reducing trtol to 1 for xspice 'A' devices"), and ``.options
+trtol`` does not move it. The deck sets it through the control variable
+``xtrtol`` from the parameter ``trtol``, and the run's log then says
+"Override trtol to N". Every run of the bench up to e26bf28 ran at trtol 1.
 
-====================  ====  ==================  ==================  ==================  =================
-Corner                Edge  vcm_min             vcm_max             isupply             eye
-                      ns    mV, share           mV, share           uA, share           mV, share
-====================  ====  ==================  ==================  ==================  =================
-tt                    0.1   +1.2, 1.1%          -3.3, 2.1%          +0.1, 0.01%         -0.002, 0.00%
-tt                    0.5   +3.9, 4.4%          -4.5, 3.0%          +0.4, 0.02%         0.000, 0.00%
-ss_cold_high          0.1   +4.1, 4.7%          -5.0, 3.4%          +0.1, 0.00%         +0.001, 0.00%
-ss_cold_high          0.5   +4.7, 8.4%          -4.1, 3.0%          +0.4, 0.02%         -0.001, 0.00%
-ff_cold               0.1   0.0, 0.02%          -2.5, 1.8%          +0.1, 0.01%         -0.017, 0.01%
-ff_cold               0.5   +1.9, 2.3%          -2.4, 1.8%          +0.6, 0.03%         -0.013, 0.01%
-ss_hot                0.1   +3.4, 2.8%          -2.6, 1.5%          0.0, 0.00%          -0.002, 0.00%
-ss_hot                0.5   +4.2, 3.7%          -2.8, 1.6%          +0.3, 0.01%         -0.001, 0.00%
-====================  ====  ==================  ==================  ==================  =================
+5.2 Study
+---------
 
-The larger step reads both common-mode extremes optimistic, the least higher
-and the greatest lower, by up to 5.0 mV, because it steps over the peaks of
-the spikes at the edges. Its largest move is 8.4% of a margin, for
-ring_vcm_low at ss_cold_high with 0.5 ns edges, under the fifth that the
-bench allows. The supply current moves by under 1 uA and the eye by under
-0.02 mV. The bench therefore runs at 50 ps. Where a common-mode margin falls
-under 25 mV, five times the largest move, this comparison no longer holds
-and the step must be chosen again.
+The following table gives the reference figures, at trtol 1 and 5 ps, at
+the ring rows' points of least margin, ss_cold_high and ff_cold at both
+edges. The runs are ``signoff sim`` runs of the bench of 17181dd
+(``--at step_ps=... --at trtol=...``) on the extracted block of e26bf28,
+seven at once on seven cores, and each time runs from the writing of the
+run's deck to its post script's output.
 
-5.3 Time
---------
+============  ====  ========  ========  ==========  =======  ======
+Corner        Edge  vcm_min   vcm_max   isupply     eye      Time
+              ns    V         V         mA          mV       s
+============  ====  ========  ========  ==========  =======  ======
+ss_cold_high  0.1   1.0865    1.2529    4.0270      356.12   577
+ss_cold_high  0.5   1.0548    1.2631    4.0593      356.07   577
+ff_cold       0.1   1.1050    1.2616    4.1006      360.42   557
+ff_cold       0.5   1.0824    1.2683    4.1579      360.41   554
+============  ====  ========  ========  ==========  =======  ======
 
-A run of the extracted block took 148 to 217 s of wall time at 20 ps with six
-runs at once, and 115 to 131 s at 50 ps with up to four runs at once on the
-machine, in the runs of section 5.1 and 5.2.
+The following table gives each figure's error against that reference at
+trtol 1 and 7 and at 10, 20 and 50 ps, from the same runs, and at 30 and
+35 ps, from runs of the same bench three at once on three cores.
+
+============  ====  =====  ====  ========  ========  ========  ========  ======
+Corner        Edge  trtol  Step  vcm_min   vcm_max   isupply   eye       Time
+              ns           ps    mV        mV        uA        mV        s
+============  ====  =====  ====  ========  ========  ========  ========  ======
+ss_cold_high  0.1   1      10    +0.35     +0.06     +0.09     +0.000    302
+ss_cold_high  0.1   1      20    +1.01     +0.63     +0.01     -0.001    204
+ss_cold_high  0.1   1      30    +3.14     -1.93     +0.07     -0.001    219
+ss_cold_high  0.1   1      35    +4.85     -3.07     +0.08     +0.000    200
+ss_cold_high  0.1   1      50    +5.08     -4.32     +0.09     +0.000    179
+ss_cold_high  0.1   7      10    +0.74     +0.02     +0.13     +0.000    303
+ss_cold_high  0.1   7      20    +3.37     -0.48     +0.49     +0.000    195
+ss_cold_high  0.1   7      30    +8.44     -4.03     +0.68     +0.000    189
+ss_cold_high  0.1   7      50    +6.85     -4.79     +0.59     -0.005    110
+ss_cold_high  0.5   1      10    +0.35     +0.06     +0.08     -0.001    305
+ss_cold_high  0.5   1      20    +1.32     -0.53     +0.42     -0.001    212
+ss_cold_high  0.5   1      30    +4.24     -1.68     +0.56     -0.002    199
+ss_cold_high  0.5   1      35    +5.32     -3.32     +0.59     -0.002    196
+ss_cold_high  0.5   1      50    +6.02     -4.60     +0.78     -0.002    187
+ss_cold_high  0.5   7      10    +0.47     +0.05     +0.08     -0.001    351
+ss_cold_high  0.5   7      20    +2.60     -1.51     +0.46     -0.001    209
+ss_cold_high  0.5   7      30    +9.54     -5.85     +1.14     +0.000    166
+ss_cold_high  0.5   7      50    +14.32    -9.44     +2.83     -0.002    116
+ff_cold       0.1   1      10    +0.49     -0.08     +0.18     +0.001    369
+ff_cold       0.1   1      20    +1.45     -0.38     -0.03     +0.002    252
+ff_cold       0.1   1      30    +1.47     -1.31     +0.01     -0.001    216
+ff_cold       0.1   1      35    +1.47     -2.87     +0.05     -0.014    199
+ff_cold       0.1   1      50    +1.47     -2.89     +0.09     -0.015    156
+ff_cold       0.1   7      10    +0.57     -0.18     +0.21     +0.001    355
+ff_cold       0.1   7      20    +3.07     -1.53     +0.80     +0.002    201
+ff_cold       0.1   7      30    +4.06     -2.85     +1.27     -0.001    173
+ff_cold       0.1   7      50    +5.17     -2.13     +1.23     -0.020    113
+ff_cold       0.5   1      10    +0.44     -0.29     +0.11     +0.001    369
+ff_cold       0.5   1      20    +1.41     -1.46     +0.43     +0.001    240
+ff_cold       0.5   1      30    +3.30     -3.07     +0.64     -0.003    235
+ff_cold       0.5   1      35    +3.34     -4.41     +0.77     -0.005    231
+ff_cold       0.5   1      50    +3.36     -3.86     +1.03     -0.012    166
+ff_cold       0.5   7      10    +0.99     -0.25     +0.11     +0.001    394
+ff_cold       0.5   7      20    +4.18     -2.63     +0.65     +0.002    210
+ff_cold       0.5   7      30    +6.79     -6.20     +1.72     -0.001    204
+ff_cold       0.5   7      50    +9.23     -6.58     +3.79     -0.005    110
+============  ====  =====  ====  ========  ========  ========  ========  ======
+
+The following table gives the largest error of each setting over the four
+points.
+
+=====  ====  ========  ========  ========  ========
+trtol  Step  vcm_min   vcm_max   isupply   eye
+       ps    mV        mV        uA        mV
+=====  ====  ========  ========  ========  ========
+1      10    0.49      0.29      0.18      0.001
+1      20    1.45      1.46      0.43      0.002
+1      30    4.24      3.07      0.64      0.003
+1      35    5.32      4.41      0.77      0.014
+1      50    6.02      4.60      1.03      0.015
+7      10    0.99      0.25      0.21      0.001
+7      20    4.18      2.63      0.80      0.002
+7      30    9.54      6.20      1.72      0.001
+7      50    14.32     9.44      3.79      0.020
+=====  ====  ========  ========  ========  ========
+
+A larger step reads both common-mode extremes optimistic, the least higher
+and the greatest lower, because it steps over the peaks of the spikes at
+the edges. trtol 7 lets ngspice take longer steps inside the maximum and
+reads them further off at the same maximum step. The supply current moves by
+under 4 uA and the eye by under 0.02 mV in every setting.
+
+5.3 Choice
+----------
+
+The bench ran at trtol 1 and 50 ps up to e26bf28. The times of the study ran
+under different loads, and the cold points gain from the new start while
+the others do not, so the following table gives the time of each setting
+at tt with 0.5 ns edges and at fs_hot with 0.1 ns edges, one corner at a
+time with its six runs started at once on six cores, one core each.
+
+=====  ====  ========  ==========  ======  =============
+trtol  Step  tt, 0.5   fs_hot,     Sum     Against 1 at
+       ps    ns        0.1 ns              50 ps
+=====  ====  ========  ==========  ======  =============
+1      50    177 s     148 s       325 s   1.00
+1      35    193 s     153 s       346 s   1.06
+1      30    188 s     187 s       375 s   1.15
+1      20    280 s     234 s       514 s   1.58
+7      30    164 s     144 s       308 s   0.95
+7      20    277 s     221 s       498 s   1.53
+=====  ====  ========  ==========  ======  =============
+
+The settings faster than trtol 1 at 50 ps, trtol 7 at 30 and at 50 ps, read
+vcm_min up to 9.54 mV and 14.32 mV off against 6.02 mV, so none is faster at
+no larger error. The bench therefore takes the most accurate setting at the
+time that it took before, trtol 1 at 35 ps (``trtol`` and ``step_ps`` in
+``benches/prbs.sp``). It costs 6% more than 50 ps at those two points, and
+the start of section 4 gives back about 11 s of each of the ten cold runs.
+Its largest errors, 5.32 mV on vcm_min and 4.41 mV on vcm_max, lie under
+those of 50 ps on every figure. trtol 1 at 30 ps and at 20 ps read the
+extremes within 4.24 mV and 1.46 mV, for 15% and 58% more time.
+
+At ss_cold_high with 0.5 ns edges alone, the seven runs of the following
+table, started at once on seven cores, one core each, give the bench's own
+cost at a cold point, where the start of e26bf28 fell back.
+
+========  =====  ====  ===========================  ======
+Bench     trtol  Step  Operating point              Time
+                 ps                                 s
+========  =====  ====  ===========================  ======
+e26bf28   1      50    transient fallback           198
+17181dd   1      50    dynamic gmin stepping        188
+17181dd   1      20    dynamic gmin stepping        205
+17181dd   7      20    dynamic gmin stepping        217
+17181dd   7      50    dynamic gmin stepping        118
+17181dd   1      10    dynamic gmin stepping        332
+17181dd   7      10    dynamic gmin stepping        330
+========  =====  ====  ===========================  ======
+
+5.4 Resolution
+--------------
+
+The bench's resolution is the largest error of its setting over the four
+points of the study, as the following table gives. Each reading lies on the
+optimistic side of the true figure by up to that much.
+
+==============  ==========  ===================
+Figure          Resolution  Row
+==============  ==========  ===================
+vcm_min_v       5.32 mV     ring_vcm_low
+vcm_max_v       4.41 mV     ring_vcm_high
+isupply_ma      0.77 uA     isupply_switching
+eye_height_mv   0.014 mV    eye_height
+==============  ==========  ===================
+
+The post script prints every figure and judges no row. ``make prbs-runs``
+reads the whole run's ``values.csv`` after the sign-off and fails, naming
+the point, where a reading of ring_vcm_low or ring_vcm_high stands closer to
+its limit than four times the resolution of its figure (21.3 mV and
+17.6 mV). It judges the step, not the row, and such a miss means that the
+study must be run again at the new margins. The resolutions are held in
+``benches/prbs.tcl``.
 
 6 Results of the Whole Run
 ==========================
 
-The following table gives the figures of the whole ``signoff run`` in the
-clean-clone ``.ci/run`` of 80638ca under ``taskset -c 0,1``, at the bench's
-50 ps step on the extracted block. Every binding row is met at every point,
-and the run ended SIGNOFF PASS.
+The following table gives the figures of the whole ``signoff run`` of
+ab997ce under ``taskset -c 4,5``, at trtol 1 and 35 ps on the extracted
+block. Every binding row is met at every point, and the run ended SIGNOFF
+PASS. Every one of the 22 runs started from an operating point.
 
 ====================  ======  ========  ========  ==========  =======
 Corner                Edge    vcm_min   vcm_max   isupply     eye
                       ns      V         V         mA          mV
 ====================  ======  ========  ========  ==========  =======
-tt                    0.1     1.1101    1.2403    4.005       356.5
-tt                    0.5     1.0912    1.2455    4.032       356.5
-ff_hot                0.1     1.1038    1.2389    4.075       357.5
-ff_hot                0.5     1.0972    1.2409    4.119       357.5
-ss_cold               0.1     1.1182    1.2377    3.936       354.3
-ss_cold               0.5     1.0888    1.2472    3.949       354.2
-ff_hot_low            0.1     1.1303    1.2288    3.977       355.2
-ff_hot_low            0.5     1.1267    1.2290    3.998       355.2
-ss_cold_high          0.1     1.0916    1.2485    4.027       356.1
-ss_cold_high          0.5     1.0608    1.2585    4.060       356.1
-ss_hot                0.1     1.1218    1.2254    3.900       350.2
-ss_hot                0.5     1.1180    1.2255    3.910       350.2
+tt                    0.1     1.1101    1.2413    4.005       356.5
+tt                    0.5     1.0896    1.2468    4.032       356.5
+ff_hot                0.1     1.1038    1.2398    4.075       357.6
+ff_hot                0.5     1.0972    1.2424    4.119       357.6
+ss_cold               0.1     1.1157    1.2386    3.936       354.3
+ss_cold               0.5     1.0875    1.2483    3.948       354.2
+ff_hot_low            0.1     1.1303    1.2296    3.977       355.2
+ff_hot_low            0.5     1.1268    1.2294    3.998       355.3
+ss_cold_high          0.1     1.0913    1.2498    4.027       356.1
+ss_cold_high          0.5     1.0601    1.2597    4.060       356.1
+ss_hot                0.1     1.1198    1.2272    3.900       350.2
+ss_hot                0.5     1.1156    1.2278    3.910       350.2
 ff_cold               0.1     1.1065    1.2587    4.101       360.4
-ff_cold               0.5     1.0858    1.2645    4.159       360.4
-ss_cold_passive_fast  0.1     1.1176    1.2379    3.936       354.0
-ss_cold_passive_fast  0.5     1.0880    1.2477    3.949       354.0
-ff_hot_passive_slow   0.1     1.1048    1.2384    4.075       357.8
-ff_hot_passive_slow   0.5     1.0979    1.2405    4.119       357.9
-sf_cold               0.1     1.1303    1.2411    3.960       355.4
-sf_cold               0.5     1.1170    1.2440    3.980       355.4
-fs_hot                0.1     1.1237    1.2281    3.950       354.2
-fs_hot                0.5     1.1103    1.2303    3.966       354.2
+ff_cold               0.5     1.0858    1.2639    4.159       360.4
+ss_cold_passive_fast  0.1     1.1157    1.2392    3.936       354.0
+ss_cold_passive_fast  0.5     1.0878    1.2489    3.948       354.0
+ff_hot_passive_slow   0.1     1.1048    1.2392    4.075       357.9
+ff_hot_passive_slow   0.5     1.0981    1.2418    4.119       357.9
+sf_cold               0.1     1.1303    1.2417    3.960       355.4
+sf_cold               0.5     1.1174    1.2447    3.979       355.4
+fs_hot                0.1     1.1221    1.2290    3.950       354.2
+fs_hot                0.5     1.1086    1.2314    3.965       354.2
 ====================  ======  ========  ========  ==========  =======
 
-The worst of each row is given in the following table with its margin. The
-worst common-mode figures read up to 4.7 mV optimistic against the 20 ps run
-of section 5.1 (1.0561 V and 1.2669 V there).
+The worst of each row is given in the following table with its margin,
+beside the worst of the whole run of 80638ca, the first with the bench, at
+trtol 1 and 50 ps. At 35 ps the worst of ring_vcm_low reads 0.7 mV lower and
+that of ring_vcm_high 0.6 mV lower, both inside the resolution of section
+5.4.
 
-=====================  ===========================  ==========  ========  =========
-Row                    Worst point                  Figure      Limit     Margin
-=====================  ===========================  ==========  ========  =========
-ring_vcm_low           ss_cold_high, 0.5 ns         1.0608 V    1.0 V     60.8 mV
-ring_vcm_high          ff_cold, 0.5 ns              1.2645 V    1.4 V     135.5 mV
-isupply_switching      ff_cold, 0.5 ns              4.159 mA    6 mA      1.841 mA
-eye_height (stretch)   ss_hot, 0.1 ns               350.2 mV    200 mV    150.2 mV
-=====================  ===========================  ==========  ========  =========
+=====================  ======================  ==========  ========  =========  ==========
+Row                    Worst point             ab997ce     Limit     Margin     80638ca
+=====================  ======================  ==========  ========  =========  ==========
+ring_vcm_low           ss_cold_high, 0.5 ns    1.0601 V    1.0 V     60.1 mV    1.0608 V
+ring_vcm_high          ff_cold, 0.5 ns         1.2639 V    1.4 V     136.1 mV   1.2645 V
+isupply_switching      ff_cold, 0.5 ns         4.159 mA    6 mA      1.841 mA   4.159 mA
+eye_height (stretch)   ss_hot, 0.1 ns          350.2 mV    200 mV    150.2 mV   350.2 mV
+=====================  ======================  ==========  ========  =========  ==========
 
-The spec check of that run, with the 22 prbs runs among its benches, took
-1590 s, and the whole ``.ci/run`` took 45 min 44 s of wall time on two cores.
-The 22 prbs runs took about 90 to 110 s each, two at a time.
+``make prbs-runs`` on that run found 22 of 22 runs started from an operating
+point and 44 of 44 ring readings further from their rows than four times
+the resolution. On the whole run of e26bf28, made at the same time under
+``taskset -c 2,3``, its start check named the 10 runs at the five -40 C
+corners, each with "Note: Transient op started" and "Warning: source
+stepping failed".
 
-7 Hand Checks
+The following table gives the times of the two runs, side by side on the
+same machine. The spec check holds the dc, zdiff, zcm, zse and loop benches
+and the Monte Carlo rows besides the 22 prbs runs, and the prbs times are
+the sums of each run's own time, two at a time.
+
+========================  =========  =========  =====
+Time                      e26bf28    ab997ce    Ratio
+========================  =========  =========  =====
+spec check                2651 s     2644 s     1.00
+prbs runs, all 22         3955 s     3925 s     0.99
+prbs runs, 10 at -40 C    1989 s     1855 s     0.93
+prbs runs, other 12       1966 s     2070 s     1.05
+========================  =========  =========  =====
+
+7 Checks of the Runs
+====================
+
+``make prbs-runs`` runs after the whole sign-off in ``make test`` and makes
+the two checks of the following table on that run's files. Each runs
+whatever the other returns, and each prints one line for each miss and a
+summary.
+
+======================================  ==================================================  ========================================
+Command                                 Fails where                                         Input
+======================================  ==================================================  ========================================
+``benches/prbs.tcl start FOLDER``       a run's log holds "Note: Transient op started" or   ``build/signoff/lvds_tx/spec/prbs``, every
+                                        "Warning: source stepping failed", or no finished   point's ``run.log``
+                                        transient ("No. of Data Rows"), or a point has no
+                                        log
+``benches/prbs.tcl step VALUES``        a reading of ring_vcm_low or ring_vcm_high stands   ``build/signoff/lvds_tx/spec/values.csv``
+                                        closer to its limit than four times the             and the limits of
+                                        resolution (section 5.4), or a row lacks one of     ``signoff/lvds_tx.limits.toml``
+                                        its 22 points
+======================================  ==================================================  ========================================
+
+Both fail on a missing or garbled file. Neither judges a row of the
+specification, which the sign-off alone does.
+
+8 Hand Checks
 =============
 
 ``make prbs-hand`` runs after the whole sign-off in ``make test``. It runs
@@ -305,7 +470,7 @@ eye_50       238.3 mV     238.4 mV     -0.03%
 isupply      4.005 mA     4.032 mA     -0.66%
 ===========  ===========  ===========  ========
 
-8 Tests
+9 Tests
 =======
 
 ``tests/prbs.test`` draws waveforms in the form of ``prbs.dat`` at test time
@@ -323,3 +488,14 @@ a missing file each fail with their message. The hand checks are held just
 inside and just past each tolerance, with the predriver's share missing,
 halved and doubled, and fail on a missing row or file, a garbled value, two
 values at one place and a 100 ohm run given for the 50 ohm run.
+
+The checks of the runs are held to two logs of ``tests/fixtures``, those of
+one run at ss_cold_high with 0.5 ns edges before and after the active-low
+reset, each with its table of node voltages cut out. The first must fail
+with both lines named and the second pass. A log with the failed source
+stepping alone, one cut before the transient's end, a point without a log
+and a folder without runs each fail. The step check is held to a
+``values.csv`` drawn at test time with both rows at the 22 points. A margin
+0.1 mV under four resolutions fails and one 0.1 mV over passes, in each
+row, as does a reading past its row. A missing point, two readings at one
+point, a nan reading and a missing file each fail.

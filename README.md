@@ -9,7 +9,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
 | `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, writes the netlist `design/lvds_tx.spice`, the layout `build/gds/lvds_tx.gds` and its LEF abstract `build/lef/lvds_tx.lef` from those sizes, and builds the serializer's Verilator model `build/digital/prbs7.so` (`make digital`), so that `signoff run signoff/lvds_tx.toml` then runs every bench |
-| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`), the whole sign-off, `signoff run signoff/lvds_tx.toml`, and the prbs bench's hand checks (`make prbs-hand`), each whatever the one before returns |
+| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`), the whole sign-off, `signoff run signoff/lvds_tx.toml`, the prbs bench's checks of that run's starts and ring margins (`make prbs-runs`) and its hand checks (`make prbs-hand`), each whatever the one before returns |
 
 `.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator, g++ and xschem where the machine has none on PATH), builds every view from source, writes the xschem symbol again and fails when it differs from the committed one (`make symbol`), checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC, LVS and LEF checks on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
@@ -43,8 +43,8 @@ The benches that signoff runs are given in the following table. Each terminates 
 | zcm   | `benches/zcm.sp`     | load split into two 50 ohm halves, AC current into the centre tap, 1 kHz    | zcm_ohm, zcm_100m_ohm                     |
 | zse   | `benches/zse.sp`     | AC current into each pin in turn, every reading printed, 1 kHz              | zse_ohm, zse_100m_ohm                     |
 | loop  | `benches/loop.tcl`   | Tian's probe at the OTA input, sweep from 0.1 Hz, line 0 and 1              | gain_db (1 Hz), ugf_mhz, pm_deg           |
-| cosim | `benches/cosim.sp`   | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, far end at each bit's centre | bits, errors, far_high_mv, far_low_mv |
-| prbs  | `benches/prbs.sp`    | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, 50 ps maximum step, figures read from the waveforms by the post script `benches/prbs.tcl figures` | vcm_min_v, vcm_max_v, vcm_pp_mv, isupply_ma, eye_height_mv, eye_latency_ui, eye_phase |
+| cosim | `benches/cosim.sp`   | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, far end at each bit's centre | bits, errors, ones, zeros, far_high_mv, far_low_mv |
+| prbs  | `benches/prbs.sp`    | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, 35 ps maximum step at trtol 1, figures read from the waveforms by the post script `benches/prbs.tcl figures` | vcm_min_v, vcm_max_v, vcm_pp_mv, isupply_ma, eye_height_mv, eye_latency_ui, eye_phase |
 
 No row reads the cosim bench, so the whole run leaves it out, and `make cosim` runs it at tt through `signoff sim` (section 10).
 
@@ -117,10 +117,12 @@ DRC found no violation, and LVS matched with the 12 dummies dropped. The fault t
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The checks of the whole run of 9786552, with the LEF checks and nine faults, took 1687 s in all, and its whole `.ci/run` took 44 min 29 s of wall time on two cores (section 12). The checks of the whole run of 80638ca, with the 22 prbs runs in its spec check, took 1796 s in all, and its whole `.ci/run` took 45 min 44 s of wall time on two cores. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The whole runs of e26bf28 and ab997ce, made side by side under `taskset -c 2,3` and `taskset -c 4,5`, took 3011 s and 3001 s of wall time, with spec checks of 2651 s and 2644 s, so the prbs bench's new start and its 35 ps step together left the time of the spec check as it was (`doc/prbs.rst` section 6). The checks of the whole run of 9786552, with the LEF checks and nine faults, took 1687 s in all, and its whole `.ci/run` took 44 min 29 s of wall time on two cores (section 12). The checks of the whole run of 80638ca, with the 22 prbs runs in its spec check, took 1796 s in all, and its whole `.ci/run` took 45 min 44 s of wall time on two cores. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
 | Run                                                             | Sum of checks | spec  | faults |
 |-----------------------------------------------------------------|---------------|-------|--------|
+| ab997ce, KLU, `taskset -c 4,5`, beside e26bf28, prbs at 35 ps   | 3047 s        | 2644 s | 356 s |
+| e26bf28, KLU, `taskset -c 2,3`, beside ab997ce                 | 3056 s        | 2651 s | 358 s |
 | 9786552, KLU, in `.ci/run` under `taskset -c 0,1`, views       | 1687 s        | 1477 s | 184 s |
 | 80638ca, KLU, in `.ci/run` under `taskset -c 0,1`, prbs bench  | 1796 s        | 1590 s | 180 s |
 | 7617931, KLU, in `.ci/run` under `taskset -c 0,1`, eight faults | 483 s         | 327 s | 137 s  |
@@ -200,11 +202,11 @@ The benches read the reference current and vref from `design/lvds_tx.bench.sp`, 
 
 The testbench captures two periods at the middle of each bit and checks that the sequence repeats after 127 bits and after no fewer, that a period holds 64 ones and 63 zeros, one run of seven ones, no run of eight ones and no run of seven zeros, that its first 32 bits and its whole first period equal the reference written out in the testbench from the polynomial, and that `data_n` is the complement at every bit. It ends with `$fatal` on the first failure and prints 'N passed, N failed'. The fault prbs7_wrong_tap of `signoff/lvds_tx.toml` plants the tap x^7 + x^5 + 1, and `make digital-test` must fail on it.
 
-`benches/serializer.sp` holds the serializer for the decks. A pulse source clocks the Verilator model through an adc_bridge, and two dac_bridges put `data` and `data_n` out at 0 and `{vdd}` with rise and fall times of `tedge_ns`, because their default 1 ns edge would hide the predriver. The first clock edge, at half a UI, falls in the reset, so bit k stands from (k + 0.5) UI to (k + 1.5) UI. The bridges' and the model's delays are set to 1 ps to keep the bits on that grid. d_cosim holds both outputs low at the operating point, before its first event, which would turn on both PMOS switches and rail the CMFB, so an XSPICE inverter, AND gate and OR gate hold `data_n` high while reset is on and `data` is still low, and `data` passes a buffer of the same delay (`doc/prbs.rst` section 4). signoff writes out `$ROOT` in the model's path in its run folder, and `benches/serializer.tcl` does the same when it runs the serializer alone.
+`benches/serializer.sp` holds the serializer for the decks. A pulse source clocks the Verilator model through an adc_bridge, and two dac_bridges put `data` and `data_n` out at 0 and `{vdd}` with rise and fall times of `tedge_ns`, because their default 1 ns edge would hide the predriver. The first clock edge, at half a UI, falls in the reset, so bit k stands from (k + 0.5) UI to (k + 1.5) UI. The bridges' and the model's delays are set to 1 ps to keep the bits on that grid. d_cosim holds both outputs low at the operating point, before its first event, which would turn on both PMOS switches and rail the CMFB, so an XSPICE inverter, AND gate and OR gate hold `data_n` high while reset is on and `data` is still low, and `data` passes a buffer of the same delay. The reset is drawn active low and inverted past its bridge, so that Newton's first guess and source stepping, which put the analog node near 0 V, read it as reset. Drawn active high, as up to e26bf28, it left every -40 C point of the extracted block to ngspice's transient fallback (`doc/prbs.rst` section 4). signoff writes out `$ROOT` in the model's path in its run folder, and `benches/serializer.tcl` does the same when it runs the serializer alone.
 
 `tests/serializer.test` runs `benches/serializer_alone.sp`, the serializer without the driver, in ngspice and holds its first 127 bits, read at the centre of each bit, to the testbench's reference. A bit counts as a one with `data` above 0.9 of vdd and `data_n` below 0.1 of vdd, and as a zero the other way round. The test also runs the testbench on seven planted serializers in `tests/cases/digital`, each of which must fail at its own check, and checks the reading of the bits and of the driven run's figures on missing, garbled and out-of-order input.
 
-`benches/cosim.sp` drives lvds_tx with the serializer through the lumped line (0.85 pF, 5 nH and 0.85 pF on each conductor, 100 ohm across the pins and 100 ohm across the far end) at `ui_ns` = 2.5 and `tedge_ns` = 0.1 with a 20 ps maximum step, for 16 bits of lead-in and one pattern of 127 bits. It reads the far-end differential voltage at the centre of each bit of the pattern and prints the count of bits judged, the count received inverted, the least far-end voltage of the ones and the greatest of the zeros. `make cosim` fails unless 127 bits were judged with no error, the ones stand above zero and the zeros below.
+`benches/cosim.sp` drives lvds_tx with the serializer through the lumped line (0.85 pF, 5 nH and 0.85 pF on each conductor, 100 ohm across the pins and 100 ohm across the far end) at `ui_ns` = 2.5 and `tedge_ns` = 0.1 with a 20 ps maximum step, for 16 bits of lead-in and one pattern of 127 bits. It reads the far-end differential voltage at the centre of each bit of the pattern and prints the count of bits judged, the count received inverted, the counts of ones and zeros, the least far-end voltage of the ones and the greatest of the zeros. `make cosim` fails unless 127 bits were judged with no error, ones and zeros both occur and add up to the bits, the ones stand above zero and the zeros below, and it fails on a figure that is not a finite decimal number.
 
 The following results come from the clean-clone `.ci/run` of commit 7617931 under `taskset -c 0,1` with an empty HOME, which ended "8 passed, 0 failed" in 17 min 28 s. The whole run of 49e4e11 had taken 15 min 37 s. `make cosim` took about 2 minutes of the 17 min 28 s, from the end of `make digital-test` to the end of its ngspice run as the times of its files give them.
 
@@ -222,12 +224,12 @@ The far-end figures agree with a hand figure from the same run. The dc bench's V
 
 The prbs bench, `benches/prbs.sp`, drives lvds_tx with the co-simulated serializer through the lumped line for 16 bits of lead-in and one pattern of 127 bits at 400 Mb/s, at edges of 0.1 and 0.5 ns, and writes its waveforms. Its post script, `benches/prbs.tcl figures`, reads the common mode at the pins and at the far end, the mean supply current over one pattern period and the far-end eye searched over 32 phases and 5 latencies. It exits 1 with a message on a missing or garbled input, a run that ends early, a pattern that is not one whole PRBS7 period and an eye with no opening. `doc/prbs.rst` gives its conditions, figures, step study, results and tests.
 
-The maximum step is 50 ps. Against 20 ps it moved no figure by more than 8.4% of its margin to its row, at tt and ss_cold_high at both edges and at each row's point of least margin in a 20 ps run of all 22 points, and it reads the common-mode extremes up to 5.0 mV optimistic. The following table gives the worst of each row in the whole run of 80638ca (section 5).
+The serializer's reset is drawn active low, so that the operating point of every run converges without ngspice's transient fallback, which every -40 C run took up to e26bf28. ngspice cuts a deck's trtol to 1 when it holds XSPICE devices, and the deck sets it through `xtrtol`. A study against trtol 1 at 5 ps at the ring rows' points of least margin found no setting faster than the old trtol 1 at 50 ps at no larger error, and the bench runs at trtol 1 and 35 ps, the most accurate setting at the old time. Its resolution, the largest error of that setting, is 5.32 mV on vcm_min and 4.41 mV on vcm_max, each reading on the optimistic side. `make prbs-runs`, after the sign-off in `make test`, fails where a run fell back to the transient operating point or where a ring row's reading stands closer to its limit than four times that resolution. The following table gives the worst of each row in the whole run of ab997ce (`doc/prbs.rst` sections 4 to 6).
 
 | Row                        | Worst point            | Figure   | Limit          |
 |----------------------------|------------------------|----------|----------------|
-| ring_vcm_low               | ss_cold_high, 0.5 ns   | 1.0608 V | at least 1.0 V |
-| ring_vcm_high              | ff_cold, 0.5 ns        | 1.2645 V | at most 1.4 V  |
+| ring_vcm_low               | ss_cold_high, 0.5 ns   | 1.0601 V | at least 1.0 V |
+| ring_vcm_high              | ff_cold, 0.5 ns        | 1.2639 V | at most 1.4 V  |
 | isupply_switching          | ff_cold, 0.5 ns        | 4.159 mA | at most 6 mA   |
 | eye_height (stretch)       | ss_hot, 0.1 ns         | 350.2 mV | at least 200 mV |
 
