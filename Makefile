@@ -26,7 +26,8 @@ SLICE      := tests/cases/tables
 LVS_DECK   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/lvs
 DIGITAL    := build/digital
 
-.PHONY: all views netlist layout lef symbol lef-read symbol-bench figures checks lvs-klayout extracted gradient tables slice check sizes proof study \
+.PHONY: all views netlist layout lef symbol lef-read symbol-bench figures predriver-sweep predriver-set checks lvs-klayout \
+	extracted gradient tables slice check sizes proof study \
 	digital digital-test cosim prbs-runs prbs-hand test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views, and
@@ -96,6 +97,46 @@ gradient: layout
 figures: layout
 	$(PYTHON_EXE) doc/layout_figures.py $(GDS) $(basename $(GDS)).arrays doc/figures \
 		$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+# ------------------------------------------------------------------------------
+# Predriver sweep, outside CI
+# ------------------------------------------------------------------------------
+SWEEP_LIST := tests/cases/predriver/sweep.tcl
+SWEEP      := build/predriver
+SWEEP_JOBS ?= 4
+SET_DIR     = $(SWEEP)/$(SET)
+
+# Every set of the list sized, drawn and judged in its own folder, and the
+# table of doc/layout.rst from all of them
+predriver-sweep: tables
+	rm -rf $(SWEEP)
+	mkdir -p $(SWEEP)
+	tclsh checks/predriver_sweep.tcl names $(SWEEP_LIST) >$(SWEEP)/names
+	xargs -P $(SWEEP_JOBS) -I NAME $(MAKE) --no-print-directory predriver-set SET=NAME <$(SWEEP)/names
+	tclsh checks/predriver_sweep.tcl table $(SWEEP_LIST) $(SWEEP) >$(SWEEP)/table.txt; \
+		status=$$?; cat $(SWEEP)/table.txt; exit $$status
+
+# One set. Each step writes its exit status for the table, and a set that
+# the engine refuses is not drawn.
+predriver-set:
+	rm -rf $(SET_DIR) build/signoff/lvds_tx-predriver-$(SET)
+	mkdir -p $(SET_DIR)
+	tclsh checks/predriver_sweep.tcl targets $(SWEEP_LIST) $(SET) $(SET_DIR)/targets.tcl
+	$(MAKE) --no-print-directory sizes TARGETS=$(SET_DIR)/targets.tcl SIZES=$(SET_DIR)/lvds_tx.sizes.tcl \
+		>$(SET_DIR)/sizes.out 2>&1; echo $$? >$(SET_DIR)/sizes.status
+	if [ "$$(cat $(SET_DIR)/sizes.status)" = 0 ]; then \
+		$(MAKE) --no-print-directory views SIZES=$(SET_DIR)/lvds_tx.sizes.tcl NETLIST=$(SET_DIR)/lvds_tx.spice \
+			GDS=$(SET_DIR)/lvds_tx.gds LEF=$(SET_DIR)/lvds_tx.lef >$(SET_DIR)/views.out 2>&1; \
+		echo $$? >$(SET_DIR)/views.status; \
+	fi
+	if [ "$$(cat $(SET_DIR)/views.status 2>/dev/null)" = 0 ]; then \
+		$(MAKE) --no-print-directory checks SIZES=$(SET_DIR)/lvds_tx.sizes.tcl GDS=$(SET_DIR)/lvds_tx.gds \
+			LEF=$(SET_DIR)/lvds_tx.lef >$(SET_DIR)/checks.out 2>&1; \
+		echo $$? >$(SET_DIR)/checks.status; \
+		signoff run signoff/lvds_tx.toml --only drc,lvs -D variant=-predriver-$(SET) \
+			-D gds=$(SET_DIR)/lvds_tx.gds -D netlist=$(SET_DIR)/lvds_tx.spice >$(SET_DIR)/signoff.out 2>&1; \
+		cp build/signoff/lvds_tx-predriver-$(SET)/report.json $(SET_DIR)/report.json; \
+	fi
 
 # ------------------------------------------------------------------------------
 # Hand-over views

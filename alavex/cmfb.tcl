@@ -295,7 +295,7 @@ proc cmfb::size {result} {
         pre_first_n pre_first_p pre_pgate_n pre_pgate_p pre_ngate_n pre_ngate_p} {
         dict set ordered $name [sizes::check $name [dict get $sizes $name]]
     }
-    set errors [sizes::arrays $ordered]
+    set errors [sizes::drawable $ordered]
     if {[llength $errors] > 0} {
         error "engine: [join $errors "; "]"
     }

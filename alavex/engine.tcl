@@ -540,10 +540,17 @@ proc engine::drive {device corner finger_w} {
     return [dict get [mos $device $corner $finger_w $l 0 [expr {$vdd / 2.0}] vgs $vdd] id_w]
 }
 
+# Characterised widths that the layout can contact
+proc engine::drawable_widths {device} {
+    return [lsort -real [lmap candidate [widths $device] {
+        expr {$candidate >= $sizes::finger_least - 1e-9 ? $candidate : [continue]}
+    }]]
+}
+
 # A device of at least a total width, as fingers of the predriver width, or
-# one finger of the narrowest characterised width that reaches it
+# one finger of the narrowest drawable width that reaches it
 proc engine::at_least {device width finger_w} {
-    foreach candidate [lsort -real [widths $device]] {
+    foreach candidate [drawable_widths $device] {
         if {$candidate >= $width - 1e-9 && $candidate <= $finger_w} {
             return [list $candidate 1]
         }
@@ -552,13 +559,13 @@ proc engine::at_least {device width finger_w} {
 }
 
 # A device of at most a total width, as fingers of the predriver width, or one
-# finger of the widest characterised width within it
+# finger of the widest drawable width within it
 proc engine::at_most {device width finger_w} {
     if {$width >= $finger_w} {
         return [list $finger_w [expr {int(floor($width / $finger_w + 1e-9))}]]
     }
     set fit {}
-    foreach candidate [lsort -real [widths $device]] {
+    foreach candidate [drawable_widths $device] {
         if {$candidate <= $width + 1e-9} {
             set fit $candidate
         }
@@ -572,7 +579,7 @@ proc engine::at_most {device width finger_w} {
 # The last inverter of a chain: the strong device sets the edge into the
 # switch gate at tt, and the weak one is as wide as the crossing allows at the
 # worst of the tt and skewed corners.
-proc engine::last_stage {name strong weak load_ff finger_w} {
+proc engine::last_stage {name strong weak weak_name load_ff finger_w} {
     variable corners
     set typical [corner tt]
     set vdd [dict get $typical vdd]
@@ -593,7 +600,8 @@ proc engine::last_stage {name strong weak load_ff finger_w} {
     lassign [worst $records] most where
     set weak_size [at_most $weak $most $finger_w]
     if {$weak_size eq ""} {
-        error "engine: $name: no characterised width of $weak is narrow enough for the crossing at $where"
+        error [format "engine: %s: the crossing at %s needs %s of at most %.3f um, under the narrowest drawable width of %s um" \
+            $weak_name $where $weak $most [lindex [drawable_widths $weak] 0]]
     }
     lassign $weak_size weak_w weak_fingers
     note [format "%-9s strong %d x %s um, weak %d x %s um (at most %.2f um, set at %s)" \
@@ -603,19 +611,19 @@ proc engine::last_stage {name strong weak load_ff finger_w} {
 
 proc engine::predriver {switches} {
     set finger_w 0
-    foreach candidate [widths sg13_hv_nmos] {
+    foreach candidate [drawable_widths sg13_hv_nmos] {
         set limit [expr {min([dict get $switches switch_n finger_w], [dict get $switches switch_p finger_w])}]
         if {$candidate < $limit && $candidate > $finger_w} {
             set finger_w $candidate
         }
     }
     if {$finger_w == 0} {
-        error "engine: predriver: no characterised width lies below the switch finger width"
+        error "engine: predriver: no drawable width lies below the switch finger width"
     }
 
     # PMOS switch gates cross low, NMOS switch gates cross high
-    lassign [last_stage pgate sg13_hv_nmos sg13_hv_pmos [dict get $switches switch_p_gate_ff] $finger_w] pgate_n pgate_p
-    lassign [last_stage ngate sg13_hv_pmos sg13_hv_nmos [dict get $switches switch_n_gate_ff] $finger_w] ngate_p ngate_n
+    lassign [last_stage pgate sg13_hv_nmos sg13_hv_pmos pre_pgate_p [dict get $switches switch_p_gate_ff] $finger_w] pgate_n pgate_p
+    lassign [last_stage ngate sg13_hv_pmos sg13_hv_nmos pre_ngate_n [dict get $switches switch_n_gate_ff] $finger_w] ngate_p ngate_n
 
     # First stage, balanced at tt, with the fanout of the wider last stage
     set typical [corner tt]
@@ -718,7 +726,7 @@ proc engine::size {design_value tables_directory} {
     dict for {name entry} $sizes {
         sizes::check $name $entry
     }
-    return [dict create sizes $sizes notes $notes itail $itail rs [dict get $sense rs]]
+    return [dict create sizes $sizes notes $notes itail $itail rs [dict get $sense rs] switches $switches]
 }
 
 # ------------------------------------------------------------------------------

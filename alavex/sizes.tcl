@@ -26,6 +26,16 @@ namespace eval sizes {
         rhigh         {fields {w l}                 w 0.50         l 0.96}
         cap_cmim      {fields {w l units}           w 1.14         l 1.14   max 30.0}
     }
+
+    # --------------------------------------------------------------------------
+    # Drawing limits
+    # --------------------------------------------------------------------------
+    # A drain strip or stack of Metal2 and Metal3 runs 0.15 um inside each end
+    # of the diffusion and is at most 0.4 um wide, so a finger under 0.66 um
+    # leaves it below the least area of 0.144 um2 (M2.d, M3.d) and cannot be
+    # contacted. The engine never gives a narrower finger and the layout
+    # refuses one.
+    variable finger_least 0.66
 }
 
 # ------------------------------------------------------------------------------
@@ -170,6 +180,24 @@ proc sizes::arrays {table} {
         if {![admits pairs $count]} {
             lappend errors "$name: $count fingers a side do not make ABBA pairs, which need an even count of two or more"
         }
+    }
+    return $errors
+}
+
+# Every rule that the layout generator puts on a sizes table, as messages
+# that name the device
+proc sizes::drawable {table} {
+    variable finger_least
+    set errors [arrays $table]
+    dict for {name entry} $table {
+        if {[dict exists $entry finger_w] && [dict get $entry finger_w] < $finger_least - 1e-9} {
+            lappend errors "$name: a finger of [dict get $entry finger_w] um is narrower than the $finger_least um\
+                that its strips and vias need, so it cannot be contacted"
+        }
+    }
+    if {[dict get $table ota_tail finger_w] > [dict get $table tail finger_w]} {
+        lappend errors "ota_tail: a finger of [dict get $table ota_tail finger_w] um is wider than the tail's\
+            [dict get $table tail finger_w] um, so its halves cannot be centred on the mirror's row"
     }
     return $errors
 }

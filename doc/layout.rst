@@ -289,6 +289,8 @@ Odd or single OTA pair or load count                ota_load: 1 fingers a side d
                                                     an even count of two or more
 Finger narrower than 0.66 um                        ota_tail: a finger of 0.5 um is narrower than the 0.66 um that
                                                     its strips and vias need, so it cannot be contacted
+Predriver finger narrower than 0.66 um              pre_ngate_n: a finger of 0.655 um is narrower than the 0.66 um
+                                                    that its strips and vias need, so it cannot be contacted
 ota_tail finger wider than the tail's               ota_tail: a finger of 10.5 um is wider than the tail's 10.0 um,
                                                     so its halves cannot be centred on the mirror's row
 CMFB pair too narrow for its gate lines             ota_pair: fingers of 4.0 um put the vcms line over the vcmfb
@@ -302,9 +304,25 @@ Metal2 and Metal3 fall under the least area of 0.144 um2 (M2.d, M3.d), and at
 0.66 um is the least finger width for every device. A copy with ota_tail
 and ota_load at 0.66 um passed the sign-off's DRC and LVS on the computed
 floorplan, run once outside CI. The 0.5 um CMFB tail finger tried in the
-compensation study of ``doc/compensation.rst`` is refused by that rule. A Metal3 strap that finds
-no room for Via2 over the strips of a device is an error of the generator
-that names the device, where the first cut skipped the vias.
+compensation study of ``doc/compensation.rst`` is refused by that rule.
+
+The least finger width is stated once, as ``finger_least`` in
+``alavex/sizes.tcl``. ``sizes::drawable`` there holds every rule of this
+section except the fit of the CMFB pair, and both the layout generator and
+the engine's last step call it, so the engine never writes a sizes file
+that the generator refuses on those rules. The engine's predriver step
+chooses only among characterised widths of at least 0.66 um, and a crossing
+that needs a narrower weak device stops it with the device named (section
+9).
+
+A predriver inverter draws its strips 0.2 um wide, or on a short finger as
+wide as the least Metal2 area needs (0.21 um at 1.0 um, 0.26 um at 0.86 um
+and 0.40 um at 0.66 um). Its drain straps cover half the finger, or on a
+finger under 1.04 um as much of it as one row of Via2 needs. Before this,
+a 1.0 um finger of pre_ngate_n left 0.18 um for Via2 and stopped the
+generator with "np2n leaves no room for Via2". A Metal3 strap that still
+finds no room for Via2 over the strips of a device is an error of the
+generator that names the device, where the first cut skipped the vias.
 
 6 Variants
 ==========

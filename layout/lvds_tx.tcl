@@ -45,6 +45,7 @@ namespace eval layout {
     variable strip_switch_p 0.36    ;# 0.35 mA a column at 1 mA/um
     variable strip_switch_n 0.50    ;# 0.70 mA a column, half of it to each strap
     variable strip_small    0.30    ;# Metal2 area (M2.d) on short fingers
+    variable least_area     0.144   ;# um2 of Metal2 or Metal3 (M2.d, M3.d)
 
     # --------------------------------------------------------------------------
     # Guard rings
@@ -77,13 +78,9 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # Islands of one row stand 0.34 um apart, close enough that their
     # ThickGateOx and pSD merge, since apart they would need 0.86 um (TGO.e)
-    # and 0.31 um (pSD.b) of space. The Metal2 to Metal4 stack on a CMFB tail
-    # drain runs 0.15 um inside each end of the diffusion and is 0.4 um wide,
-    # so a finger under 0.66 um leaves its Metal2 and Metal3 below the least
-    # area of 0.144 um2 (M2.d, M3.d) and cannot be contacted.
+    # and 0.31 um (pSD.b) of space.
     variable island_gap     0.34
     variable half_gap       1.5     ;# tail row to each CMFB tail half, TGO.e kept
-    variable finger_least   0.66
 
     variable level
     array set level {}
@@ -354,7 +351,7 @@ proc layout::strap {device kind y1 y2 {x1 {}} {x2 {}}} {
     set half [/ [dict get $device strip] 2.0]
     set v1 [max [+ $y1 $via_inset] [+ [dict get $device y] $strip_end 0.05]]
     set v2 [min [- $y2 $via_inset] [- [top $device] $strip_end 0.05]]
-    if {$v2 - $v1 < 0.2} {
+    if {$v2 - $v1 < 0.2 - 1e-6} {
         error "lvds_tx: [dict get $device name] leaves no room for Via2 between [um $v1] and [um $v2] on its $kind columns"
     }
     foreach j [columns $device $kind] {
@@ -459,7 +456,8 @@ proc layout::leg {rail_y x1 x2} {
 }
 
 # Tie stacks every 6 um along a tie row from x1 to x2, each 1 um wide, on
-# Metal1 to Metal3, kept 0.5 um clear of the legs that meet the row
+# Metal1 to Metal3, kept 0.5 um clear of the legs that meet the row or
+# covering one whole
 proc layout::tie_stacks {yc x1 x2} {
     variable legs
     set taken [expr {[dict exists $legs [um $yc]] ? [dict get $legs [um $yc]] : {}}]
@@ -467,7 +465,7 @@ proc layout::tie_stacks {yc x1 x2} {
         set clear 1
         foreach span $taken {
             lassign $span l1 l2
-            if {$xs - 0.5 < $l2 && $xs + 1.5 > $l1} {
+            if {$xs - 0.5 < $l2 && $xs + 1.5 > $l1 && !($xs <= $l1 && $xs + 1.0 >= $l2)} {
                 set clear 0
             }
         }
@@ -555,6 +553,7 @@ proc layout::net_columns {devices net} {
 # stays within two neighbouring slots.
 proc layout::inverter {name pkey nkey x side} {
     variable level
+    variable via_inset
     set body [max [width $pkey] [width $nkey]]
     if {$side eq "left"} {
         set xg [+ $x 0.35]
@@ -567,8 +566,8 @@ proc layout::inverter {name pkey nkey x side} {
     }
     set wp [dict get $::sizes $pkey finger_w]
     set wn [dict get $::sizes $nkey finger_w]
-    set p [strips [mos ${name}p $pkey $xd [- $level(pband_top) $wp] topc 0 botc 1] 0.2]
-    set n [strips [mos ${name}n $nkey $xd $level(nband) topc 1 botc 0] 0.2]
+    set p [strips [mos ${name}p $pkey $xd [- $level(pband_top) $wp] topc 0 botc 1] [inverter_strip $wp]]
+    set n [strips [mos ${name}n $nkey $xd $level(nband) topc 1 botc 0] [inverter_strip $wn]]
 
     # Sources to the tie rows
     foreach j [columns $p source] {
@@ -578,10 +577,12 @@ proc layout::inverter {name pkey nkey x side} {
         tie_column $n $j $level(ptie_n)
     }
 
-    # Drains to the output bar
+    # Drains to the output bar. A strap covers half the finger, or on a short
+    # finger as much of it as one row of Via2 needs.
+    set room [+ 0.2 [* 2 $via_inset]]
     set p_low [+ [dict get $p y] 0.2]
-    set p_high [+ [dict get $p y] [/ $wp 2.0]]
-    set n_low [- [top $n] [/ $wn 2.0]]
+    set p_high [+ [dict get $p y] [max [/ $wp 2.0] [+ 0.2 $room]]]
+    set n_low [- [top $n] [max [/ $wn 2.0] [+ 0.2 $room]]]
     set n_high [- [top $n] 0.2]
     if {$side eq "left"} {
         strap $p drain $p_low $p_high [- [col $p 0] 0.3] [+ $xo 0.2]
@@ -606,6 +607,15 @@ proc layout::inverter {name pkey nkey x side} {
     }
     return [dict create gate $xg out $xo out_low $n_low out_high $p_high \
                 end [expr {$side eq "left" ? $xo + 0.6 : $xg + 0.35}]]
+}
+
+# Width of an inverter's strips. A drain strip meets Metal3 only through its
+# Via2, so on a short finger it widens to the least Metal2 area.
+proc layout::inverter_strip {w} {
+    variable strip_end
+    variable least_area
+    set length [- $w [* 2 $strip_end]]
+    return [max 0.2 [expr {ceil($least_area / $length / 0.01 - 1e-6) * 0.01}]]
 }
 
 # Length that an inverter takes along the predriver row
@@ -656,17 +666,7 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     # Every fault is gathered first, so that one run names them all and draws
     # nothing.
-    set faults [sizes::arrays $::sizes]
-    dict for {key entry} $::sizes {
-        if {[dict exists $entry finger_w] && [dict get $entry finger_w] < $finger_least - 1e-9} {
-            lappend faults "$key: a finger of [dict get $entry finger_w] um is narrower than the $finger_least um\
-                that its strips and vias need, so it cannot be contacted"
-        }
-    }
-    if {[dict get $::sizes ota_tail finger_w] > [dict get $::sizes tail finger_w]} {
-        lappend faults "ota_tail: a finger of [dict get $::sizes ota_tail finger_w] um is wider than the tail's\
-            [dict get $::sizes tail finger_w] um, so its halves cannot be centred on the mirror's row"
-    }
+    set faults [sizes::drawable $::sizes]
     if {[llength $faults] > 0} {
         error "lvds_tx: [join $faults "\nlvds_tx: "]"
     }
@@ -1160,7 +1160,10 @@ namespace eval layout {
     # --------------------------------------------------------------------------
     rect m3 0 0 $x_right $rail_vss
     rect m3 0 $level(vdd_rail) $x_right $level(height)
+    # The vss spine on Metal2 crosses the bottom row, so the row's stacks keep
+    # clear of it or cover it whole, as they do a leg.
     tie_row p [+ $x_spine 0.5] [- $x_right 0.5] $level(ptie_bottom)
+    leg $level(ptie_bottom) $x_vss $x_vss_edge
     tie_stacks $level(ptie_bottom) [+ $x_spine 1.0] [- $x_right 1.0]
 
     tie_row p [lindex $x_halves 0] [- $x_vss_edge 1.2] $level(ptie_tail)

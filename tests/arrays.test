@@ -1,5 +1,5 @@
 # ==============================================================================
-# arrays.test    Finger counts of the matched arrays
+# arrays.test    Rules that the arrays and the layout put on sizes
 # ==============================================================================
 package require tcltest 2.5
 namespace import tcltest::*
@@ -74,6 +74,25 @@ test two-faults {two broken groups are both named, in the order of the groups} -
     set table [dict set table ota_tail fingers 3]
     lmap message [sizes::arrays $table] {lindex [split $message :] 0}
 } -result {ota_tail ota_load}
+
+# ------------------------------------------------------------------------------
+# Whole drawing rule
+# ------------------------------------------------------------------------------
+test drawable-committed {the committed sizes pass every rule of the layout} -body {
+    sizes::drawable $committed
+} -result {}
+
+test drawable-least-finger {a predriver finger at the least width passes and one 5 nm under fails} -body {
+    list [sizes::drawable [changed pre_ngate_n finger_w 0.66]] [sizes::drawable [changed pre_ngate_n finger_w 0.655]]
+} -result {{} {{pre_ngate_n: a finger of 0.655 um is narrower than the 0.66 um that its strips and vias need, so it cannot be contacted}}}
+
+test drawable-wide-ota-tail {an ota_tail finger wider than the tail's fails} -body {
+    sizes::drawable [changed ota_tail finger_w 10.5]
+} -result {{ota_tail: a finger of 10.5 um is wider than the tail's 10.0 um, so its halves cannot be centred on the mirror's row}}
+
+test drawable-arrays {the array rules are part of the drawing rule} -body {
+    lmap message [sizes::drawable [changed ota_load fingers 1]] {lindex [split $message :] 0}
+} -result {ota_load}
 
 # ------------------------------------------------------------------------------
 # Next admitted count

@@ -8,6 +8,7 @@ set root   [file dirname [file dirname [file normalize [info script]]]]
 set cases  [file join $root tests cases]
 set tables [file join $root build tables]
 source [file join $root alavex cmfb.tcl]
+source [file join $root checks predriver_sweep.tcl]
 
 set scratch [file join $root build tests engine]
 file delete -force $scratch
@@ -218,5 +219,63 @@ test committed-sizes {the committed sizes file is what the engine writes} -body 
     close $channel
     expr {[files::slurp $path] eq [files::slurp [file join $root design lvds_tx.sizes.tcl]]}
 } -result 1
+
+# ------------------------------------------------------------------------------
+# Predriver sizes that the layout draws
+# ------------------------------------------------------------------------------
+# The predriver rules move only the predriver, so each set of the sweep is
+# sized by the predriver step on the committed switches and its sizes asked
+# of the layout's rule in place of the committed ones.
+proc predriver_of {name rules} {
+    global root scratch tables
+    set path [file join $scratch predriver_$name.tcl]
+    files::spit $path [predriver_sweep::targets [dict create $name $rules] $name]
+    engine::begin [spec::design $path] $tables
+    return [engine::predriver [dict get [committed] switches]]
+}
+
+test predriver-sweep {each set of the sweep is refused naming a predriver device or drawn by the layout's rule} -body {
+    set drawn 0
+    set refused {}
+    set wrong {}
+    dict for {name rules} [predriver_sweep::sets [file join $root tests cases predriver sweep.tcl]] {
+        if {[catch {predriver_of $name $rules} result]} {
+            if {[regexp {^engine: (pre_[a-z_]+): } $result -> device]} {
+                lappend refused "$name $device"
+            } else {
+                lappend wrong "$name: $result"
+            }
+            continue
+        }
+        set faults [sizes::drawable [dict merge [dict get [committed] sizes] $result]]
+        if {[llength $faults] > 0} {
+            lappend wrong "$name: $faults"
+        } else {
+            incr drawn
+        }
+    }
+    list $drawn $refused $wrong
+} -result {17 {{edge_200_cross_020 pre_ngate_n} {corner_250_020_3 pre_ngate_n} {corner_250_020_5 pre_ngate_n}} {}}
+
+test predriver-refusal {a crossing that no drawable width meets names the device, the corner and the bound} -body {
+    fails {predriver_of corner_250_020_3 {gate_edge_ps 250 gate_cross 0.2 fanout 3}} \
+        "engine: pre_ngate_n: the crossing at fs_hot needs sg13_hv_nmos of at most 0.8* um, under the narrowest drawable width of 0.86 um"
+} -result error
+
+# A characterised width under the least finger is never given, so tables
+# with 0.655 and 0.66 um widths put a bound just past 0.66 um on 0.66 um and
+# refuse one just under it
+test least-finger {the predriver step gives the least drawable finger and nothing narrower} -setup {
+    rename engine::widths widths_of_tables
+    proc engine::widths {device} {
+        return {0.655 0.66 0.86 1 2 4 5 10}
+    }
+} -body {
+    list [engine::at_most sg13_hv_nmos 0.662 5] [engine::at_most sg13_hv_nmos 0.658 5] \
+        [engine::at_least sg13_hv_nmos 0.5 5] [engine::at_least sg13_hv_nmos 0.7 5]
+} -cleanup {
+    rename engine::widths {}
+    rename widths_of_tables engine::widths
+} -result {{0.66 1} {} {0.66 1} {0.86 1}}
 
 cleanupTests

@@ -112,6 +112,14 @@ test narrow-ota-tail {a finger just under the least width stops the generator} -
     refused narrow_ota_tail
 } -result {0 {{ota_tail: a finger of 0.655 um is narrower than the 0.66 um that its strips and vias need, so it cannot be contacted}}}
 
+test least-predriver {predriver fingers of the least width are drawn} -body {
+    drawn least_predriver [overlaid least_predriver]
+} -result {1 {}}
+
+test narrow-predriver {a predriver finger just under the least width stops the generator} -body {
+    refused narrow_predriver
+} -result {0 {{pre_ngate_n: a finger of 0.655 um is narrower than the 0.66 um that its strips and vias need, so it cannot be contacted}}}
+
 test wide-ota-tail {a CMFB tail finger wider than the tail stops the generator} -body {
     refused wide_ota_tail
 } -result {0 {{ota_tail: a finger of 10.5 um is wider than the tail's 10.0 um, so its halves cannot be centred on the mirror's row}}}

@@ -11,7 +11,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 | `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, writes the netlist `design/lvds_tx.spice`, the layout `build/gds/lvds_tx.gds` and its LEF abstract `build/lef/lvds_tx.lef` from those sizes, and builds the serializer's Verilator model `build/digital/prbs7.so` (`make digital`), so that `signoff run signoff/lvds_tx.toml` then runs every bench |
 | `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`), the whole sign-off, `signoff run signoff/lvds_tx.toml`, the prbs bench's checks of that run's starts and ring margins (`make prbs-runs`) and its hand checks (`make prbs-hand`), each whatever the one before returns |
 
-`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator, g++ and xschem where the machine has none on PATH), builds every view from source, writes the xschem symbol again and fails when it differs from the committed one (`make symbol`), checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC, LVS and LEF checks on it, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
+`.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator, g++ and xschem where the machine has none on PATH), builds every view from source, writes the xschem symbol again and fails when it differs from the committed one (`make symbol`), checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC, LVS and LEF checks on it, does the same side by side for the sets edge_250_cross_021 and edge_250 of the predriver sweep (`tests/cases/predriver/sweep.tcl`), which have the smallest predriver devices of the sweep, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
 ## 2 Tools
 
@@ -172,6 +172,8 @@ The engine's commands and make targets are given in the following table.
 ## 9 Layout
 
 `layout/lvds_tx.tcl` draws the current sources and the CMFB amplifier as rows of equal fingers with a dummy at each end. The tail mirror is one row with the bias diode at its centre, the CMFB tail stands in two halves on either side of it, the top source lies between two dummies, and the OTA input pair and load are each one ABBA row. The engine gives every matched group a finger count that such a row can centre, and `tests/arrays.test` holds the committed sizes file to those rules. Before it draws anything the generator stops `make layout` on a size that no centred row takes or on a finger that it cannot contact, with a message that names the device, and `tests/layout.test` runs Magic on one such sizes file for each case. `make figures` draws the arrays and the block from the GDS into `doc/figures` with KLayout, outside CI, and prints the device boxes against the block's area.
+
+The least finger width that the generator can contact, 0.66 um, is stated once in `alavex/sizes.tcl`, and `sizes::drawable` there holds the generator's rules on a sizes table for both the generator and the engine, so the engine refuses a target set whose sizes the generator would refuse on those rules. `make predriver-sweep`, outside CI, sizes, draws and judges each of the 20 sets of predriver rules in `tests/cases/predriver/sweep.tcl` in its own folder under `build/predriver`, with `make checks` and `signoff run --only drc,lvs`, and prints a table of the sets through `checks/predriver_sweep.tcl`. It fails unless every set is drawn clean or refused by the engine with a predriver device named. `SWEEP_JOBS` sets how many sets run at once (4 by default). `doc/layout.rst` section 9 gives the table.
 
 The floorplan follows from the sizes file alone. Every level, region and route is computed from the devices, their dummies and the named spacings, and the outline is what the block holds. A variant of the design targets is a small file that names `spec/lvds_tx.tcl` as its base and holds what it changes. The following commands size and draw one beside the committed views and judge its DRC, LVS and abstract, as CI does for `tests/cases/variants/shares.tcl`.
 
