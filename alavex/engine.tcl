@@ -542,9 +542,13 @@ proc engine::drive {device corner finger_w} {
 
 # Characterised widths that the layout can contact
 proc engine::drawable_widths {device} {
-    return [lsort -real [lmap candidate [widths $device] {
-        expr {$candidate >= $sizes::finger_least - 1e-9 ? $candidate : [continue]}
-    }]]
+    set drawable {}
+    foreach candidate [widths $device] {
+        if {$candidate >= $sizes::finger_least - 1e-9} {
+            lappend drawable $candidate
+        }
+    }
+    return [lsort -real $drawable]
 }
 
 # A device of at least a total width, as fingers of the predriver width, or

@@ -116,7 +116,6 @@ proc predriver_sweep::refusal {text} {
 # A row of the table: the figures of one set and whether it is drawn clean or
 # refused by the engine with a predriver device named
 proc predriver_sweep::judge {folder} {
-    set row [dict create]
     if {[status $folder sizes] != 0} {
         lassign [refusal [files::slurp [file join $folder sizes.out] predriver_sweep]] device message named
         return [dict create engine "refused, $device" smallest - drc - lvs - checks - area - \
@@ -124,9 +123,7 @@ proc predriver_sweep::judge {folder} {
     }
     set table [sizes::read [file join $folder lvds_tx.sizes.tcl]]
     lassign [smallest $table] device width fingers
-    dict set row engine sized
-    dict set row smallest "$device $fingers x $width um"
-    dict set row note {}
+    set row [dict create engine sized smallest "$device $fingers x $width um" note {}]
     if {[status $folder views] != 0} {
         return [dict merge $row [dict create drc - lvs - checks - area - passed 0 \
             note "the layout refused the sizes that the engine gave"]]
@@ -206,12 +203,13 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 if {[llength $::argv] != 3} {
                     error "predriver_sweep: table needs the list and the sweep's folder"
                 }
-                lassign [predriver_sweep::table [predriver_sweep::sets $list] [lindex $::argv 2]] text notes failed
+                set sets [predriver_sweep::sets $list]
+                lassign [predriver_sweep::table $sets [lindex $::argv 2]] text notes failed
                 puts $text
                 foreach note $notes {
                     puts $note
                 }
-                puts "[expr {[llength [dict keys [predriver_sweep::sets $list]]] - [llength $failed]}] sets drawn clean\
+                puts "[expr {[dict size $sets] - [llength $failed]}] sets drawn clean\
                     or refused by the engine with a predriver device named, [llength $failed] not: $failed"
             }
             default {
