@@ -16,7 +16,8 @@ that a part of the layout or the digital side now answers (F1 to F5) with
 that review's note on the KLayout LVS, and each finding of the review of the views that a part now
 answers (G2) with that review's note on the LEF key, the budget finding of the review of the layout (B1), and
 the findings of the review of landed main 9d9e535 (L1 and L2) and those
-of the review of landed main e26bf28 (M1 to M4) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
+of the review of landed main e26bf28 (M1 to M4), and the predriver sizes
+that the layout refused (P1) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
 
@@ -457,6 +458,32 @@ The following table gives one row per finding.
        pattern of ones alone and one of zeros alone fail with their start
        left standing, and counts that do not add up fail. ``make cosim`` on
        the extracted block at tt counted 64 ones and 63 zeros.
+   * - P1
+     - The engine sized target sets that differ from the committed ones
+       only in the predriver's rules without complaint, and gave
+       pre_ngate_n one finger of 1.0 um, which the layout generator refused
+       with "np2n leaves no room for Via2". The inverter's drain strap
+       covered half the finger, which left 0.18 um for Via2 on a 1.0 um
+       finger. A 0.86 um finger would also have left its drain strips under
+       the least Metal2 area.
+     - high
+     - The inverter's straps cover as much of a short finger as one row of
+       Via2 needs, and its strips widen to the least Metal2 area. The least
+       finger, 0.66 um, is stated once in ``alavex/sizes.tcl``. The engine's
+       predriver step chooses among drawable widths only and refuses a
+       crossing that no drawable width meets, naming the device, and the
+       engine's last step and the generator apply the same drawing rule,
+       ``sizes::drawable``. The narrow sets also showed a tie stack 0.2 um
+       from the vss spine (M2.b), which the generator now keeps clear.
+     - ``make predriver-sweep`` (``doc/layout.rst`` section 9): of 20 sets
+       at f410d78, 17 were drawn clean in DRC, LVS and ``make checks``,
+       with fingers down to 0.86 um, and 3 were refused by the engine
+       naming pre_ngate_n. CI draws and judges edge_250_cross_021 (0.86 um)
+       and edge_250 (1.0 um) beside the shares variant.
+       ``tests/engine.test`` sizes the predriver of every set of the sweep
+       and asks ``sizes::drawable`` of the result, and holds the choice to
+       0.66 um and nothing under it. ``tests/layout.test`` draws the
+       predriver at 0.66 um and refuses 0.655 um.
 
 3 Note on the KLayout LVS
 =========================

@@ -404,8 +404,13 @@ DRC, LVS and LEF checks on those views.
 on one sizes file for each case of section 5 except the length of ota_tail,
 each the committed file with one entry replaced from
 ``tests/cases/layout``, including a finger of 0.655 um just under the least
-width. Each must write no GDS and print its message. A missing sizes file
-must fail too. ``tests/arrays.test`` holds the same rules on the sizes table
+width and one of pre_ngate_n at 0.655 um. Each must write no GDS and print
+its message. A missing sizes file must fail too. It also draws the committed
+file with all six predriver devices as one finger of 0.66 um, which must
+write a GDS with no message. ``tests/engine.test`` sizes the predriver of
+each set of section 9 on the committed switches and asks
+``sizes::drawable`` of the result, and holds the predriver step to 0.66 um
+and nothing narrower on tables that hold 0.655 um. ``tests/arrays.test`` holds the same rules on the sizes table
 in Tcl, including the length of ota_tail. ``tests/spec_check.test`` reads
 each variant on its base and fails a base that names a base, an absolute or
 missing base, an unknown rule and a Vod just past its row. The sign-off's
@@ -565,3 +570,111 @@ was caught by the lef check with one piece of Metal4 under no PIN or OBS at
 (0.787, 36.4), on the outp track that the moved PIN left bare. The whole
 ``.ci/run`` took 44 min 29 s of wall time on the two cores.
 
+
+9 Predriver Sweep
+=================
+
+9.1 Sets
+--------
+
+The engine sizes the predriver from three rules of the targets, the gate
+edge into the switch gates at tt (gate_edge_ps), the crossing of the switch
+gates as a fraction of the supply (gate_cross) and the fanout of the first
+inverter (fanout). A longer edge or a crossing nearer the rail shrinks the
+weak device of the last stage, and the last NMOS of the chain into the NMOS
+switch gates (pre_ngate_n) is the first device to reach the narrow widths
+of the tables. ``tests/cases/predriver/sweep.tcl`` lists 20 sets. Ten step
+one rule at a time from the committed rules (150 ps, 0.3, 4) to gate_edge_ps
+100 to 250 ps, gate_cross 0.2 to 0.4 and fanout 3 and 5, two more aim at
+the narrowest widths of the tables, and eight are the corners of the range.
+
+9.2 Run
+-------
+
+``make predriver-sweep`` writes each set's targets with
+``checks/predriver_sweep.tcl targets``, on ``spec/lvds_tx.tcl`` as the
+base, and runs ``make sizes``, ``make views`` and ``make checks`` on it in
+``build/predriver/NAME``, with ``signoff run signoff/lvds_tx.toml --only
+drc,lvs`` on its views. A set that the engine refuses is not drawn. Each step
+leaves its exit status in the folder, and ``checks/predriver_sweep.tcl
+table`` reads them with the sizes and signoff's ``report.json``. A set
+passes where it is drawn with DRC, LVS and the own checks clean, or where
+the engine refused it naming a predriver device. The sweep fails on any
+other set, on a missing status, sizes file or report, and on a report
+without a DRC or LVS verdict. ``tests/predriver_sweep.test`` holds the table
+to such folders, built from two reports that signoff wrote.
+
+9.3 Results
+-----------
+
+The following table gives the run of commit f410d78 with
+``SWEEP_JOBS=4`` under ``taskset -c 2-7``. The smallest finger is the
+narrowest finger of the six predriver devices, and the area is signoff's.
+
+====================  ========  ======  ======  ========================  ====================  ====  ====  ======  ========
+Set                   Edge ps   Cross   Fanout  Smallest finger           Engine                DRC   LVS   Checks  Area um2
+====================  ========  ======  ======  ========================  ====================  ====  ====  ======  ========
+nominal               150       0.3     4       pre_ngate_n 1 x 2.0 um    sized                 pass  pass  pass    13657
+edge_100              100       0.3     4       pre_ngate_n 1 x 2.0 um    sized                 pass  pass  pass    14079
+edge_200              200       0.3     4       pre_ngate_n 1 x 1.0 um    sized                 pass  pass  pass    13126
+edge_250              250       0.3     4       pre_ngate_n 1 x 1.0 um    sized                 pass  pass  pass    13126
+cross_020             150       0.2     4       pre_ngate_n 1 x 1.0 um    sized                 pass  pass  pass    13657
+cross_025             150       0.25    4       pre_ngate_n 1 x 1.0 um    sized                 pass  pass  pass    13657
+cross_035             150       0.35    4       pre_ngate_n 1 x 2.0 um    sized                 pass  pass  pass    13657
+cross_040             150       0.4     4       pre_ngate_n 1 x 2.0 um    sized                 pass  pass  pass    13757
+fanout_3              150       0.3     3       pre_ngate_n 1 x 2.0 um    sized                 pass  pass  pass    13657
+fanout_5              150       0.3     5       pre_first_n 1 x 2.0 um    sized                 pass  pass  pass    13657
+edge_200_cross_020    200       0.2     4       -                         refused, pre_ngate_n  -     -     -       -
+edge_250_cross_021    250       0.21    4       pre_ngate_n 1 x 0.86 um   sized                 pass  pass  pass    13126
+corner_100_020_3      100       0.2     3       pre_ngate_n 1 x 1.0 um    sized                 pass  pass  pass    14349
+corner_100_020_5      100       0.2     5       pre_ngate_n 1 x 1.0 um    sized                 pass  pass  pass    14079
+corner_100_040_3      100       0.4     3       pre_ngate_n 1 x 4.0 um    sized                 pass  pass  pass    14837
+corner_100_040_5      100       0.4     5       pre_first_n 1 x 4.0 um    sized                 pass  pass  pass    14567
+corner_250_020_3      250       0.2     3       -                         refused, pre_ngate_n  -     -     -       -
+corner_250_020_5      250       0.2     5       -                         refused, pre_ngate_n  -     -     -       -
+corner_250_040_3      250       0.4     3       pre_ngate_n 1 x 2.0 um    sized                 pass  pass  pass    13487
+corner_250_040_5      250       0.4     5       pre_first_n 1 x 2.0 um    sized                 pass  pass  pass    13487
+====================  ========  ======  ======  ========================  ====================  ====  ====  ======  ========
+
+Every set that the engine sized was drawn clean. The narrowest finger, one
+of 0.86 um on pre_ngate_n, comes with a gate edge of 250 ps and a crossing
+of 0.21. The three refused sets put the crossing at 0.2 with an edge of
+200 or 250 ps, where the strong PMOS of that stage is two fingers of 5 um
+and the weak NMOS may be at most 0.858 um at fs_hot, and the engine stopped
+each with "pre_ngate_n: the crossing at fs_hot needs sg13_hv_nmos of at
+most 0.858 um, under the narrowest drawable width of 0.86 um" and wrote no
+sizes. The sizes of nominal equal the committed ones. The whole run took
+9 min 29 s of wall time with the gm/ID tables of a clean clone.
+
+9.4 Sets in CI
+--------------
+
+The two sets with the smallest predriver devices are edge_250_cross_021,
+the only set with a 0.86 um finger and 36.86 um of predriver width in all,
+and then edge_250 and edge_200, which give the same sizes, with a 1.0 um
+finger and 43.0 um in all. CI sizes, draws and judges edge_250_cross_021
+and edge_250 side by side, each as it does the shares variant, with
+``make checks``, ``make lvs-klayout`` and the sign-off's DRC, LVS and LEF
+checks. In the clean-clone ``.ci/run`` of f410d78 under ``taskset -c 0,1``
+the step passed both.
+
+9.5 Least Finger
+----------------
+
+No characterised width lies between 0.66 and 0.86 um, so the engine cannot
+give a predriver finger under 0.86 um. The least width, 0.66 um, was drawn
+on copies of the committed sizes with all six predriver devices as one
+finger and as three fingers of 0.66 um and of 0.86 um, at f410d78, outside
+CI. All four passed the sign-off's DRC and LVS and ``make checks``, with
+areas of 12713 um2 for one finger and 13861 um2 for three.
+
+9.6 Tie Stacks
+--------------
+
+The first drawing of the one-finger copy at 0.86 um failed DRC on M2.b. A
+tie stack of the bottom tie row, placed every 6 um, stood 0.2 um beside the
+vss spine on Metal2, where its 6 um step happened to fall. The spine is now
+taken as a leg of that row, and a stack keeps 0.5 um clear of a leg or
+covers it whole. The stack that covered the spine in the committed layout
+stays, and a KLayout XOR of the committed block drawn before and after the
+change found no difference on any layer.
