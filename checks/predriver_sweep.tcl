@@ -11,7 +11,7 @@ source [file join $predriver_sweep_root alavex sizes.tcl]
 namespace eval predriver_sweep {
     variable base     spec/lvds_tx.tcl
     variable rules    {gate_edge_ps gate_cross fanout}
-    variable devices  {pre_first_n pre_first_p pre_pgate_n pre_pgate_p pre_ngate_n pre_ngate_p}
+    variable devices  [lsearch -all -inline -glob $sizes::devices pre_*]
 }
 
 # ------------------------------------------------------------------------------
