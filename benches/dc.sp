@@ -42,7 +42,8 @@ let vod_mv     = 1000*(v(outp)-v(outn))
 let vcm_v      = (v(outp)+v(outn))/2
 let isupply_ma = -1000*i(vsupply)
 let itail_ma   = isupply_ma-1000*@iref[dc]
-print vod_mv vcm_v isupply_ma itail_ma
+let vbias_v    = v(ibias)
+print vod_mv vcm_v isupply_ma itail_ma vbias_v
 
 * inp low, so outn is above outp
 alterparam state=0
@@ -52,6 +53,7 @@ let vod_mv     = 1000*(v(outn)-v(outp))
 let vcm_v      = (v(outp)+v(outn))/2
 let isupply_ma = -1000*i(vsupply)
 let itail_ma   = isupply_ma-1000*@iref[dc]
-print vod_mv vcm_v isupply_ma itail_ma
+let vbias_v    = v(ibias)
+print vod_mv vcm_v isupply_ma itail_ma vbias_v
 .endc
 .end

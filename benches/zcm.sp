@@ -45,6 +45,7 @@ foreach level 1 0
   ac dec 10 100 1g
   let zpins = mag((v(outp) + v(outn)) / 2)
   meas ac zcm_ohm      find zpins at=1k
+  meas ac zcm_1m_ohm   find zpins at=1meg
   meas ac zcm_100m_ohm find zpins at=100meg
 end
 .endc

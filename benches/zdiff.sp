@@ -43,9 +43,15 @@ foreach level 1 0
   ac dec 10 100 1g
   let zloop   = mag(1 / (-i(vtest)))
   let zdriver = mag(1 / (-i(vtest)) - 100)
-  meas ac zdiff_ohm       find zdriver at=1k
-  meas ac zdiff_total_ohm find zloop at=1k
-  meas ac zdiff_100m_ohm  find zdriver at=100meg
+  let zreal   = real(1 / (-i(vtest)) - 100)
+  let zimag   = imag(1 / (-i(vtest)) - 100)
+  meas ac zdiff_ohm           find zdriver at=1k
+  meas ac zdiff_total_ohm     find zloop at=1k
+  meas ac zdiff_100m_ohm      find zdriver at=100meg
+  meas ac zdiff_100m_real_ohm find zreal at=100meg
+  meas ac zdiff_100m_imag_ohm find zimag at=100meg
+  meas ac zdiff_1g_real_ohm   find zreal at=1g
+  meas ac zdiff_1g_imag_ohm   find zimag at=1g
 end
 .endc
 .end
