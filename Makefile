@@ -27,7 +27,7 @@ LVS_DECK   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/lvs
 DIGITAL    := build/digital
 
 .PHONY: all views netlist layout lef symbol lef-read symbol-bench figures predriver-sweep predriver-set checks lvs-klayout \
-	extracted gradient tables slice check sizes proof study \
+	extracted gradient tables slice check sizes proof study model model-check model-params \
 	digital digital-test cosim prbs-runs prbs-hand test tcltest signoff mc clean
 
 # The engine sizes the driver from the specification before the views, and
@@ -155,6 +155,32 @@ symbol-bench:
 	tclsh checks/symbol_bench.tcl build/views/symbol_bench
 
 # ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+MODELS        := build/models
+MODEL_NETLIST ?= models/lvds_tx.spice
+
+# OpenVAF may leave an old library behind a failed compile, so it goes first
+model: $(MODELS)/lvds_tx.osdi
+
+$(MODELS)/lvds_tx.osdi: models/lvds_tx.va
+	mkdir -p $(MODELS)
+	rm -f $@
+	openvaf models/lvds_tx.va -o $@ >$(MODELS)/openvaf.out 2>&1 || { cat $(MODELS)/openvaf.out; exit 1; }
+	test -s $@ || { cat $(MODELS)/openvaf.out; exit 1; }
+
+# The model in the dc, zdiff, zcm and prbs benches at three corners against
+# the whole run's extracted figures, and both netlists at 5 Gb/s and in zcm
+model-check: model digital views
+	tclsh checks/model_check.tcl check $(MODEL_NETLIST) build/signoff/lvds_tx/spec/values.csv $(MODELS)/check
+
+# The model's parameters from a named whole run, outside CI, for example
+# make model-params RUN=/tmp/clone/build/signoff/lvds_tx RUN_NAME="the whole run of 0d9f700"
+model-params:
+	test -n "$(RUN)" -a -n "$(RUN_NAME)" || { echo "model-params needs RUN and RUN_NAME"; exit 1; }
+	tclsh models/params.tcl $(RUN) "$(RUN_NAME)" models/lvds_tx.spice
+
+# ------------------------------------------------------------------------------
 # Specification targets and gm/ID tables
 # ------------------------------------------------------------------------------
 check:
@@ -245,19 +271,20 @@ prbs-runs:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # The own checks, the KLayout LVS, the serializer's tests, the proof, the
-# sign-off and the prbs bench's checks of its runs and hand checks each run
-# whatever the one before returns, so that a failure never hides the sign-off
-# verdict
+# sign-off, the prbs bench's checks of its runs and hand checks and the model
+# check each run whatever the one before returns, so that a failure never
+# hides the sign-off verdict
 test: tcltest
 	status=0; $(MAKE) checks || status=1; $(MAKE) lvs-klayout || status=1; \
 	$(MAKE) digital-test || status=1; $(MAKE) cosim || status=1; \
 	$(MAKE) proof || status=1; $(MAKE) signoff || status=1; \
-	$(MAKE) prbs-runs || status=1; $(MAKE) prbs-hand || status=1; exit $$status
+	$(MAKE) prbs-runs || status=1; $(MAKE) prbs-hand || status=1; \
+	$(MAKE) model-check || status=1; exit $$status
 
 # The engine tests read the full tables, the layout checks' tests the layout,
-# the solver comparison the extracted block and the serializer test its
-# Verilator model
-tcltest: tables layout extracted digital
+# the solver comparison the extracted block, the serializer test its
+# Verilator model and the model check's tests the compiled model
+tcltest: tables layout extracted digital model
 	tclsh tests/all.tcl
 
 signoff: digital views
