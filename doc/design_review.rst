@@ -14,7 +14,7 @@ case of the second review of the plan (S1), each finding of the review of
 the sizing engine (E1 to E5), each finding of the review of the layout
 that a part of the layout or the digital side now answers (F1 to F5) with
 that review's note on the KLayout LVS, and each finding of the review of the views that a part now
-answers (G2) with that review's note on the LEF key, the budget finding of the review of the layout (B1), and
+answers (G1 and G2) with that review's note on the LEF key, the budget finding of the review of the layout (B1), and
 the findings of the review of landed main 9d9e535 (L1 and L2) and those
 of the review of landed main e26bf28 (M1 to M4), and the predriver sizes
 that the layout refused (P1) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
@@ -335,6 +335,29 @@ The following table gives one row per finding.
        ``taskset -c 0,1`` took 45 min 44 s, with the 22 prbs runs in the
        whole sign-off, whose spec check took 1590 s. Since 17181dd the bench
        runs at trtol 1 and 35 ps, from the study of row M2.
+   * - G1
+     - The model check could not see the model's dynamics, and read figures
+       that report.json does not hold. At 400 Mb/s a model with twice the
+       real edge and predriver delay moves the eye far less than 10%, and
+       report.json holds only the worst of each row, so the model at tt
+       would have been held to the worst of 11 corners.
+     - high
+     - ``checks/model_check.tcl`` reads the extracted side from the
+       ``values.csv`` of the same whole run, at each corner and place, and
+       runs both netlists at tt in the prbs bench at 5 Gb/s and in the zcm
+       bench, holding the far-end eye, the eye's delay from its bit's edge
+       and zcm at 1 MHz within 20%. ``doc/model.rst`` gives the model and
+       the check.
+     - ``tests/model.test``: the planted faults of
+       ``tests/cases/model/faults.tcl`` each miss their figure against the
+       whole run of 0d9f700, the tail current doubled on vod, the edge
+       doubled on the eye at 5 Gb/s, the predriver delay doubled on the far
+       delay and the unity-gain frequency doubled on zcm at 1 MHz, and a
+       swapped polarity on vod. Against the same run the committed model
+       read the eye at 5 Gb/s as 276.6 mV against the block's 232.2 mV
+       (+19.1%), the far delay as 0.447 ns on both, and zcm at 1 MHz as
+       10.8 ohm against 12.1 ohm (-11%). ``make model-check`` runs in CI
+       after the whole sign-off.
    * - G2
      - Nothing measured NW.b1 between the PMOS switches' well on ptop and the
        predriver's wells on vdd. The kit's deck joins a PMOS's source and

@@ -9,7 +9,7 @@ The following two commands are all that a fresh machine needs, run from the proj
 | Command     | Effect                                                                                   |
 |-------------|------------------------------------------------------------------------------------------|
 | `make`      | writes the gm/ID tables, sizes lvds_tx from the specification into `design/lvds_tx.sizes.tcl` with the bench parameters `design/lvds_tx.bench.sp` beside it, writes the netlist `design/lvds_tx.spice`, the layout `build/gds/lvds_tx.gds` and its LEF abstract `build/lef/lvds_tx.lef` from those sizes, and builds the serializer's Verilator model `build/digital/prbs7.so` (`make digital`), so that `signoff run signoff/lvds_tx.toml` then runs every bench |
-| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`), the whole sign-off, `signoff run signoff/lvds_tx.toml`, the prbs bench's checks of that run's starts and ring margins (`make prbs-runs`) and its hand checks (`make prbs-hand`), each whatever the one before returns |
+| `make test` | runs the tcltest suites, the project's own checks of the layout (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`), the serializer's testbench (`make digital-test`), the serializer driving the extracted block (`make cosim`), the proof of the engine's predictions (`make proof`), the whole sign-off, `signoff run signoff/lvds_tx.toml`, the prbs bench's checks of that run's starts and ring margins (`make prbs-runs`), its hand checks (`make prbs-hand`) and the behavioural model's check against that run (`make model-check`, section 12), each whatever the one before returns |
 
 `.ci/run` installs the Debian packages that these use (tcl, tcllib, make, patch, and iverilog, verilator, g++ and xschem where the machine has none on PATH), builds every view from source, writes the xschem symbol again and fails when it differs from the committed one (`make symbol`), checks the design targets (`make check`), writes the gm/ID tables (`make tables`), runs the engine and fails when the committed sizes file or bench parameters differ from its output (`make sizes`), sizes and draws the variant `tests/cases/variants/shares.tcl` and runs the own layout checks (`make checks`), the kit's KLayout LVS deck (`make lvs-klayout`) and the sign-off's DRC, LVS and LEF checks on it, does the same side by side for the sets edge_250_cross_021 and edge_250 of the predriver sweep (`tests/cases/predriver/sweep.tcl`), which have the smallest predriver devices of the sweep, runs `make test` and prints the open items of `signoff/pending`. Its last line is 'N passed, N failed'.
 
@@ -28,9 +28,10 @@ The project needs the following tools on PATH, with the kit in `$PDK_ROOT/ihp-sg
 | verilator, g++ | the serializer's model for d_cosim, through ngspice's `vlnggen` script in `make digital` |
 | openroad  | reads and places the LEF abstract in `tests/views.test`    |
 | xschem    | netlists the symbol's testbench in `tests/views.test`      |
+| openvaf   | compiles the Verilog-A model in `make model`               |
 | signoff   | the project's sign-off                                     |
 
-Icarus Verilog, Verilator and xschem are the builds on the machine's PATH (`/usr/local/bin`), which are newer than Debian's, and g++ is Debian's. Where the machine lacks any of them, `.ci/run` installs Debian's packages iverilog, verilator, g++ and xschem. OpenROAD has no Debian package and comes with the machine, as Magic, netgen, KLayout and signoff do. The `vlnggen` script and the d_cosim code model come with ngspice.
+Icarus Verilog, Verilator and xschem are the builds on the machine's PATH (`/usr/local/bin`), which are newer than Debian's, and g++ is Debian's. Where the machine lacks any of them, `.ci/run` installs Debian's packages iverilog, verilator, g++ and xschem. OpenROAD and OpenVAF have no Debian package and come with the machine, as Magic, netgen, KLayout and signoff do. The `vlnggen` script and the d_cosim code model come with ngspice.
 
 `signoff` is the sign-off of this project. It runs the kit's DRC deck, Magic and netgen LVS, extraction, every bench on the extracted netlist at the 11 corners of `signoff/lvds_tx.limits.toml`, the Monte Carlo rows and the planted faults. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -38,15 +39,15 @@ The benches that signoff runs are given in the following table. Each terminates 
 
 | Bench | File                 | Method                                                                      | Figures                                   |
 |-------|----------------------|-----------------------------------------------------------------------------|-------------------------------------------|
-| dc    | `benches/dc.sp`      | operating point                                                             | vod_mv, vcm_v, isupply_ma, itail_ma       |
-| zdiff | `benches/zdiff.sp`   | 1 V AC source in series with the load, Z = 1/Iac less the 100 ohm, 1 kHz    | zdiff_ohm, zdiff_total_ohm, zdiff_100m_ohm |
-| zcm   | `benches/zcm.sp`     | load split into two 50 ohm halves, AC current into the centre tap, 1 kHz    | zcm_ohm, zcm_100m_ohm                     |
+| dc    | `benches/dc.sp`      | operating point                                                             | vod_mv, vcm_v, isupply_ma, itail_ma, vbias_v |
+| zdiff | `benches/zdiff.sp`   | 1 V AC source in series with the load, Z = 1/Iac less the 100 ohm, 1 kHz    | zdiff_ohm, zdiff_total_ohm, zdiff_100m_ohm, and the real and imaginary parts at 100 MHz and 1 GHz |
+| zcm   | `benches/zcm.sp`     | load split into two 50 ohm halves, AC current into the centre tap, 1 kHz    | zcm_ohm, zcm_1m_ohm, zcm_100m_ohm         |
 | zse   | `benches/zse.sp`     | AC current into each pin in turn, every reading printed, 1 kHz              | zse_ohm, zse_100m_ohm                     |
 | loop  | `benches/loop.tcl`   | Tian's probe at the OTA input, sweep from 0.1 Hz, line 0 and 1              | gain_db (1 Hz), ugf_mhz, pm_deg           |
 | cosim | `benches/cosim.sp`   | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, far end at each bit's centre | bits, errors, ones, zeros, far_high_mv, far_low_mv |
 | prbs  | `benches/prbs.sp`    | PRBS7 serializer through the lumped line, 16 bits of lead-in and 127 bits, 35 ps maximum step at trtol 1, figures read from the waveforms by the post script `benches/prbs.tcl figures` | vcm_min_v, vcm_max_v, vcm_pp_mv, isupply_ma, eye_height_mv, eye_latency_ui, eye_phase |
 
-No row reads the cosim bench, so the whole run leaves it out, and `make cosim` runs it at tt through `signoff sim` (section 10).
+No row reads the cosim bench, so the whole run leaves it out, and `make cosim` runs it at tt through `signoff sim` (section 10). vbias_v, zcm_1m_ohm and the parts of zdiff at 100 MHz and 1 GHz are bound by no row and feed the behavioural model's parameters (section 12).
 
 The loop bench is a command, because the CMFB loop lies wholly inside the extracted block. It moves the gates of the OTA input off vcms in the netlist that signoff gives it, writes a deck from `benches/loop_load.sp` (sources, load and lumped line) and `benches/loop.sp` (the two injections and the measures), and exits non-zero when it does not find exactly the OTA input on vcms, when ngspice fails or when a figure cannot be read. `tests/loop_cross.test` compares it at tt with the closed-loop response to vref (`benches/loop_vref.sp`) and with a two-stage hand estimate.
 
@@ -77,8 +78,9 @@ The repository is laid out as in the following table.
 | digital/   | PRBS7 serializer and its Icarus testbench                          |
 | signoff/   | signoff configuration, locked limits, pending list                 |
 | views/     | committed LEF abstract, xschem symbol with its generator and testbench, OpenROAD placement script |
-| checks/    | the project's own checks of the layout and the inputs and verdict of the kit's KLayout LVS deck, in KLayout Python, and the OpenROAD read of the abstract and the symbol's testbench run, in Tcl |
-| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, own rule scripts, termination study, crossings, prbs bench |
+| models/    | Verilog-A behavioural model, its netlist with the parameters and their generator |
+| checks/    | the project's own checks of the layout and the inputs and verdict of the kit's KLayout LVS deck, in KLayout Python, and the OpenROAD read of the abstract, the symbol's testbench run and the model check, in Tcl |
+| doc/       | design review table, compensation record, tables, sizing, layout with its figures and their generator, matching, own rule scripts, termination study, crossings, prbs bench, behavioural model |
 | tests/     | tcltest suites, cases/ (own inputs), fixtures/, faults/            |
 
 The sizes file `design/lvds_tx.sizes.tcl` and the bench parameters `design/lvds_tx.bench.sp` beside it are written by the engine (`make sizes`) and say so in their first lines. CI runs the engine again and fails when either committed file differs from what it writes. `make views` writes the netlist and the layout from the committed file without resizing, so a size fault planted in that file reaches both views.
@@ -242,12 +244,13 @@ The serializer's reset is drawn active low, so that the operating point of every
 
 ## 12 Views
 
-A chip team places lvds_tx from two hand-over views, the LEF abstract in its floorplan and the xschem symbol in its schematics. Both are written from the block's own sources and checked by the tools that read them, as the following table gives.
+A chip team places lvds_tx from three hand-over views, the LEF abstract in its floorplan, the xschem symbol in its schematics and the Verilog-A model in its link simulations. Each is written from the block's own sources or runs and checked by the tools that read it, as the following table gives.
 
 | View          | File                 | Written by                                                        | Check |
 |---------------|----------------------|-------------------------------------------------------------------|-------|
 | LEF abstract  | `views/lvds_tx.lef`  | Magic, in the run of `layout/lvds_tx.tcl` that writes the GDS (`make lef`, also run by `make views`), into `build/lef/lvds_tx.lef`, of which the committed file is a copy | signoff's lef check on the committed copy (size, pins on their own nets' metal, all metal under a PIN or OBS), its rebuilt check against `build/lef/lvds_tx.lef`, and OpenROAD's read and placement (`make lef-read`) |
 | xschem symbol | `views/lvds_tx.sym`  | `views/symbol.tcl` (`make symbol`) from the `.subckt` line of `design/lvds_tx.spice` and the PIN directions of `views/lvds_tx.lef` | CI writes it again and fails on a difference, and `views/lvds_tx_tb.sch` netlisted by xschem must carry the ports in the subcircuit's order and give the dc bench's Vod (`make symbol-bench`) |
+| Verilog-A model | `models/lvds_tx.va`, `models/lvds_tx.spice` | the module by hand, compiled by OpenVAF into `build/models/lvds_tx.osdi` (`make model`), and the subcircuit with its parameters by `models/params.tcl` (`make model-params`) from the whole sign-off run of 0d9f700 | `make model-check`: the model in the dc, zdiff, zcm and prbs benches at tt, ss_cold_high and ff_hot against the extracted figures of the same `make test` run, and both netlists at tt in the far-end eye and its delay at 5 Gb/s and in zcm at 1 MHz |
 
 The pins of both views are given in the following table, with the metal and the rectangle of each in the abstract that `make lef` wrote at commit 9786552, in um from the block's lower left corner. `doc/layout.rst` section 8 gives the abstract in full.
 
@@ -269,4 +272,15 @@ The symbol is of type primitive, so that xschem writes no empty `.subckt lvds_tx
 In the clean-clone `.ci/run` of 9786552 under `taskset -c 0,1` the whole sign-off ended SIGNOFF PASS. Its lef check passed on the committed abstract (157.92 by 86.48 um, 8 pins, no metal under no PIN or OBS), its rebuilt check found the committed abstract equal to the built one, and the fault lef_outp_on_outn was caught by lef:lvds_tx/cover, with one piece of Metal4 under no PIN or OBS at (0.787, 36.4) on the outp track that the moved PIN left bare. The variant shares passed the lef check at 245.41 by 86.48 um. `tests/views.test` passed its 40 cases in the same run. On the tree of 9786552, `make lef-read` printed "placed u_driver (lvds_tx, CLASS BLOCK, 8 pins) at (20.000, 20.000) to (177.920, 106.480) in a die of 197.920 by 126.480 um" with no warning, and `make symbol-bench` read a Vod of 354.350 mV in both data states from the symbol's testbench and from the dc bench.
 
 The whole `.ci/run` of 9786552 took 44 min 29 s of wall time on two cores, with 1477 s in the spec check and 184 s in the faults check of the whole sign-off. A whole sign-off run of the same tree on cores 4 and 5 shared the machine with it for its first 12 minutes.
+
+The Verilog-A model, its parameters and its check are given in `doc/model.rst`. The module has the block's eight ports in the block's order and the sense node vcms as a ninth terminal, which the subcircuit of `models/lvds_tx.spice` keeps inside for the benches' nodesets. `signoff/lvds_tx.model.toml` runs the benches of `signoff/lvds_tx.toml` with the compiled model loaded, and the check runs it with `--schematic -D netlist=models/lvds_tx.spice`. The tolerances are set once in `checks/model_check.tcl`: Vod, Vcm and the ring rows 2%, the supply currents 5%, the eye 10%, zdiff and zcm 20%, and the dynamic figures 20%. The check of the committed netlist against the whole run of 0d9f700 held 58 of 58 figures within their tolerance, in 1 min 58 s on two cores under `taskset -c 2,3`. Its figures closest to their tolerance are given in the following table.
+
+| Figure                                | Extracted    | Model        | Error             | Tolerance |
+|---------------------------------------|--------------|--------------|-------------------|-----------|
+| eye at 5 Gb/s, tt                     | 232.24 mV    | 276.62 mV    | +19.1%            | 20%       |
+| far-end delay at 5 Gb/s, tt           | 0.4469 ns    | 0.4469 ns    | 0.0%              | 20%       |
+| zcm at 1 MHz, tt                      | 12.10 and 12.16 ohm | 10.77 ohm | -11.0 and -11.4% | 20%     |
+| zcm at 1 kHz, ff_hot                  | 2.472 ohm    | 2.093 ohm    | -15.4%            | 20%       |
+| ring_vcm_high, ss_cold_high, 0.5 ns   | 1.2597 V     | 1.2401 V     | -1.56%            | 2%        |
+| ring_vcm_low, ss_cold_high, 0.5 ns    | 1.0601 V     | 1.0755 V     | +1.46%            | 2%        |
 
