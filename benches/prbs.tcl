@@ -415,6 +415,16 @@ proc prbs::spec_row {limits path name} {
     error "prbs: $path has no row $name"
 }
 
+# A corner of the limits by its name
+proc prbs::spec_corner {limits path name} {
+    foreach entry [dict get $limits corners] {
+        if {[dict get $entry name] eq $name} {
+            return $entry
+        }
+    }
+    error "prbs: $path has no corner $name"
+}
+
 # The checked corner and the UI of the switching rows, which must hold the
 # checked edge
 proc prbs::conditions {} {
@@ -423,15 +433,7 @@ proc prbs::conditions {} {
     variable corner
     variable tedge_ns
     set limits [spec::limits [file join $root $limits_path]]
-    set found {}
-    foreach entry [dict get $limits corners] {
-        if {[dict get $entry name] eq $corner} {
-            set found $entry
-        }
-    }
-    if {$found eq {}} {
-        error "prbs: $limits_path has no corner $corner"
-    }
+    set found [spec_corner $limits $limits_path $corner]
     set at [dict get [spec_row $limits $limits_path isupply_switching] at]
     if {![dict exists $at ui_ns] || ![dict exists $at tedge_ns]
             || [llength [dict get $at ui_ns]] != 1 || $tedge_ns ni [dict get $at tedge_ns]} {

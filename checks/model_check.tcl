@@ -3,7 +3,7 @@
 # ==============================================================================
 
 set model_check_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $model_check_root benches prbs.tcl]
+source [file join $model_check_root models params.tcl]
 
 namespace eval model_check {
     variable root $model_check_root
@@ -79,7 +79,6 @@ proc model_check::at_arguments {place} {
 proc model_check::run_model {netlist folder {corners {}} {benches {}}} {
     variable model_config
     variable fast_corner
-    variable fast_place
     if {$corners eq {}} {
         set corners $model_check::corners
     }
@@ -94,10 +93,17 @@ proc model_check::run_model {netlist folder {corners {}} {benches {}}} {
             [file join $folder model $corner.out]
     }
     if {"prbs" in $benches && $fast_corner in $corners} {
-        signoff_sim [list $model_config prbs --corner $fast_corner --samples 0 --schematic -D netlist=$netlist \
-            {*}[at_arguments $fast_place] --out [file normalize [file join $folder model fast]]] \
-            [file join $folder model fast.out]
+        fast_run $model_config [list --schematic -D netlist=$netlist] [file join $folder model]
     }
+}
+
+# The prbs bench at the fast point, on the extracted block or on a netlist
+# given with its options
+proc model_check::fast_run {config options folder} {
+    variable fast_corner
+    variable fast_place
+    signoff_sim [list $config prbs --corner $fast_corner --samples 0 {*}$options {*}[at_arguments $fast_place] \
+        --out [file normalize [file join $folder fast]]] [file join $folder fast.out]
 }
 
 # The extracted block in the prbs bench at the fast point and in the zcm
@@ -105,10 +111,8 @@ proc model_check::run_model {netlist folder {corners {}} {benches {}}} {
 proc model_check::run_extracted {folder} {
     variable config
     variable fast_corner
-    variable fast_place
     file mkdir [file join $folder extracted]
-    signoff_sim [list $config prbs --corner $fast_corner --samples 0 {*}[at_arguments $fast_place] \
-        --out [file normalize [file join $folder extracted fast]]] [file join $folder extracted fast.out]
+    fast_run $config {} [file join $folder extracted]
     signoff_sim [list $config zcm --corner $fast_corner --samples 0 \
         --out [file normalize [file join $folder extracted zcm]]] [file join $folder extracted zcm.out]
 }
@@ -150,22 +154,6 @@ proc model_check::at_corner {rows row corner} {
     return $result
 }
 
-# Every value printed as "name = number" in a log, at least one
-proc model_check::printed {path name} {
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" [files::slurp $path model_check]]
-    if {$found eq {}} {
-        error "model_check: $path prints no $name"
-    }
-    set values {}
-    foreach {line value} $found {
-        if {![serializer::number $value]} {
-            error "model_check: garbled $name in $path: [string trim $line]"
-        }
-        lappend values $value
-    }
-    return $values
-}
-
 # The far-end eye and the delay of its centre from the start of its bit, in
 # ns, from a prbs run at the fast point
 proc model_check::fast_figures {folder} {
@@ -176,8 +164,8 @@ proc model_check::fast_figures {folder} {
     set eye [prbs::only [prbs::pick $rows $values_path eye_height $fast_corner $fast_place] $values_path eye_height]
     set run [format "%s_tedge_ns_%s_ui_ns_%s" $fast_corner [dict get $fast_place tedge_ns] [dict get $fast_place ui_ns]]
     set log [file join $folder spec prbs $run post.log]
-    set latency [printed $log eye_latency_ui]
-    set phase [printed $log eye_phase]
+    set latency [params::printed $log eye_latency_ui model_check]
+    set phase [params::printed $log eye_phase model_check]
     if {[llength $latency] != 1 || [llength $phase] != 1} {
         error "model_check: $log prints the eye's latency or phase more than once"
     }
@@ -267,8 +255,10 @@ proc model_check::compare {extracted_values folder {corners {}} {benches {}} {dy
             lappend lines $line
             incr misses [expr {!$within}]
         }
-        set extracted_zcm [printed [file join $folder extracted zcm spec zcm $fast_corner run.log] zcm_1m_ohm]
-        set model_zcm [printed [file join $folder model $fast_corner spec zcm $fast_corner run.log] zcm_1m_ohm]
+        set extracted_zcm [params::printed [file join $folder extracted zcm spec zcm $fast_corner run.log] \
+            zcm_1m_ohm model_check]
+        set model_zcm [params::printed [file join $folder model $fast_corner spec zcm $fast_corner run.log] \
+            zcm_1m_ohm model_check]
         lassign [judge_place zcm_1m_ohm $fast_corner $extracted_zcm $model_zcm $fast_tolerance] place_lines place_misses
         lappend lines {*}$place_lines
         incr misses $place_misses

@@ -25,16 +25,17 @@ namespace eval params {
 # ------------------------------------------------------------------------------
 # Run files
 # ------------------------------------------------------------------------------
-# Every value printed as "name = number" in a log, at least one
-proc params::printed {path name} {
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" [files::slurp $path params]]
+# Every value printed as "name = number" in a log, at least one, with the
+# caller named in the error
+proc params::printed {path name {owner params}} {
+    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" [files::slurp $path $owner]]
     if {$found eq {}} {
-        error "params: $path prints no $name"
+        error "$owner: $path prints no $name"
     }
     set values {}
     foreach {line value} $found {
         if {![serializer::number $value]} {
-            error "params: garbled $name in $path: [string trim $line]"
+            error "$owner: garbled $name in $path: [string trim $line]"
         }
         lappend values $value
     }
@@ -312,21 +313,8 @@ proc params::derive {run} {
 
     # Reference corner, edges of the ring rows, and the dc bench's load and
     # reference current
-    set nominal {}
-    foreach entry [dict get $limits corners] {
-        if {[dict get $entry name] eq $corner} {
-            set nominal $entry
-        }
-    }
-    if {$nominal eq {}} {
-        error "params: $limits_path has no corner $corner"
-    }
-    set at {}
-    foreach row [dict get $limits rows] {
-        if {[dict get $row name] eq $ring_row} {
-            set at [dict get $row at]
-        }
-    }
+    set nominal [prbs::spec_corner $limits $limits_path $corner]
+    set at [dict get [prbs::spec_row $limits $limits_path $ring_row] at]
     if {![dict exists $at ui_ns] || [llength [dict get $at ui_ns]] != 1 || ![dict exists $at tedge_ns]
             || [llength [dict get $at tedge_ns]] != 2} {
         error "params: the row $ring_row of $limits_path is not at one ui_ns and two tedge_ns"

@@ -216,7 +216,7 @@ test missing-fast {a fast run without its post log fails} -body {
 
 test garbled-printed {a garbled figure in a log fails} -body {
     files::spit [file join $run garbled.log] "zcm_1m_ohm = 12.1q\n"
-    outcome {model_check::printed [file join $run garbled.log] zcm_1m_ohm}
+    outcome {params::printed [file join $run garbled.log] zcm_1m_ohm model_check}
 } -result [list error "model_check: garbled zcm_1m_ohm in [file join $run garbled.log]: zcm_1m_ohm = 12.1q"]
 
 test row-without-tolerance {a row of the benches without a tolerance fails} -body {
