@@ -160,7 +160,7 @@ symbol-bench:
 MODELS        := build/models
 MODEL_NETLIST ?= models/lvds_tx.spice
 
-# OpenVAF may leave an old library behind a failed compile, so it goes first
+# The old library goes first, so that a failed compile leaves none behind
 model: $(MODELS)/lvds_tx.osdi
 
 $(MODELS)/lvds_tx.osdi: models/lvds_tx.va

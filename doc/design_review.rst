@@ -357,7 +357,8 @@ The following table gives one row per finding.
        read the eye at 5 Gb/s as 276.6 mV against the block's 232.2 mV
        (+19.1%), the far delay as 0.447 ns on both, and zcm at 1 MHz as
        10.8 ohm against 12.1 ohm (-11%). ``make model-check`` runs in CI
-       after the whole sign-off.
+       after the whole sign-off, and in the clean-clone ``.ci/run`` of
+       1cdfd34 it held 58 of 58 figures within their tolerance.
    * - G2
      - Nothing measured NW.b1 between the PMOS switches' well on ptop and the
        predriver's wells on vdd. The kit's deck joins a PMOS's source and

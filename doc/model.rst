@@ -111,6 +111,11 @@ switch_charge_cap   0.416 pF      isupply_switching less isupply at tt, per tran
                                   common-mode charge, over vdd
 ==================  ============  ==================================================================
 
+supply_rest_ratio is negative, a current of about -30 uA. The tail is fitted
+as Vod over the load and zdiff in parallel, and zdiff at 1 kHz is a
+small-signal figure, so the model's tail exceeds the current that the
+block's top source draws by about that much.
+
 The driver's current is not printed by any bench, so ``models/params.tcl``
 recovers it from the prbs bench's waveforms at tt with 0.1 ns edges. It
 averages the 64 transitions of the pattern on a 2 ps grid and adds the
@@ -167,7 +172,8 @@ words that signoff prints for a run without a figure.
 
 The check of the committed netlist against the whole run of 0d9f700, run
 from commit 0d9f700's tree with the model files beside it, held 58 of 58
-figures within their tolerance. The following table gives the largest error
+figures within their tolerance. The check in the clean-clone ``.ci/run`` of
+1cdfd34, against that run's own whole sign-off, printed the same table. The following table gives the largest error
 of each row at each corner, over both edges of the prbs rows and both data
 states.
 
@@ -253,6 +259,9 @@ inverse-hand, printed-missing
 
 On the tree of 0d9f700 with the model files beside it, the check took 1 min
 58 s of wall time under ``taskset -c 2,3``, of which about 77 s was the
-extracted block's prbs run at 5 Gb/s. ``openvaf`` compiled the model in
+extracted block's prbs run at 5 Gb/s. In the clean-clone ``.ci/run`` of
+1cdfd34 under ``taskset -c 0,1`` it took about 76 s, read from the times of
+its run folders, of which 47 s was that run, and the whole ``.ci/run`` took
+63 min 58 s. ``openvaf`` compiled the model in
 0.3 to 0.5 s. ``tests/model.test`` took 52 s beside other runs on the
 machine.

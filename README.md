@@ -119,10 +119,11 @@ DRC found no violation, and LVS matched with the 12 dummies dropped. The fault t
 
 The arrays doubled the OTA's current, because its load now has two fingers a side, and the engine took a third Miller unit for it (`doc/sizing.rst` section 6). Against a1d50a6 the unity-gain frequency rose by 12 to 18%, the phase margin fell by 0.6 deg at its worst and the loop gain by 0.15 dB, all inside the rows and their margins. The computed floorplan cut the block to 24% of the first cut's area and the wiring capacitance by 51 fF. The guard rings added 112 um2 of area and 16 fF of wiring capacitance against 8a03372. Against cb9b7a6 the worst phase margin rose by 0.13 deg, the worst loop gain by 0.01 dB and the worst Vod by 0.04 mV, and the lowest Vcm under mismatch fell by 3.9 mV. The Monte Carlo spread of Vod, 21.9 mV over 30 samples about a mean of 353.9 mV, lies within the engine's 3 sigma estimate of 19.3 mV on either side of the mean.
 
-The run times are given in the following table, as signoff printed them for each check. The clean-clone `.ci/run` of f410d78 under `taskset -c 0,1`, the first with the predriver sets, ended "10 passed, 0 failed" in 69 min 44 s of wall time, which is over the 60 minutes that CI may take. Its first ten minutes ran beside `make predriver-sweep` on the other six cores, its predriver sets step took 2 min 8 s, and its spec check took 2419 s. The whole runs of e26bf28 and ab997ce, made side by side under `taskset -c 2,3` and `taskset -c 4,5`, took 3011 s and 3001 s of wall time, with spec checks of 2651 s and 2644 s, so the prbs bench's new start and its 35 ps step together left the time of the spec check as it was (`doc/prbs.rst` section 6). The checks of the whole run of 9786552, with the LEF checks and nine faults, took 1687 s in all, and its whole `.ci/run` took 44 min 29 s of wall time on two cores (section 12). The checks of the whole run of 80638ca, with the 22 prbs runs in its spec check, took 1796 s in all, and its whole `.ci/run` took 45 min 44 s of wall time on two cores. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
+The run times are given in the following table, as signoff printed them for each check. The clean-clone `.ci/run` of 1cdfd34 under `taskset -c 0,1`, the first with the behavioural model's check, ended "10 passed, 0 failed" in 63 min 58 s of wall time with nothing else running on the machine, which is over the 55 minutes that section 8 of the plan allows CI on two cores and over the 60 minutes that CI may take. Its tcltest suites passed 811 cases, and `make model-check` after the whole sign-off took about 76 s, read from the times of its run folders. The whole run of 0d9f700 in a clean clone on four cores (`signoff run -j 4` under `taskset -c 4-7`) took 29 min 52 s with the spec check at 1417 s and the faults at 355 s. The clean-clone `.ci/run` of f410d78 under `taskset -c 0,1`, the first with the predriver sets, ended "10 passed, 0 failed" in 69 min 44 s of wall time, which is over the 60 minutes that CI may take. Its first ten minutes ran beside `make predriver-sweep` on the other six cores, its predriver sets step took 2 min 8 s, and its spec check took 2419 s. The whole runs of e26bf28 and ab997ce, made side by side under `taskset -c 2,3` and `taskset -c 4,5`, took 3011 s and 3001 s of wall time, with spec checks of 2651 s and 2644 s, so the prbs bench's new start and its 35 ps step together left the time of the spec check as it was (`doc/prbs.rst` section 6). The checks of the whole run of 9786552, with the LEF checks and nine faults, took 1687 s in all, and its whole `.ci/run` took 44 min 29 s of wall time on two cores (section 12). The checks of the whole run of 80638ca, with the 22 prbs runs in its spec check, took 1796 s in all, and its whole `.ci/run` took 45 min 44 s of wall time on two cores. The checks of the whole run of 7617931, with eight faults and the serializer, took 483 s in all, and its whole `.ci/run` took 17 min 28 s of wall time on two cores. The checks of the whole run of 49e4e11, with seven faults, took 458 s in all, and its whole `.ci/run` took 15 min 37 s of wall time on two cores, against 14 min 9 s for that of ad9ea2a. The checks of the whole run of ad9ea2a, with six faults, took 427 s. With KLU the whole run of 8a03372 took 8 min 26 s of wall time, and the whole run of 68a35fb with the default solver 18 min 4 s. The two started together under `taskset -c 2,3` and `taskset -c 6,7`, with a clean-clone `.ci/run` on cores 0 and 1 and a variant's run on cores 4 and 5. The KLU run shared the machine with those three for all of its time, and the run of 68a35fb for its first 8.5 minutes and with one or two runs after. An earlier run of 68a35fb under `taskset -c 6,7`, beside fewer runs, took 14 min 22 s (spec 555 s, faults 307 s). The whole run of 67e6b2e took 14 min 17 s of wall time, that of 67b0241 15 min 48 s and that of cb9b7a6 16 min 48 s, the last two wholly beside a clean-clone run on the other two cores, whose memory traffic they shared. The two-core times of a1d50a6 came from the sign-off step of `.ci/run` under `taskset -c 2,3`. The dummies add 12 devices to the extracted netlist.
 
 | Run                                                             | Sum of checks | spec  | faults |
 |-----------------------------------------------------------------|---------------|-------|--------|
+| 1cdfd34, KLU, in `.ci/run` under `taskset -c 0,1`, model check | 2241 s        | 1941 s | 265 s |
 | f410d78, KLU, in `.ci/run` under `taskset -c 0,1`, predriver sets | 2746 s      | 2419 s | 287 s |
 | ab997ce, KLU, `taskset -c 4,5`, beside e26bf28, prbs at 35 ps   | 3047 s        | 2644 s | 356 s |
 | e26bf28, KLU, `taskset -c 2,3`, beside ab997ce                 | 3056 s        | 2651 s | 358 s |
@@ -273,7 +274,7 @@ In the clean-clone `.ci/run` of 9786552 under `taskset -c 0,1` the whole sign-of
 
 The whole `.ci/run` of 9786552 took 44 min 29 s of wall time on two cores, with 1477 s in the spec check and 184 s in the faults check of the whole sign-off. A whole sign-off run of the same tree on cores 4 and 5 shared the machine with it for its first 12 minutes.
 
-The Verilog-A model, its parameters and its check are given in `doc/model.rst`. The module has the block's eight ports in the block's order and the sense node vcms as a ninth terminal, which the subcircuit of `models/lvds_tx.spice` keeps inside for the benches' nodesets. `signoff/lvds_tx.model.toml` runs the benches of `signoff/lvds_tx.toml` with the compiled model loaded, and the check runs it with `--schematic -D netlist=models/lvds_tx.spice`. The tolerances are set once in `checks/model_check.tcl`: Vod, Vcm and the ring rows 2%, the supply currents 5%, the eye 10%, zdiff and zcm 20%, and the dynamic figures 20%. The check of the committed netlist against the whole run of 0d9f700 held 58 of 58 figures within their tolerance, in 1 min 58 s on two cores under `taskset -c 2,3`. Its figures closest to their tolerance are given in the following table.
+The Verilog-A model, its parameters and its check are given in `doc/model.rst`. The module has the block's eight ports in the block's order and the sense node vcms as a ninth terminal, which the subcircuit of `models/lvds_tx.spice` keeps inside for the benches' nodesets. `signoff/lvds_tx.model.toml` runs the benches of `signoff/lvds_tx.toml` with the compiled model loaded, and the check runs it with `--schematic -D netlist=models/lvds_tx.spice`. The tolerances are set once in `checks/model_check.tcl`: Vod, Vcm and the ring rows 2%, the supply currents 5%, the eye 10%, zdiff and zcm 20%, and the dynamic figures 20%. The check of the committed netlist against the whole run of 0d9f700 held 58 of 58 figures within their tolerance, in 1 min 58 s on two cores under `taskset -c 2,3`, and the check in the clean-clone `.ci/run` of 1cdfd34 printed the same table against that run's own whole sign-off. Its figures closest to their tolerance are given in the following table.
 
 | Figure                                | Extracted    | Model        | Error             | Tolerance |
 |---------------------------------------|--------------|--------------|-------------------|-----------|
