@@ -162,8 +162,7 @@ proc model_check::fast_figures {folder} {
     set values_path [file join $folder spec values.csv]
     set rows [prbs::values $values_path]
     set eye [prbs::only [prbs::pick $rows $values_path eye_height $fast_corner $fast_place] $values_path eye_height]
-    set run [format "%s_tedge_ns_%s_ui_ns_%s" $fast_corner [dict get $fast_place tedge_ns] [dict get $fast_place ui_ns]]
-    set log [file join $folder spec prbs $run post.log]
+    set log [file join $folder spec prbs [params::run_name $fast_corner $fast_place] post.log]
     set latency [params::printed $log eye_latency_ui model_check]
     set phase [params::printed $log eye_phase model_check]
     if {[llength $latency] != 1 || [llength $phase] != 1} {
@@ -223,13 +222,14 @@ proc model_check::compare {extracted_values folder {corners {}} {benches {}} {dy
         set benches $model_check::benches
     }
     set extracted_rows [prbs::values $extracted_values]
+    set rows [compared_rows $benches]
     set lines [list [format "%-20s %-34s %12s %12s %9s %7s" figure where extracted model error tolerance]]
     set misses 0
 
     foreach corner $corners {
         set model_values [file join $folder model $corner spec values.csv]
         set model_rows [prbs::values $model_values]
-        dict for {row tolerance} [compared_rows $benches] {
+        dict for {row tolerance} $rows {
             set extracted [at_corner $extracted_rows $row $corner]
             set model [at_corner $model_rows $row $corner]
             if {[dict size $extracted] == 0} {

@@ -295,6 +295,64 @@ proc params::kick {averages network conductance} {
     return [expr {-$least}]
 }
 
+# The folder name of a run under its bench's folder, as signoff writes it:
+# the corner, then each parameter of the place with its value, by name
+proc params::run_name {corner place} {
+    set words [list $corner]
+    foreach name [lsort [dict keys $place]] {
+        lappend words $name [dict get $place $name]
+    }
+    return [join $words _]
+}
+
+# The settings of a prbs run and its transitions averaged
+proc params::averaged {folder} {
+    set settings [prbs::settings [files::slurp [file join $folder run.log] params]]
+    set waves [prbs::waveforms [files::slurp [file join $folder prbs.dat] params]]
+    return [dict create folder $folder settings $settings averages [transitions $waves $settings]]
+}
+
+# The prbs bench's network about the driver, from a run's deck, with the
+# model's pin capacitance and the driver's own differential resistance
+proc params::bench_network {deck pin_cap driver} {
+    set near_cap [element $deck cnearp {outp 0}]
+    set far_cap [element $deck cfarp {farp 0}]
+    if {[element $deck cnearn {outn 0}] != $near_cap || [element $deck cfarn {farn 0}] != $far_cap} {
+        error "params: $deck loads the two lines unequally"
+    }
+    return [dict create \
+        near      [expr {$near_cap + $pin_cap}] \
+        far       $far_cap \
+        near_load [element $deck rnear {outp outn}] \
+        far_load  [element $deck rfar {farp farn}] \
+        driver    $driver]
+}
+
+# Predriver delay, switch skew and edge of the recovered driver current. It
+# turns in two steps, each pair of switches taking half of it. The delay runs
+# from data's middle to the current's zero crossing and the skew from its
+# -50% to its +50% point, and the edge is the width of each half's tanh,
+# which passes -60% of its half ln 2 of the width before its middle.
+proc params::switch_timing {averages network} {
+    set current [driver_current $averages $network]
+    set grid [dict get $averages grid]
+    set points {}
+    foreach level {-0.8 -0.5 0.0 0.5 0.8} {
+        set found [passing $grid $current 0.0 $level 1]
+        if {$found eq {}} {
+            error "params: the recovered driver current does not pass [expr {round(100 * $level)}]% within half a UI"
+        }
+        lappend points $found
+    }
+    lassign $points least early delay late most
+    set skew [expr {$late - $early}]
+    set edge [expr {(($most - $least) - $skew) / log(4.0)}]
+    if {$edge <= 0} {
+        error "params: the recovered driver current's halves leave no edge of their own"
+    }
+    return [dict create delay $delay skew $skew edge $edge]
+}
+
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
@@ -396,55 +454,19 @@ proc params::derive {run} {
     set ota_gain [expr {$loop_gain / ($top_gm * $cm_resistance)}]
     set ota_gm [expr {2 * acos(-1) * $ugf * $miller_cap}]
 
-    # Predriver delay, switch skew and edge and charges from the pattern at
-    # the fast edge. The recovered current turns in two steps, each pair of
-    # switches taking half of it. The delay runs from data's middle to the
-    # current's zero crossing and the skew from its -50% to its +50% point,
-    # and the edge is the width of each half's tanh, which passes -60% of
-    # its half ln 2 of the width before its middle.
-    set folders [dict create]
-    foreach edge [list $fast_edge $slow_edge] {
-        dict set folders $edge [file join $spec prbs [format "%s_tedge_ns_%s_ui_ns_%s" $corner $edge $ui_ns]]
-    }
-    set folder [dict get $folders $fast_edge]
-    set deck [file join $folder run.sp]
-    set near_cap [element $deck cnearp {outp 0}]
-    set far_cap [element $deck cfarp {farp 0}]
-    if {[element $deck cnearn {outn 0}] != $near_cap || [element $deck cfarn {farn 0}] != $far_cap} {
-        error "params: $deck loads the two lines unequally"
-    }
-    set network [dict create \
-        near      [expr {$near_cap + $pin_cap}] \
-        far       $far_cap \
-        near_load [element $deck rnear {outp outn}] \
-        far_load  [element $deck rfar {farp farn}] \
-        driver    $zdiff]
-    set settings [prbs::settings [files::slurp [file join $folder run.log] params]]
-    set averages [transitions [prbs::waveforms [files::slurp [file join $folder prbs.dat] params]] $settings]
-    set current [driver_current $averages $network]
-    set grid [dict get $averages grid]
-    set points {}
-    foreach level {-0.8 -0.5 0.0 0.5 0.8} {
-        set found [passing $grid $current 0.0 $level 1]
-        if {$found eq {}} {
-            error "params: the recovered driver current does not pass [expr {round(100 * $level)}]% within half a UI"
-        }
-        lappend points $found
-    }
-    lassign $points least early predriver_delay late most
-    set switch_skew [expr {$late - $early}]
-    set switch_edge [expr {(($most - $least) - $switch_skew) / log(4.0)}]
-    if {$switch_edge <= 0} {
-        error "params: the recovered driver current's halves leave no edge of their own"
-    }
+    # Predriver delay, switch skew and edge and the charges from the pattern
+    # at both edges
+    set fast [averaged [file join $spec prbs [run_name $corner $fast_place]]]
+    set slow [averaged [file join $spec prbs [run_name $corner [dict create tedge_ns $slow_edge ui_ns $ui_ns]]]]
+    set settings [dict get $fast settings]
+    set averages [dict get $fast averages]
+    set network [bench_network [file join [dict get $fast folder] run.sp] $pin_cap $zdiff]
+    set timing [switch_timing $averages $network]
 
     # Common-mode charge at both input edges, as a straight line in the edge
     set conductance [expr {$top_gm + 4.0 / $branch_resistance}]
     set fast_kick [kick $averages $network $conductance]
-    set slow_folder [dict get $folders $slow_edge]
-    set slow_averages [transitions [prbs::waveforms [files::slurp [file join $slow_folder prbs.dat] params]] \
-        [prbs::settings [files::slurp [file join $slow_folder run.log] params]]]
-    set slow_kick [kick $slow_averages $network $conductance]
+    set slow_kick [kick [dict get $slow averages] $network $conductance]
     set kick_edge [expr {($slow_kick - $fast_kick) / (1e-9 * ($slow_edge - $fast_edge))}]
     set kick_charge [expr {$fast_kick - $kick_edge * 1e-9 * $fast_edge}]
 
@@ -477,9 +499,9 @@ proc params::derive {run} {
         ota_gm            $ota_gm \
         ota_resistance    [expr {$ota_gain / $ota_gm}] \
         miller_cap        $miller_cap \
-        predriver_delay   $predriver_delay \
-        switch_edge       $switch_edge \
-        switch_skew       $switch_skew \
+        predriver_delay   [dict get $timing delay] \
+        switch_edge       [dict get $timing edge] \
+        switch_skew       [dict get $timing skew] \
         kick_charge       $kick_charge \
         kick_edge_slope   $kick_edge \
         kick_vdd_slope    $kick_vdd \

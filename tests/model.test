@@ -96,22 +96,12 @@ test measures-second-simulation {the recovered current of the model's run gives 
     foreach {line name value} [regexp -all -inline -line {^\+ (\w+)\s+= (\S+)$} [files::slurp $netlist]] {
         dict set parameters $name $value
     }
-    set folder [file join $clean model tt spec prbs tt_tedge_ns_0.1_ui_ns_2.5]
-    set deck [file join $folder run.sp]
-    set network [dict create \
-        near      [expr {[params::element $deck cnearp {outp 0}] + [dict get $parameters pin_cap]}] \
-        far       [params::element $deck cfarp {farp 0}] \
-        near_load [params::element $deck rnear {outp outn}] \
-        far_load  [params::element $deck rfar {farp farn}] \
-        driver    [expr {2.0 * [dict get $parameters sense_resistance]}]]
-    set averages [params::transitions [prbs::waveforms [files::slurp [file join $folder prbs.dat]]] \
-        [prbs::settings [files::slurp [file join $folder run.log]]]]
-    set current [params::driver_current $averages $network]
-    set grid [dict get $averages grid]
-    lassign [lmap level {-0.8 -0.5 0.0 0.5 0.8} {params::passing $grid $current 0.0 $level 1}] least early zero late most
-    set skew [expr {$late - $early}]
-    set edge [expr {(($most - $least) - $skew) / log(4.0)}]
-    list [expr {abs($zero / [dict get $parameters predriver_delay] - 1.0) < 0.10}] \
+    set fast [params::averaged [file join $clean model tt spec prbs tt_tedge_ns_0.1_ui_ns_2.5]]
+    set network [params::bench_network [file join [dict get $fast folder] run.sp] [dict get $parameters pin_cap] \
+        [expr {2.0 * [dict get $parameters sense_resistance]}]]
+    set timing [params::switch_timing [dict get $fast averages] $network]
+    dict with timing {}
+    list [expr {abs($delay / [dict get $parameters predriver_delay] - 1.0) < 0.10}] \
         [expr {abs($skew / [dict get $parameters switch_skew] - 1.0) < 0.25}] \
         [expr {abs($edge / [dict get $parameters switch_edge] - 1.0) < 0.30}]
 } -result {1 1 1}
