@@ -17,7 +17,8 @@ that review's note on the KLayout LVS, and each finding of the review of the vie
 answers (G1 and G2) with that review's note on the LEF key, the budget finding of the review of the layout (B1), and
 the findings of the review of landed main 9d9e535 (L1 and L2) and those
 of the review of landed main e26bf28 (M1 to M4), and the predriver sizes
-that the layout refused (P1) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
+that the layout refused (P1) and the input levels that the documents left
+out (D1) into the project. It states the failing case, its severity, the fix or the reason for none, and the test or run
 of this project that covers it. A finding whose part is not built yet says so
 and names the pending row that holds it open.
 
@@ -508,6 +509,12 @@ The following table gives one row per finding.
        and asks ``sizes::drawable`` of the result, and holds the choice to
        0.66 um and nothing under it. ``tests/layout.test`` draws the
        predriver at 0.66 um and refuses 0.655 um.
+   * - D1
+     - No document gave the input levels. The predriver runs from vdd with
+       no level shifter, so 1.2 V logic switches the model but not the block.
+     - medium
+     - README section 12 and ``doc/model.rst`` section 2 give 0 to vdd.
+     - Documents only.
 
 3 Note on the KLayout LVS
 =========================

@@ -266,6 +266,8 @@ The pins of both views are given in the following table, with the metal and the 
 | outp  | output    | analog | Metal4 | (0.000, 34.400) to (2.000, 38.400)  |
 | outn  | output    | analog | Metal4 | (0.000, 39.000) to (2.000, 43.000)  |
 
+The inputs inp and inn are complementary logic inputs that swing from 0 to vdd with aligned edges. The predriver runs from vdd and holds no level shifter, so logic from the 1.2 V core supply does not switch the block and must be shifted to vdd first.
+
 The layout script sets each port's class and use, and Magic writes them as the DIRECTION and USE of each PIN. The abstract is CLASS BLOCK, 157.92 by 86.48 um, the bounding box of the GDS. The fault lef_outp_on_outn of `signoff/lvds_tx.toml` moves the outp PIN of the committed abstract onto the Metal4 track of outn and must fail signoff's lef check. `checks/lef_read.tcl` runs `views/lef_place.tcl` in OpenROAD, which reads the kit's `sg13g2_tech.lef` and then the abstract, places the macro once in a die 20 um larger on each side and writes no file. It fails on an error, on any line that OpenROAD prints as a warning or an error, and unless the placement is reported once. Magic writes the obsolete NOWIREEXTENSIONATPIN statement, which OpenROAD reports as a warning, so the layout script drops it.
 
 The symbol is of type primitive, so that xschem writes no empty `.subckt lvds_tx` of its own over the included netlist, and its format names every pin, `@name @@vdd @@vss ... @@outn @symname`, so that the instance line follows the pins' names and not their drawing order. The supplies sit on top and bottom, the inputs on the left and the outputs on the right, each side in the subcircuit's order. The testbench `views/lvds_tx_tb.sch` places the symbol with the sources and load of `benches/dc.sp`, reads the reference current and vref from `design/lvds_tx.bench.sp` and includes `design/lvds_tx.spice`. xschem finds the symbol in the folder that it runs in, so the schematic is opened from `views/`. `checks/symbol_bench.tcl` copies both beside a link to `design/`, netlists the testbench with `xschem -n -s -q -x` and the kit's xschemrc, and runs the netlist and `benches/dc.sp` in ngspice at tt. It fails when the instance line differs from the subcircuit's ports in order (vss on GND), when the netlist defines its own `.subckt lvds_tx`, or when Vod in either data state differs from the dc bench's by more than 0.1 mV. The patch `tests/faults/symbol_outp_outn_swap.patch`, a deliberate test bug, swaps the names of the outp and outn pins, and `tests/views.test` holds that the check then fails on the instance line and on Vod, which changes sign.
