@@ -39,18 +39,13 @@ Port     Direction  Model
 =======  =========  ==================================================================
 vdd      inout      supply, the top current, the quiescent and the switching current
 vss      inout      ground, the tail current and the common-mode charge
-inp      input      data from 0 to vdd at the block, no current, compared with inn
-inn      input      complement of inp from 0 to vdd, edges aligned with inp
+inp      input      data, no current, compared with inn without checking levels
+inn      input      complement of inp, both must swing from 0 to vdd at the block
 ibias    input      resistor to vss, whose current sets the tail current
 vref     input      common-mode reference, no current
 outp     output     switched tail current, output impedance, common-mode feedback
 outn     output     as outp
 =======  =========  ==================================================================
-
-The model compares inp with inn and does not check their levels. The
-block's predriver runs from vdd and holds no level shifter, so both inputs
-must swing from 0 to vdd at the block. Logic from the 1.2 V core supply
-switches the model but not the block.
 
 3 Elements
 ==========
